@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# Makefile: Pexdiv library build, tests and sign-off
+# ----------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+PYTHON    := build/venv/bin/python
+CELLS     := $(basename $(notdir $(wildcard layout/*.toml)))
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+TIMED     := scripts/timed
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all library gds lef check prelayout rules signoff test unit clean
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+all: library
+	$(TIMED) signoff signoff run signoff/pexdiv.toml
+
+library: gds lef
+
+test: unit
+	$(MAKE) all
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+$(PYTHON): requirements.txt
+	rm -rf build/venv
+	python3 -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.toml schematic/%.spice tech/sg13g2_rules.toml pexdiv/layout.py | $(PYTHON)
+	$(PYTHON) -m pexdiv.layout $*
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds pexdiv/lef.py | $(PYTHON)
+	$(PYTHON) -m pexdiv.lef $*
+
+# Committed views against the ones built from source
+check: library
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m pexdiv.lef $$cell --compare lef/$$cell.lef || exit 1; \
+	done
+
+# The rule table is committed; this regenerates it from the kit
+rules: | $(PYTHON)
+	$(PYTHON) tech/measure_kit.py --pdk-root $(PDK_ROOT) --out tech/sg13g2_rules.toml
+
+prelayout: | $(PYTHON)
+	for cell in $(CELLS); do $(TIMED) prelayout $(PYTHON) -m pexdiv.prelayout $$cell || exit 1; done
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+unit: | $(PYTHON)
+	$(TIMED) unit $(PYTHON) -m pytest tests -q -p no:cacheprovider
+
+signoff: library
+	$(TIMED) signoff signoff run signoff/pexdiv.toml
+
+clean:
+	rm -rf build/gds build/lef build/signoff build/prelayout build/drc

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# ngspice.py: batch ngspice runs with the kit's models
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+CORNERS = {
+    "typ_1p20V_25C":   {"models": "mos_tt", "vdd": 1.20, "temp": 25},
+    "slow_1p08V_125C": {"models": "mos_ss", "vdd": 1.08, "temp": 125},
+}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not (kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SimulationError(f"no ngspice set-up under {kit}")
+    return kit
+
+
+def corner_lines(corner):
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner}")
+    values = CORNERS[corner]
+    return [f".lib cornerMOSlv.lib {values['models']}",
+            f".param vdd={values['vdd']}",
+            f".temp {values['temp']}"]
+
+
+def read_figures(text, names):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match[1] not in names:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"measurement {match[1]} failed: '{line.strip()}'") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    return figures
+
+
+def run(deck, folder, names):
+    # One thread a run, so parallel make jobs share the cores evenly
+    kit = kit_root()
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+    (folder / "deck.spice").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+        raise SimulationError(f"ngspice failed in {folder}; see run.log")
+    return read_figures(result.stdout, names)

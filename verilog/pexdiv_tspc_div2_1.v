@@ -1,0 +1,27 @@
+// ----------------------------------------------------------------------------
+// pexdiv_tspc_div2_1.v: functional model of the TSPC divide-by-2
+// ----------------------------------------------------------------------------
+// The cell has no reset. The model starts in the state that signoff/pexdiv.toml
+// names for power-up (internal node S high, so Q low), which is on the count
+// cycle; silicon may start in either state.
+
+`timescale 1ns/10ps
+`celldefine
+module pexdiv_tspc_div2_1 (CLK, Q);
+
+	input  CLK;
+	output Q;
+
+	reg    state;
+
+	// power-up state
+	initial state = 1'b0;
+
+	// toggle on every rising clock edge
+	always @(posedge CLK)
+		state <= ~state;
+
+	buf (Q, state);
+
+endmodule
+`endcelldefine
