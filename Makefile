@@ -11,7 +11,7 @@ TIMED     := scripts/timed
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all library gds lef check prelayout rules signoff test unit clean
+.PHONY: all library gds lef check prelayout hold-probe rules signoff test unit clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -58,6 +58,10 @@ check: library
 # The rule table is committed; this regenerates it from the kit
 rules: | $(PYTHON)
 	$(PYTHON) tech/measure_kit.py --pdk-root $(PDK_ROOT) --out tech/sg13g2_rules.toml
+
+# Retention of each stored state at the hot corners, on the schematic
+hold-probe: | $(PYTHON)
+	for cell in $(CELLS); do $(PYTHON) -m pexdiv.prelayout $$cell --hold || exit 1; done
 
 prelayout: | $(PYTHON)
 	for cell in $(CELLS); do $(TIMED) prelayout $(PYTHON) -m pexdiv.prelayout $$cell || exit 1; done

@@ -46,7 +46,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
      - high
      - A fault build remakes only the touched cell's GDS and keeps the committed Liberty and Verilog. The synthesiser writes a pin for a port with no device terminal. placer_spacing deletes Cnt.f under an objective that ends with the raw width. A unit test shows each patch changing the design.
-     - Partly. Cnt.f is a row of the rule table, and test_contacted_gate_pitch in tests/test_rules.py checks the pitch built from it. The placer_spacing fault is not covered yet (issue 5). The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet (issue 5, with the first fault). The pin for a port with no device terminal is not covered yet (issue 5, router).
+     - Not covered yet. The placer_spacing fault comes with the CP-SAT placer (issue 5). The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet (issue 5, with the first fault). The pin for a port with no device terminal is not covered yet (issue 5, router).
    * - R5
      - Adding a cell would turn CI red with no way to list it.
      - A locked list that accepts only new tool: rows cannot list a new cell's first misses, and a row written ahead of its cell fails the run.

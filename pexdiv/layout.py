@@ -68,6 +68,9 @@ def read_description(path):
             raise LayoutError(f"{where}: row {name} needs bottom and top")
         number(row["bottom"], f"{where} row {name}")
         number(row["top"], f"{where} row {name}")
+    sites = table["sites"]
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 1:
+        raise LayoutError(f"{where}: sites must be a whole number of sites, found {sites!r}")
     entries(table, "strip", ("row", "left", "right"), where)
     entries(table, "device", ("name", "x", "source"), where)
     entries(table, "contact", ("net", "on", "x", "y"), where)
@@ -90,6 +93,9 @@ class Cell:
         self.width = round(int(description["sites"]) * rules.template["site_width"], 6)
         self.height = rules.template["row_height"]
         self.rows = description["rows"]
+        for name, row in self.rows.items():
+            for edge in ("bottom", "top"):
+                self.grid(row[edge], f"row {name} {edge}")
 
     def fail(self, message):
         raise LayoutError(f"{self.name}: {message}")
@@ -186,6 +192,8 @@ class Cell:
                 self.fail(f"{what} has endcap '{endcap}', not x or y")
             x = self.grid(entry["x"], f"{what} x")
             ys = entry["y"] if isinstance(entry["y"], list) else [entry["y"]]
+            if not ys:
+                self.fail(f"{what} lists no y")
             for y in ys:
                 y = self.grid(y, f"{what} y")
                 if layer == "Activ":

@@ -12,7 +12,15 @@ CORNERS = {
     "typ_1p20V_25C":   {"models": "mos_tt", "vdd": 1.20, "temp": 25},
     "slow_1p08V_125C": {"models": "mos_ss", "vdd": 1.08, "temp": 125},
 }
+
+# Hot corners for leakage probes only; the library is not characterised there
+HOT_CORNERS = {
+    "slow_1p08V_125C": {"models": "mos_ss", "vdd": 1.08, "temp": 125},
+    "typ_1p20V_125C":  {"models": "mos_tt", "vdd": 1.20, "temp": 125},
+    "fast_1p32V_125C": {"models": "mos_ff", "vdd": 1.32, "temp": 125},
+}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+FAILED = re.compile(r"^\.measure\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)\s.*\bfailed!?$", re.I)
 
 
 class SimulationError(Exception):
@@ -30,23 +38,33 @@ def kit_root():
 
 
 def corner_lines(corner):
-    if corner not in CORNERS:
+    known = {**CORNERS, **HOT_CORNERS}
+    if corner not in known:
         raise SimulationError(f"unknown corner {corner}")
-    values = CORNERS[corner]
+    values = known[corner]
     return [f".lib cornerMOSlv.lib {values['models']}",
             f".param vdd={values['vdd']}",
             f".temp {values['temp']}"]
 
 
-def read_figures(text, names):
+def read_figures(text, names, may_fail=()):
     figures = {}
     for line in text.splitlines():
+        failed = FAILED.match(line.strip())
+        if failed and failed[1] in names:
+            if failed[1] not in may_fail:
+                raise SimulationError(f"measurement {failed[1]} failed: '{line.strip()}'")
+            figures[failed[1]] = None
+            continue
         match = FIGURE.match(line.strip())
         if not match or match[1] not in names:
             continue
         try:
             figures[match[1]] = float(match[2])
         except ValueError:
+            if match[1] in may_fail and match[2] == "failed":
+                figures[match[1]] = None
+                continue
             raise SimulationError(f"measurement {match[1]} failed: '{line.strip()}'") from None
     missing = [name for name in names if name not in figures]
     if missing:
@@ -54,7 +72,7 @@ def read_figures(text, names):
     return figures
 
 
-def run(deck, folder, names):
+def run(deck, folder, names, may_fail=()):
     # One thread a run, so parallel make jobs share the cores evenly
     kit = kit_root()
     if shutil.which("ngspice") is None:
@@ -68,6 +86,10 @@ def run(deck, folder, names):
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
+    # a measurement that may fail reports itself as an error line; nothing else may
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.startswith("Error") and
+              not any(re.match(rf"Error: measure\s+{name}\s", line) for name in may_fail)]
+    if result.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
-    return read_figures(result.stdout, names)
+    return read_figures(result.stdout + "\n" + result.stderr, names, may_fail)

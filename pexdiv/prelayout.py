@@ -3,16 +3,21 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import math
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from pexdiv.ngspice import CORNERS, SimulationError, corner_lines, run
+from pexdiv.ngspice import CORNERS, HOT_CORNERS, SimulationError, corner_lines, run
 from pexdiv.rules import ROOT
 
-EDGE_PS  = 25
-LOAD_FF  = 5
-FIRST    = 4
-EDGES    = 12
+EDGE_PS   = 25
+LOAD_FF   = 5
+FIRST     = 4
+EDGES     = 12
 TOLERANCE = 0.02
+WINDOW_US = 20
+VALID     = 0.1
 
 
 def deck(cell, corner, frequency_ghz):
@@ -42,11 +47,82 @@ def judge(figures, frequency_ghz):
     return ratios
 
 
+# ----------------------------------------------------------------------------
+# Hold probe
+# ----------------------------------------------------------------------------
+# The clock runs at 1 GHz for a number of rising edges and then stops high or
+# low for the window. An even and an odd edge count leave the two states, so
+# each stored level is tried at each stop level.
+
+def hold_deck(cell, corner, edges, level):
+    clock = ["0 0"]
+    for edge in range(edges):
+        start = 1.0 + edge
+        clock += [f"{start:.3f}n 0", f"{start + 0.025:.3f}n {{vdd}}"]
+        if edge < edges - 1 or level == "low":
+            clock += [f"{start + 0.5:.3f}n {{vdd}}", f"{start + 0.525:.3f}n 0"]
+    stop = edges + 1.0
+    return "\n".join([
+        f"* {cell} hold probe at {corner}, {edges} edges, clock stopped {level}",
+        *corner_lines(corner),
+        f".include {ROOT / 'schematic' / (cell + '.spice')}",
+        "VDD vdd 0 {vdd}",
+        f"VCLK clk 0 PWL({' '.join(clock)})",
+        f"XDUT clk q vdd 0 {cell}",
+        f"CLOAD q 0 {LOAD_FF}f",
+        f".tran 1n {WINDOW_US}u",
+        f".measure tran stored FIND v(q) AT={stop}n",
+        f".measure tran final FIND v(q) AT={WINDOW_US - 0.01}u",
+        f".measure tran leave WHEN v(q)={{vdd/2}} CROSS=1 FROM={stop}n",
+        f".measure tran supply FIND v(vdd) AT={stop}n",
+        ".end"]) + "\n", stop * 1e-3
+
+
+def judge_hold(figures, stop_us):
+    vdd, stored = figures["supply"], figures["stored"]
+    if VALID * vdd < stored < (1 - VALID) * vdd:
+        raise SimulationError(f"Q is at {stored:.3f} V when the clock stops, not at a rail")
+    if figures["leave"] is not None:
+        return figures["leave"] * 1e6 - stop_us, False
+    final = figures["final"]
+    if abs(final - stored) > VALID * vdd:
+        raise SimulationError(f"Q moved from {stored:.3f} V to {final:.3f} V without crossing vdd/2")
+    return WINDOW_US - 0.01 - stop_us, True
+
+
+def hold_probe(cell):
+    cases = [(corner, edges, level) for corner in HOT_CORNERS for level in ("low", "high")
+             for edges in (8, 9)]
+
+    def one(case):
+        corner, edges, level = case
+        text, stop_us = hold_deck(cell, corner, edges, level)
+        folder = ROOT / "build" / "prelayout" / cell / f"hold_{corner}_{level}_{edges}"
+        figures = run(text, folder, ["stored", "final", "leave", "supply"], may_fail=["leave"])
+        return figures, judge_hold(figures, stop_us)
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        results = list(pool.map(one, cases))
+    print(f"{'corner':18} {'stop':5} {'stored Q':9} retention")
+    for (corner, edges, level), (figures, (retention, held)) in zip(cases, results):
+        stored = "high" if figures["stored"] > figures["supply"] / 2 else "low"
+        shown = f"more than {math.floor(retention * 10) / 10:.1f} us" if held else f"{retention:.2f} us"
+        print(f"{corner:18} {level:5} {stored:9} {shown}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pexdiv.prelayout")
     parser.add_argument("cell")
     parser.add_argument("--frequency", type=float, default=2.0, help="clock in GHz")
+    parser.add_argument("--hold", action="store_true", help="probe retention at the hot corners")
     args = parser.parse_args(argv)
+    if args.hold:
+        try:
+            hold_probe(args.cell)
+        except SimulationError as error:
+            print(f"{args.cell} hold probe: {error}", file=sys.stderr)
+            return 1
+        return 0
     names = [f"rise{number}" for number in range(FIRST, FIRST + EDGES)]
     failed = False
     for corner in CORNERS:

@@ -43,7 +43,7 @@ class Schematic:
 
 
 def microns(text, where):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([unpm]?)", text.lower())
+    match = re.fullmatch(r"([0-9]+(?:\.[0-9]*)?(?:e-?[0-9]+)?)([unpm]?)", text.lower())
     if not match:
         raise SchematicError(f"{where}: unreadable size '{text}'")
     value = float(match[1])
@@ -74,15 +74,21 @@ def read_schematic(cell, path):
         raise SchematicError(f"{cell}: schematic {path} has no .subckt {cell}")
     start = heads[0]
     ports = [w for w in lines[start].split()[2:] if "=" not in w]
+    # the kit's CDL puts *.PININFO after .subckt, hand-written decks often before it
+    neighbours = [lines[n] for n in (start - 1, start + 1) if 0 <= n < len(lines)]
+    info = [line for line in neighbours if line.upper().startswith("*.PININFO")]
+    if not info:
+        raise SchematicError(f"{cell}: schematic {path} has no *.PININFO line next to .subckt {cell}")
+    if len(info) > 1:
+        raise SchematicError(f"{cell}: schematic {path} has *.PININFO both before and after .subckt")
     pininfo = {}
-    for line in lines[:start + 1]:
-        if line.upper().startswith("*.PININFO"):
-            pininfo = {}
-            for word in line.split()[1:]:
-                match = re.fullmatch(r"([^:]+):([IOB])", word)
-                if not match:
-                    raise SchematicError(f"{cell}: unreadable *.PININFO entry '{word}' in {path}")
-                pininfo[match[1]] = DIRECTIONS[match[2]]
+    for word in info[0].split()[1:]:
+        match = re.fullmatch(r"([^:]+):([IOB])", word)
+        if not match:
+            raise SchematicError(f"{cell}: unreadable *.PININFO entry '{word}' in {path}")
+        if match[1] in pininfo:
+            raise SchematicError(f"{cell}: port {match[1]} appears twice in *.PININFO of {path}")
+        pininfo[match[1]] = DIRECTIONS[match[2]]
     if sorted(pininfo) != sorted(ports):
         raise SchematicError(f"{cell}: *.PININFO of {path} does not list the ports {' '.join(ports)}")
 

@@ -297,7 +297,10 @@ def test_other_database_unit_fails(tmp_path):
 # Schematic faults
 # ----------------------------------------------------------------------------
 
-PLAIN = (CASES / "toy_inv.spice").read_text()
+PLAIN  = (CASES / "toy_inv.spice").read_text()
+BEFORE = ("*.PININFO A:I Y:O VDD:B VSS:B\n.SUBCKT toy_inv A Y VDD VSS\n"
+          "MN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n\n"
+          "MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n\n.ENDS\n")
 
 SCHEMATIC_FAULTS = {
     "no pininfo": (
@@ -311,10 +314,16 @@ SCHEMATIC_FAULTS = {
         PLAIN.replace("A:I", "A"), r"toy_inv: unreadable \*\.PININFO entry 'A'"),
     "port twice": (
         PLAIN.replace("Y:O", "A:O"), r"toy_inv: port A appears twice"),
+    "port twice with every port listed": (
+        BEFORE.replace("VSS:B", "VSS:B A:O"), r"toy_inv: port A appears twice"),
+    "unknown direction before the subcircuit": (
+        BEFORE.replace("A:I", "A:X"), r"toy_inv: unreadable \*\.PININFO entry 'A:X'"),
     "pininfo short of a terminal": (
-        PLAIN.replace(" VSS:B", ""), r"toy_inv: \*\.PININFO ports A Y VDD differ from \.SUBCKT terminals"),
+        PLAIN.replace(" VSS:B", ""), r"toy_inv: \*\.PININFO of .* does not list the ports A Y VDD VSS"),
     "no subcircuit of the cell": (
-        PLAIN.replace(".SUBCKT toy_inv", ".SUBCKT nocell"), r"toy_inv: schematic .* has no \.SUBCKT toy_inv"),
+        PLAIN.replace(".SUBCKT toy_inv", ".SUBCKT nocell"), r"toy_inv: schematic .* has no \.subckt toy_inv"),
+    "device of another model": (
+        BEFORE.replace("sg13_lv_pmos", "sg13_hv_pmos"), r"toy_inv: .*toy_inv\.spice:4: not a sg13_lv MOS device"),
 }
 
 

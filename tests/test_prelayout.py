@@ -71,3 +71,53 @@ def test_unknown_corner_fails():
 
 def test_first_cell_divides_at_both_corners():
     assert prelayout.main(["pexdiv_tspc_div2_1", "--frequency", "2"]) == 0
+
+
+# ----------------------------------------------------------------------------
+# Hold probe
+# ----------------------------------------------------------------------------
+
+def hold(stored, final, leave, supply=1.08):
+    return {"stored": stored, "final": final, "leave": leave, "supply": supply}
+
+
+def test_held_state_reports_the_window():
+    retention, held = prelayout.judge_hold(hold(0.001, 0.002, None), 0.01)
+    assert held and retention == pytest.approx(prelayout.WINDOW_US - 0.02)
+
+
+def test_lost_state_reports_the_crossing():
+    retention, held = prelayout.judge_hold(hold(1.07, 0.0, 0.51e-6), 0.01)
+    assert not held and retention == pytest.approx(0.50)
+
+
+def test_drift_without_crossing_fails_just_past_the_valid_band():
+    band = prelayout.VALID * 1.08
+    prelayout.judge_hold(hold(0.0, band - 0.001, None), 0.01)
+    with pytest.raises(SimulationError, match="without crossing"):
+        prelayout.judge_hold(hold(0.0, band + 0.001, None), 0.01)
+    with pytest.raises(SimulationError, match="without crossing"):
+        prelayout.judge_hold(hold(1.08, 1.08 - band - 0.001, None), 0.01)
+
+
+def test_unsettled_output_at_the_stop_fails():
+    with pytest.raises(SimulationError, match="not at a rail"):
+        prelayout.judge_hold(hold(0.54, 0.54, None), 0.01)
+
+
+def test_may_fail_measurement_reads_as_missing_value():
+    text = (" .measure tran leave when v(q)=6.6e-01 cross=1 from=10.0n failed!\n"
+            "stored = 1e-3\n")
+    figures = read_figures(text, ["leave", "stored"], may_fail=["leave"])
+    assert figures == {"leave": None, "stored": 1e-3}
+    with pytest.raises(SimulationError, match="leave failed"):
+        read_figures(text, ["leave", "stored"])
+
+
+def test_hold_deck_stops_the_clock_at_the_named_level():
+    low, stop = prelayout.hold_deck("pexdiv_tspc_div2_1", "fast_1p32V_125C", 8, "low")
+    high, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "fast_1p32V_125C", 8, "high")
+    assert stop == pytest.approx(0.009)
+    assert "mos_ff" in low and ".temp 125" in low
+    assert low.split("PWL(")[1].split(")")[0].endswith("{vdd} 8.525n 0")
+    assert high.split("PWL(")[1].split(")")[0].endswith("8.025n {vdd}")
