@@ -42,12 +42,12 @@ $(PYTHON): requirements.txt
 gds: $(GDS)
 
 build/gds/%.gds: layout/%.toml schematic/%.spice tech/sg13g2_rules.toml pexdiv/layout.py | $(PYTHON)
-	$(PYTHON) -m pexdiv.layout $*
+	$(TIMED) gds $(PYTHON) -m pexdiv.layout $*
 
 lef: $(LEF)
 
 build/lef/%.lef: build/gds/%.gds pexdiv/lef.py | $(PYTHON)
-	$(PYTHON) -m pexdiv.lef $*
+	$(TIMED) lef $(PYTHON) -m pexdiv.lef $*
 
 # Committed views against the ones built from source
 check: library

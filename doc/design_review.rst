@@ -122,19 +122,19 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - A divide-by-2 recovers its period from either state, so a count that flipped during the stop still looks correct after the restart.
      - high
      - The hold bench requires Q to keep a valid, unchanged level for the whole stop and the first edges after the restart to continue the expected sequence. It repeats the stop for every count state and both clock levels and reports the shortest retention.
-     - Not covered yet; issue 3. The rule stands in the reason of the pending row plan:bench:counting.
+     - Not covered yet; issue 3. The rule stands in the reason of the pending row plan:bench:counting. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, where each stop level has one stored state that is lost far sooner than the other.
    * - C2
      - Retention and the minimum rate are judged only at mos_ss, 1.08 V and 125 °C.
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time ends.
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, which the project does not change itself.
-     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner.
+     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.51 µs at that corner against 14.63 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
      - high
      - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. Still to build is a stated maximum load on each output, applied in every count, margin and minimum_period run and written to Liberty as max_capacitance (issues 3 and 4).
-     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS. The load rule is not covered yet (issues 3 and 4).
+     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, and the load probe of section 4 shows the state node dividing with 200 fF on Q while Q itself no longer swings. The load rule is not covered yet (issues 3 and 4).
    * - C4
      - Synthesis can map static registers onto a dynamic flip-flop.
      - A dynamic cell whose Liberty reads as an ordinary ff is a legal choice for any register that synthesis maps.
@@ -148,7 +148,50 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - The largest working clock slew is found at every corner including a fast one, and the smallest of them, less a stated margin, is written as max_transition in every Liberty file.
      - Not covered yet; issue 4.
 
-4. How rows are closed
+4. Probe runs on the first cell
+-------------------------------
+
+Two probes ran on the schematic of pexdiv_tspc_div2_1 before layout, with the kit's models and 5 fF on Q unless a load is named. They show the cases C1 to C3 for this cell. They are no part of sign-off, and the benches of issue 3 replace them on the extracted netlist.
+
+The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs and reports when Q first crosses half the supply. The table below lists its result at the three hot corners of the probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock stopped
+     - Q stored
+     - Retention
+   * - mos_ss, 1.08 V, 125 °C
+     - low
+     - low, high
+     - more than 19.9 µs, 19.21 µs
+   * - mos_ss, 1.08 V, 125 °C
+     - high
+     - low, high
+     - 14.63 µs, more than 19.9 µs
+   * - mos_tt, 1.20 V, 125 °C
+     - low
+     - low, high
+     - more than 19.9 µs, 3.62 µs
+   * - mos_tt, 1.20 V, 125 °C
+     - high
+     - low, high
+     - 2.86 µs, more than 19.9 µs
+   * - mos_ff, 1.32 V, 125 °C
+     - low
+     - low, high
+     - more than 19.9 µs, 0.66 µs
+   * - mos_ff, 1.32 V, 125 °C
+     - high
+     - low, high
+     - 0.51 µs, more than 19.9 µs
+
+With the clock stopped low the state node S floats, and a low S leaks high. With the clock stopped high after a high S has been written, X is held low, the precharge node Y floats low, and when Y leaks high it discharges S.
+
+The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz and no longer reaches half the supply at 1.5 GHz. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
+
+5. How rows are closed
 ----------------------
 
 A row changes to covered only when the named test or ``signoff run`` check has passed on the landing that closes it. The change to the row names that run.

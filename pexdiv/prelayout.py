@@ -20,7 +20,7 @@ WINDOW_US = 20
 VALID     = 0.1
 
 
-def deck(cell, corner, frequency_ghz):
+def deck(cell, corner, frequency_ghz, load_ff=LOAD_FF):
     period = 1 / frequency_ghz
     lines = [f"* {cell} divide-by-2 check at {corner}, {frequency_ghz} GHz",
              *corner_lines(corner),
@@ -29,7 +29,7 @@ def deck(cell, corner, frequency_ghz):
              "VDD vdd 0 {vdd}",
              "VCLK clk 0 PULSE(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period})",
              f"XDUT clk q vdd 0 {cell}",
-             f"CLOAD q 0 {LOAD_FF}f",
+             f"CLOAD q 0 {load_ff}f",
              f".tran 1p {period * (2 * (FIRST + EDGES) + 4):.4f}n"]
     for number in range(FIRST, FIRST + EDGES):
         lines.append(f".measure tran rise{number} WHEN v(q)={{vdd/2}} RISE={number}")
@@ -114,6 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pexdiv.prelayout")
     parser.add_argument("cell")
     parser.add_argument("--frequency", type=float, default=2.0, help="clock in GHz")
+    parser.add_argument("--load", type=float, default=LOAD_FF, help="load on Q in fF")
     parser.add_argument("--hold", action="store_true", help="probe retention at the hot corners")
     args = parser.parse_args(argv)
     if args.hold:
@@ -128,12 +129,12 @@ def main(argv=None):
     for corner in CORNERS:
         folder = ROOT / "build" / "prelayout" / args.cell / corner
         try:
-            figures = run(deck(args.cell, corner, args.frequency), folder, names)
+            figures = run(deck(args.cell, corner, args.frequency, args.load), folder, names)
             ratios = judge(figures, args.frequency)
-            print(f"{args.cell} {corner} {args.frequency} GHz: divides by 2 "
+            print(f"{args.cell} {corner} {args.frequency} GHz, {args.load:g} fF: divides by 2 "
                   f"({min(ratios):.3f} to {max(ratios):.3f})")
         except SimulationError as error:
-            print(f"{args.cell} {corner} {args.frequency} GHz: {error}", file=sys.stderr)
+            print(f"{args.cell} {corner} {args.frequency} GHz, {args.load:g} fF: {error}", file=sys.stderr)
             failed = True
     return 1 if failed else 0
 
