@@ -11,7 +11,7 @@ TIMED     := scripts/timed
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all library gds lef check prelayout hold-probe rules signoff test unit clean
+.PHONY: all library gds lef check extracted prelayout hold-probe rules signoff test unit clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -59,9 +59,16 @@ check: library
 rules: | $(PYTHON)
 	$(PYTHON) tech/measure_kit.py --pdk-root $(PDK_ROOT) --out tech/sg13g2_rules.toml
 
-# Retention of each stored state at the hot corners, on the schematic
-hold-probe: | $(PYTHON)
-	for cell in $(CELLS); do $(PYTHON) -m pexdiv.prelayout $$cell --hold || exit 1; done
+# Netlists with parasitics, as signoff simulates them
+extracted: library
+	signoff extract signoff/pexdiv.toml $(CELLS)
+
+# Retention of each stored state at the hot corners, before and after layout
+hold-probe: extracted
+	for cell in $(CELLS); do \
+	  $(PYTHON) -m pexdiv.prelayout $$cell --hold || exit 1; \
+	  $(PYTHON) -m pexdiv.prelayout $$cell --hold --netlist $(CURDIR)/build/extracted/$$cell.spice || exit 1; \
+	done
 
 prelayout: | $(PYTHON)
 	for cell in $(CELLS); do $(TIMED) prelayout $(PYTHON) -m pexdiv.prelayout $$cell || exit 1; done
@@ -77,4 +84,4 @@ signoff: library
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/prelayout build/drc
+	rm -rf build/gds build/lef build/signoff build/prelayout build/extracted build/drc

@@ -128,7 +128,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time ends.
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, which the project does not change itself.
-     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.51 µs at that corner against 14.63 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
+     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.46 µs at that corner after extraction against 13.73 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
@@ -151,45 +151,45 @@ The second review of the plan (issue 7) found five further cases. The table belo
 4. Probe runs on the first cell
 -------------------------------
 
-Two probes ran on the schematic of pexdiv_tspc_div2_1 before layout, with the kit's models and 5 fF on Q unless a load is named. They show the cases C1 to C3 for this cell. They are no part of sign-off, and the benches of issue 3 replace them on the extracted netlist.
+Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 5 fF on Q unless a load is named, on the schematic and on the netlist that ``signoff extract`` writes. They show the cases C1 to C3 for this cell. They are no part of sign-off, and the benches of issue 3 replace them.
 
-The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs and reports when Q first crosses half the supply. The table below lists its result at the three hot corners of the probe.
+The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs and reports when Q first crosses half the supply. The table below lists its result at the three hot corners of the probe, with the two stored levels of Q in the order low, high.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Clock stopped
-     - Q stored
-     - Retention
+     - Schematic
+     - Extracted
    * - mos_ss, 1.08 V, 125 °C
      - low
-     - low, high
      - more than 19.9 µs, 19.21 µs
+     - more than 19.9 µs, 17.31 µs
    * - mos_ss, 1.08 V, 125 °C
      - high
-     - low, high
      - 14.63 µs, more than 19.9 µs
+     - 13.73 µs, more than 19.9 µs
    * - mos_tt, 1.20 V, 125 °C
      - low
-     - low, high
      - more than 19.9 µs, 3.62 µs
+     - more than 19.9 µs, 3.20 µs
    * - mos_tt, 1.20 V, 125 °C
      - high
-     - low, high
      - 2.86 µs, more than 19.9 µs
+     - 2.60 µs, more than 19.9 µs
    * - mos_ff, 1.32 V, 125 °C
      - low
-     - low, high
      - more than 19.9 µs, 0.66 µs
+     - more than 19.9 µs, 0.57 µs
    * - mos_ff, 1.32 V, 125 °C
      - high
-     - low, high
      - 0.51 µs, more than 19.9 µs
+     - 0.46 µs, more than 19.9 µs
 
 With the clock stopped low the state node S floats, and a low S leaks high. With the clock stopped high after a high S has been written, X is held low, the precharge node Y floats low, and when Y leaks high it discharges S.
 
-The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz and no longer reaches half the supply at 1.5 GHz. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
+The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``, on the schematic) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz and no longer reaches half the supply at 1.5 GHz. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
 
 5. How rows are closed
 ----------------------

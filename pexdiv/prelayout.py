@@ -7,6 +7,7 @@ import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from pexdiv.ngspice import CORNERS, HOT_CORNERS, SimulationError, corner_lines, run
 from pexdiv.rules import ROOT
@@ -20,11 +21,20 @@ WINDOW_US = 20
 VALID     = 0.1
 
 
-def deck(cell, corner, frequency_ghz, load_ff=LOAD_FF):
+def netlist_path(cell, netlist=None):
+    return netlist or ROOT / "schematic" / f"{cell}.spice"
+
+
+def run_folder(cell, netlist, name):
+    source = Path(netlist).parent.name if netlist else "schematic"
+    return ROOT / "build" / "prelayout" / cell / f"{source}_{name}"
+
+
+def deck(cell, corner, frequency_ghz, load_ff=LOAD_FF, netlist=None):
     period = 1 / frequency_ghz
     lines = [f"* {cell} divide-by-2 check at {corner}, {frequency_ghz} GHz",
              *corner_lines(corner),
-             f".include {ROOT / 'schematic' / (cell + '.spice')}",
+             f".include {netlist_path(cell, netlist)}",
              f".param period={period}n edge={EDGE_PS}p",
              "VDD vdd 0 {vdd}",
              "VCLK clk 0 PULSE(0 {vdd} 0.1n {edge} {edge} {period/2-edge} {period})",
@@ -54,7 +64,7 @@ def judge(figures, frequency_ghz):
 # low for the window. An even and an odd edge count leave the two states, so
 # each stored level is tried at each stop level.
 
-def hold_deck(cell, corner, edges, level):
+def hold_deck(cell, corner, edges, level, netlist=None):
     clock = ["0 0"]
     for edge in range(edges):
         start = 1.0 + edge
@@ -65,7 +75,7 @@ def hold_deck(cell, corner, edges, level):
     return "\n".join([
         f"* {cell} hold probe at {corner}, {edges} edges, clock stopped {level}",
         *corner_lines(corner),
-        f".include {ROOT / 'schematic' / (cell + '.spice')}",
+        f".include {netlist_path(cell, netlist)}",
         "VDD vdd 0 {vdd}",
         f"VCLK clk 0 PWL({' '.join(clock)})",
         f"XDUT clk q vdd 0 {cell}",
@@ -90,14 +100,14 @@ def judge_hold(figures, stop_us):
     return WINDOW_US - 0.01 - stop_us, True
 
 
-def hold_probe(cell):
+def hold_probe(cell, netlist=None):
     cases = [(corner, edges, level) for corner in HOT_CORNERS for level in ("low", "high")
              for edges in (8, 9)]
 
     def one(case):
         corner, edges, level = case
-        text, stop_us = hold_deck(cell, corner, edges, level)
-        folder = ROOT / "build" / "prelayout" / cell / f"hold_{corner}_{level}_{edges}"
+        text, stop_us = hold_deck(cell, corner, edges, level, netlist)
+        folder = run_folder(cell, netlist, f"hold_{corner}_{level}_{edges}")
         figures = run(text, folder, ["stored", "final", "leave", "supply"], may_fail=["leave"])
         return figures, judge_hold(figures, stop_us)
 
@@ -116,10 +126,11 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=2.0, help="clock in GHz")
     parser.add_argument("--load", type=float, default=LOAD_FF, help="load on Q in fF")
     parser.add_argument("--hold", action="store_true", help="probe retention at the hot corners")
+    parser.add_argument("--netlist", help="netlist to simulate in place of the schematic")
     args = parser.parse_args(argv)
     if args.hold:
         try:
-            hold_probe(args.cell)
+            hold_probe(args.cell, args.netlist)
         except SimulationError as error:
             print(f"{args.cell} hold probe: {error}", file=sys.stderr)
             return 1
@@ -127,9 +138,10 @@ def main(argv=None):
     names = [f"rise{number}" for number in range(FIRST, FIRST + EDGES)]
     failed = False
     for corner in CORNERS:
-        folder = ROOT / "build" / "prelayout" / args.cell / corner
+        folder = run_folder(args.cell, args.netlist, f"{args.frequency:g}GHz_{corner}")
         try:
-            figures = run(deck(args.cell, corner, args.frequency, args.load), folder, names)
+            text = deck(args.cell, corner, args.frequency, args.load, args.netlist)
+            figures = run(text, folder, names)
             ratios = judge(figures, args.frequency)
             print(f"{args.cell} {corner} {args.frequency} GHz, {args.load:g} fF: divides by 2 "
                   f"({min(ratios):.3f} to {max(ratios):.3f})")

@@ -121,3 +121,12 @@ def test_hold_deck_stops_the_clock_at_the_named_level():
     assert "mos_ff" in low and ".temp 125" in low
     assert low.split("PWL(")[1].split(")")[0].endswith("{vdd} 8.525n 0")
     assert high.split("PWL(")[1].split(")")[0].endswith("8.025n {vdd}")
+
+
+def test_extracted_runs_keep_their_own_folders():
+    schematic = prelayout.run_folder("pexdiv_tspc_div2_1", None, "hold")
+    extracted = prelayout.run_folder("pexdiv_tspc_div2_1", "/x/extracted/pexdiv_tspc_div2_1.spice", "hold")
+    assert schematic.name == "schematic_hold" and extracted.name == "extracted_hold"
+    text, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "slow_1p08V_125C", 9, "low",
+                                  "/x/extracted/pexdiv_tspc_div2_1.spice")
+    assert ".include /x/extracted/pexdiv_tspc_div2_1.spice" in text

@@ -12,7 +12,18 @@ The library holds one cell so far. It is drawn by the project's own layout write
 
 The kit's sg13g2_dfrbp_1, which the library's counters replace, is 29 sites wide with 52.6 um². The area of the Pexdiv cell is the figure `pexdiv_tspc_div2_1.area_um2` of `make` on this revision.
 
-pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with an output inverter, so a load on Q stays out of its feedback loop. It has no reset and is dynamic: while CLK is low, its state node floats. The schematic is schematic/pexdiv_tspc_div2_1.spice.
+pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with an output inverter, so a load on Q stays out of its feedback loop. It has no reset and is dynamic, so a stopped clock leaves one internal node floating. The schematic is schematic/pexdiv_tspc_div2_1.spice.
+
+The division check of `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist build/extracted/pexdiv_tspc_div2_1.spice` clocks the extracted netlist with 25 ps edges and 5 fF on Q. The table below gives its result on this revision.
+
+| Clock | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| 2 GHz | divides by 2 | divides by 2 |
+| 4 GHz | divides by 2 | divides by 2 |
+| 6 GHz | divides by 2 | fails |
+| 8 GHz | divides by 2 | fails |
+
+These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. Retention with a stopped clock is in doc/design_review.rst, section 4.
 
 ## 2. Set-up
 
@@ -54,6 +65,8 @@ The make targets are listed below.
 | `gds`, `lef`, `library` | build/gds and build/lef for every cell in layout/ |
 | `check` | committed LEF against the built LEF |
 | `prelayout` | each schematic clocked at 2 GHz at both corners, with its output periods checked |
+| `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
+| `hold-probe` | retention of each stored state with the clock stopped, at three hot corners, on the schematic and the extracted netlist |
 | `rules` | the rule table regenerated from the kit |
 | `signoff` | `signoff run` on the built library |
 | `unit` | the unit tests |
