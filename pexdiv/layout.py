@@ -4,14 +4,13 @@
 
 import argparse
 import math
-import os
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+from pexdiv.files import replace_file
 from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
 
@@ -168,7 +167,6 @@ class Cell:
         return placed
 
     def terminal_net(self, placed, strip, x):
-        row = strip[0]
         gates = sorted((v for v in placed.values() if v[3] == strip), key=lambda v: v[1])
         for device, gate, side, _ in gates:
             half = device.length / 2
@@ -356,17 +354,7 @@ def write_layout(cell_name, description_path, schematic_path, out_path, rules):
         raise LayoutError(str(error)) from None
     layout = draw(Cell(description, schematic, rules, str(description_path)), rules)
 
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(suffix=".gds", dir=out_path.parent)
-    os.close(handle)
-    try:
-        layout.write(temporary)
-        os.replace(temporary, out_path)
-    finally:
-        if os.path.exists(temporary):
-            os.remove(temporary)
-    return out_path
+    return replace_file(out_path, layout.write)
 
 
 # ----------------------------------------------------------------------------

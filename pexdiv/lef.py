@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
+from pexdiv.files import replace_text
 from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
 
@@ -170,20 +169,7 @@ def build_lef(cell, gds_path, schematic_path, rules):
 
 def write_lef(cell, gds_path, schematic_path, out_path, rules):
     text = build_lef(cell, gds_path, schematic_path, rules)
-    out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-
-    # mkstemp creates the file readable by its owner only, so the usual
-    # permissions are set before the rename puts it in place.
-    handle, temporary = tempfile.mkstemp(dir=out_path.parent, prefix=f".{out_path.name}.")
-    try:
-        os.chmod(temporary, 0o644)
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, out_path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    replace_text(out_path, text)
     return text
 
 

@@ -8,7 +8,6 @@ import math
 import os
 import re
 import sys
-import tempfile
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
@@ -19,6 +18,7 @@ import klayout.db as db
 # the path for the schema in pexdiv.rules.
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from pexdiv.files import replace_text  # noqa: E402
 from pexdiv.rules import LAYER_NAMES, RULE_NAMES, TEMPLATE_KEYS  # noqa: E402
 
 KIT = "ihp-sg13g2"
@@ -405,17 +405,9 @@ def build(pdk_root, report=print):
 
 
 def write(path, text):
-    path = Path(path)
-    temporary = None
     try:
-        options = dict(dir=path.parent, prefix=path.name, suffix=".tmp", delete=False)
-        with tempfile.NamedTemporaryFile("w", **options) as handle:
-            temporary = Path(handle.name)
-            handle.write(text)
-        os.replace(temporary, path)
+        replace_text(path, text)
     except OSError as error:
-        if temporary:
-            temporary.unlink(missing_ok=True)
         raise MeasureError(f"{path}: cannot be written ({error})") from None
 
 
