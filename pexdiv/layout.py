@@ -148,6 +148,9 @@ class Cell:
         missing = sorted(set(self.schematic.devices) - set(placed))
         if missing:
             self.fail(f"devices {', '.join(missing)} are not placed")
+        for index, strip in enumerate(strips):
+            if not any(v[3] == strip for v in placed.values()):
+                self.fail(f"strip {index + 1} holds no device")
 
         # spacing and shared diffusion, row by row
         space = self.rules["Gat.b"]

@@ -319,6 +319,8 @@ FAULTS = {
         r"devices MP2 and MP1 share diffusion but touch on nets N1 and VDD"),
     "source on neither side": (
         setting("device", "source", "up", name="MN1"), r"device MN1 has source 'up', not left or right"),
+    "strip without a device": (
+        adding("strip", {"row": "n", "left": 0.10, "right": 0.40}), r"strip 5 holds no device"),
     "device off its strip": (
         setting("device", "x", 2.4, name="MN3"), r"device MN3 at x = 2\.4 lies on no strip of row n"),
 
