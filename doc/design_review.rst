@@ -125,7 +125,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Not covered yet; issue 3. The rule stands in the reason of the pending row plan:bench:counting. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, where each stop level has one stored state that is lost far sooner than the other.
    * - C2
      - Retention and the minimum rate are judged only at mos_ss, 1.08 V and 125 °C.
-     - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time ends.
+     - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, which the project does not change itself.
      - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.46 µs at that corner after extraction against 13.73 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
