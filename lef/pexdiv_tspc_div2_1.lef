@@ -14,7 +14,7 @@ MACRO pexdiv_tspc_div2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 0.8 0.61 1.2 ;
+        RECT 0.3 0.8 0.61 1.2 ;
     END
   END CLK
   PIN Q
@@ -23,7 +23,7 @@ MACRO pexdiv_tspc_div2_1
     PORT
       LAYER Metal1 ;
         RECT 3.96 0.73 4.12 3.02 ;
-        RECT 3.735 1.6 3.96 1.9 ;
+        RECT 3.675 1.6 3.96 1.9 ;
     END
   END Q
   PIN VDD

@@ -164,7 +164,7 @@ def test_labels_sit_on_their_pin_boxes(drawn):
         assert any(left <= x <= right and bottom <= y <= top
                    for left, bottom, right, top in pins), name
     assert (0, -220, 4320, 220) in pins and (0, 3560, 4320, 4000) in pins
-    assert (350, 800, 610, 1200) in pins and (3735, 1600, 4120, 1900) in pins
+    assert (300, 800, 610, 1200) in pins and (3675, 1600, 4120, 1900) in pins
 
 
 def test_every_drawn_layer_has_shapes(drawn):
