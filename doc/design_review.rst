@@ -128,7 +128,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, which the project does not change itself.
-     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.46 µs at that corner after extraction against 13.73 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
+     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.46 µs at that corner after extraction against 13.74 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
@@ -165,11 +165,11 @@ The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising 
    * - mos_ss, 1.08 V, 125 °C
      - low
      - more than 19.9 µs, 19.21 µs
-     - more than 19.9 µs, 17.31 µs
+     - more than 19.9 µs, 17.32 µs
    * - mos_ss, 1.08 V, 125 °C
      - high
      - 14.63 µs, more than 19.9 µs
-     - 13.73 µs, more than 19.9 µs
+     - 13.74 µs, more than 19.9 µs
    * - mos_tt, 1.20 V, 125 °C
      - low
      - more than 19.9 µs, 3.62 µs
