@@ -134,7 +134,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
      - high
      - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. Still to build is a stated maximum load on each output, applied in every count, margin and minimum_period run and written to Liberty as max_capacitance (issues 3 and 4).
-     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, and the load probe of section 4 shows the state node dividing with 200 fF on Q while Q itself no longer swings. The load rule is not covered yet (issues 3 and 4).
+     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, and the load probe of section 4 shows the state node dividing with 200 fF on Q while Q itself misses edges. The load rule is not covered yet (issues 3 and 4).
    * - C4
      - Synthesis can map static registers onto a dynamic flip-flop.
      - A dynamic cell whose Liberty reads as an ordinary ff is a legal choice for any register that synthesis maps.
@@ -189,7 +189,7 @@ The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising 
 
 With the clock stopped low the state node S floats, and a low S leaks high. With the clock stopped high after a high S has been written, X is held low, the precharge node Y floats low, and when Y leaks high it discharges S.
 
-The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``, on the schematic) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz and no longer reaches half the supply at 1.5 GHz. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
+The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``, on the schematic) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz, and at 1.5 GHz it misses crossings of half the supply within the twelve output edges that the check measures. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
 
 5. How rows are closed
 ----------------------

@@ -15,7 +15,7 @@ CORNERS = {
 
 # Hot corners for leakage probes only; the library is not characterised there
 HOT_CORNERS = {
-    "slow_1p08V_125C": {"models": "mos_ss", "vdd": 1.08, "temp": 125},
+    "slow_1p08V_125C": CORNERS["slow_1p08V_125C"],
     "typ_1p20V_125C":  {"models": "mos_tt", "vdd": 1.20, "temp": 125},
     "fast_1p32V_125C": {"models": "mos_ff", "vdd": 1.32, "temp": 125},
 }
@@ -86,10 +86,15 @@ def run(deck, folder, names, may_fail=()):
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    # a measurement that may fail reports itself as an error line; nothing else may
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if line.startswith("Error") and
-              not any(re.match(rf"Error: measure\s+{name}\s", line) for name in may_fail)]
-    if result.returncode != 0 or errors:
+    text = result.stdout + "\n" + result.stderr
+    if result.returncode != 0 or simulator_errors(text, names):
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
-    return read_figures(result.stdout + "\n" + result.stderr, names, may_fail)
+    return read_figures(text, names, may_fail)
+
+
+def simulator_errors(text, names):
+    # A measurement that finds no crossing prints an error line of its own; it is
+    # judged by read_figures as a failed figure, not as a failed simulation.
+    return [line for line in text.splitlines()
+            if line.startswith("Error") and
+            not any(re.match(rf"Error: measure\s+{name}\s", line) for name in names)]

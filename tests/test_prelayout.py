@@ -130,3 +130,13 @@ def test_extracted_runs_keep_their_own_folders():
     text, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "slow_1p08V_125C", 9, "low",
                                   "/x/extracted/pexdiv_tspc_div2_1.spice")
     assert ".include /x/extracted/pexdiv_tspc_div2_1.spice" in text
+
+
+def test_measurement_errors_are_no_simulator_errors():
+    from pexdiv.ngspice import simulator_errors
+    text = ("Error: measure  rise4  when(WHEN) : out of interval\n"
+            "Error: measure  other  when(WHEN) : out of interval\n"
+            "Error: singular matrix\n")
+    assert simulator_errors(text, ["rise4"]) == ["Error: measure  other  when(WHEN) : out of interval",
+                                                 "Error: singular matrix"]
+    assert simulator_errors("Error: measure  rise4  x\n", ["rise4"]) == []
