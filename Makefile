@@ -63,7 +63,7 @@ rules: | $(PYTHON)
 extracted: library
 	signoff extract signoff/pexdiv.toml $(CELLS)
 
-# Retention of each stored state at the hot corners, before and after layout
+# Retention of each stored state at every corner and load, before and after layout
 hold-probe: extracted
 	for cell in $(CELLS); do \
 	  $(PYTHON) -m pexdiv.prelayout $$cell --hold || exit 1; \

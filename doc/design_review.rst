@@ -6,7 +6,7 @@ Design review of the Pexdiv plan
 1. Scope
 --------
 
-This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 is the first cell and the template, which this edition of the table describes. Issue 3 brings the ring bench source and the counting benches, and issue 4 the characteriser and Liberty. Issue 5 brings the cell synthesiser with the Euler and CP-SAT placers, the z3 router, the placement checker and the fault placer_spacing. Issue 7 is the second review of the plan. A finding that needs an issue not filed yet says "not covered yet; a later issue".
+This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. This edition of the table describes the project after issue 9. Issue 10 brings the ring bench source and the counting benches, issue 11 the characteriser and Liberty, issue 5 the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
 
 2. Findings R1 to R13
 ---------------------
@@ -28,19 +28,19 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - At slow_1p08V_125C a ring slowed towards fmin has edges near 1 µs, so the cell fails on the slow edge near 1 MHz and fmin describes the buffer.
      - high
      - The ring drives every cell through a squaring chain that keeps the CLK edge within 20 % of the top-speed edge, and the fmin bench prints that edge. A hold bench measures retention with the clock stopped, and fmin is bracketed from it.
-     - Not covered yet; issue 3.
+     - Not covered yet; issue 10.
    * - R2
      - The low-rate bound was set against the wrong clock.
      - The old row accepted any fmin up to 360 MHz, although a stopped counter and the last ripple stage behind the slowest ring hold a level for 0.5 µs or more.
      - high
      - A retention row of at least 1 µs at the slow corner, with the clock stopped high and then low. fmin stays a reported figure with its below-fmin failure row.
-     - Not covered yet; issue 3.
+     - Not covered yet; issue 10.
    * - R3
      - A 64-cycle window could not judge a prescaler.
      - 64 input cycles hold 21 or 22 periods of a divide-by-3, and a slip to divide-by-2 gives 22 edges as well.
      - high
      - A 60-cycle window started at the first output rising edge after settling, in which every output period equals M input periods, at both levels of MC.
-     - Not covered yet; issue 3.
+     - Not covered yet; issue 10.
    * - R4
      - Three of the four planted faults would crash or slip through.
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
@@ -70,37 +70,37 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - With the ring buffer's 25 ps edge no full-swing pulse exists above about 12 GHz at typ and 8 GHz at slow, so the fastest cells tie at the ceiling or get a clipped pulse.
      - medium
      - Specification rows use only the ring's reach. The study reports a cell that counts at the ceiling as above it, and a request past the ceiling fails with a message and a test.
-     - Not covered yet; issue 4.
+     - Not covered yet; issue 11.
    * - R9
      - The counter width was typed before it was measured.
      - W changes at 256 cycles (1.28 GHz), which lies between the 1.2 GHz floor and the 1.55 GHz planning estimate, so the counters may need 8 or 9 bits.
      - medium
      - A make step runs the ring at typ before any block is built, and the counters' Verilog is generated from the W it gives, with a test against the ring bench and tests on each side of 256 cycles.
-     - Not covered yet; issue 3.
+     - Not covered yet; issue 10.
    * - R10
      - CI missed 60 minutes on 2 cores.
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
      - high
      - The budget is kept in core-minutes against 2 cores. The 1 % searches run once, in characterisation, benches use four ring settings, fault builds remake one cell, the tile flow runs from the committed views, and every step is timed with two cores pinned.
-     - Partly. .ci/run prints the wall time of each step. The characterisation part is not covered yet (issue 4), and the two-core measurement is recorded in doc/study.rst from issue 4 on.
+     - Partly. .ci/run prints the wall time of each step. The characterisation part is not covered yet (issue 11), and the two-core measurement is recorded in doc/study.rst from issues 10 and 11 on.
    * - R11
      - Clock-pin limits were taken under the wrong conditions.
      - A 50 % duty search gives both phases the worse limit, so a 30 % short pulse on the better phase disturbs nothing, and clocks repaired against the typical Liberty can exceed max_transition at slow by 1.5 times.
      - medium
      - Each pulse width is searched on its own, and the tile and study flows are timed at the slow corner too.
-     - Not covered yet; issue 4.
+     - Not covered yet; issue 11.
    * - R12
      - The energy cross-check was off by two on a correct cell.
      - Summing C·VDD² over every node of a correct divide-by-2, CLK included, gives the factor of 2 that the check must catch.
      - medium
      - Each node is weighted by its transitions per input cycle, the CLK pin is left out, the tolerance is 1.3, and the check is tested with a doubled load and with halved activity.
-     - Not covered yet; issue 3.
+     - Not covered yet; issue 10.
    * - R13
      - The central cells were not kept first.
      - A tile holding every cell from the start lets one unroutable rest-of-core cell fail the routed check for the central cells too.
      - medium
      - The configuration's cell list and the tile start with the central cells, and a cell joins both once it is drawn.
-     - signoff/pexdiv.toml, whose cell list holds only the drawn central cell pexdiv_tspc_div2_1. The routed tile is not built yet (a later issue).
+     - signoff/pexdiv.toml, whose cell list holds only the drawn central cell pexdiv_tspc_div2_1. The routed tile is not built yet (issue 12).
 
 3. Cases from the second review
 -------------------------------
@@ -122,76 +122,148 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - A divide-by-2 recovers its period from either state, so a count that flipped during the stop still looks correct after the restart.
      - high
      - The hold bench requires Q to keep a valid, unchanged level for the whole stop and the first edges after the restart to continue the expected sequence. It repeats the stop for every count state and both clock levels and reports the shortest retention.
-     - Not covered yet; issue 3. The rule stands in the reason of the pending row plan:bench:counting. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, where each stop level has one stored state that is lost far sooner than the other.
+     - Not covered yet; issue 10. The rule stands in the reason of the pending row plan:bench:counting. The hold probe of section 5 tries every stored state at both clock levels and fails when one state goes untried, but it judges Q alone and does not restart the clock.
    * - C2
      - Retention and the minimum rate are judged only at mos_ss, 1.08 V and 125 °C.
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
-     - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, which the project does not change itself.
-     - Open. The row plan:bench:counting names it, and the specification's limits have to add the corner. The hold probe of section 4 shows the case for pexdiv_tspc_div2_1, which holds a state for 0.46 µs at that corner after extraction against 13.74 µs at slow_1p08V_125C, so the corner will also need a keeper on the floating nodes or another topology.
+     - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, where the retention and below-fmin rows are judged as well. pexdiv_tspc_div2_1 is redesigned with 0.22 µm gates on MP3 and MP4, which leak most at that corner.
+     - Partly. The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 5 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench, which is not covered yet (issue 10).
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
      - high
-     - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. Still to build is a stated maximum load on each output, applied in every count, margin and minimum_period run and written to Liberty as max_capacitance (issues 3 and 4).
-     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, and the load probe of section 4 shows the state node dividing with 200 fF on Q while Q itself misses edges. The load rule is not covered yet (issues 3 and 4).
+     - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. The locked counting rows carry the stated maximum load (20 fF for a drive of 1, 40 fF for a drive of 2) as the deck parameter cload, and Liberty writes it as max_capacitance.
+     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, the locked rows carry cload since issue 9, and the division and hold probes of section 5 run with 20 fF on Q. The benches that read cload are not covered yet (issue 10), nor is max_capacitance (issue 11).
    * - C4
      - Synthesis can map static registers onto a dynamic flip-flop.
      - A dynamic cell whose Liberty reads as an ordinary ff is a legal choice for any register that synthesis maps.
      - high
      - The Liberty writer marks every dynamic cell dont_use, and the counter comparison lifts the mark explicitly.
-     - Not covered yet; issue 4.
+     - Not covered yet; issue 11.
    * - C5
      - The clock max_transition is taken at the slow corner, where a TSPC stage tolerates slow edges best, and at the point of failure.
      - A clock slew that still divides at slow can fail at a faster corner, and the limit leaves no margin at any corner.
      - medium
      - The largest working clock slew is found at every corner including a fast one, and the smallest of them, less a stated margin, is written as max_transition in every Liberty file.
-     - Not covered yet; issue 4.
+     - Not covered yet; issue 11.
 
-4. Probe runs on the first cell
+4. Cases from the review of the changed plan
+--------------------------------------------
+
+The changed plan (four corners, the stated load, the hold bench, dont_use, max_transition from every corner and the narrowed lock) went to one more review, which found the five cases below. The table lists them with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 27 22
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - A ring that keeps running through a stop broke the CI budget.
+     - With the ring oscillating behind a gated buffer, ngspice steps at 5 to 10 ps through the whole stop, about 3 to 5 core-minutes per microsecond, so the retention bisection needs thousands of core-minutes.
+     - high
+     - Trim code 0 turns the ring's header off, so the ring stops and the bench is static through the stop. The hold bench's step times are measured with two cores pinned before more cells join it.
+     - Not covered yet; issue 10.
+   * - R15
+     - Retention measured at the stated load was the most favourable case.
+     - A TSPC output node that floats with the clock low held 0.32 µs unloaded and 2.74 µs with 20 fF at mos_ff, 1.32 V and 125 °C, so a bench at 20 fF passes a cell that loses its bit in a block.
+     - high
+     - The retention and below-fmin rows run at cload 0 and at the stated load, and both must hold.
+     - Not covered yet; issue 10.
+   * - R16
+     - max_transition and minimum_period could not hold together.
+     - A minimum_period from a 25 ps edge and a max_transition of 200 ps let OpenSTA accept a 2.3 GHz clock whose full ramp is longer than its half period.
+     - high
+     - minimum_period is searched with the clock slew at max_transition and the load at max_capacitance, and a run at that point must divide at every corner.
+     - Not covered yet; issue 11.
+   * - R17
+     - The margin figure could take only four values.
+     - The ring at code 31 gives margins of 1.00, 1.28, 1.76 or 2.92 for N = 9, 7, 5 and 3, so a cell that counts to 1.66 times the top reports 1.28 and fails a row that asks for 1.5.
+     - medium
+     - The toggle bench adds N = 5 at the lowest trim code whose frequency is at least 1.5 times the 9-stage top, and margin is the measured frequency over the top.
+     - Not covered yet; issue 10.
+   * - R18
+     - A prescaler's minimum rate took the better MC level.
+     - A 2/3 prescaler that counts down to 220 kHz with MC low and fails below 400 kHz with MC high is reported at 220 kHz and passes its below-fmin row.
+     - medium
+     - A prescaler's minimum rate is the higher of the two MC levels and its retention the lower, with tests in both orders, and fmin is compared with retention level by level.
+     - Not covered yet; issue 10 (the counting code), with the 2/3 prescaler of issue 15.
+
+5. Probe runs on the first cell
 -------------------------------
 
-Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 5 fF on Q unless a load is named, on the schematic and on the netlist that ``signoff extract`` writes. They show the cases C1 to C3 for this cell. They are no part of sign-off, and the benches of issue 3 replace them.
+Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 20 fF on Q unless another load is named, on the schematic and on the netlist that ``signoff extract`` writes. They are no part of sign-off, and the benches of issue 10 replace them.
 
-The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs and reports when Q first crosses half the supply. The table below lists its result at the three hot corners of the probe, with the two stored levels of Q in the order low, high.
+The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs. It runs at all four corners, with 0 fF and with 20 fF on Q, and fails when both edge counts leave Q at the same level. Retention is the time until Q leaves the band within 10 % of its rail. The table below lists the hot corners, each figure being the shorter of the two loads. The loads gave equal times at fast_1p32V_125C and times within 0.25 µs of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state of both layouts held for the whole window. The previous layout is that of commit cd53091, probed with this revision's probe.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Clock stopped
-     - Schematic
-     - Extracted
-   * - mos_ss, 1.08 V, 125 °C
+     - Stored Q
+     - Previous layout, extracted
+     - This revision, schematic
+     - This revision, extracted
+   * - slow_1p08V_125C
      - low
-     - more than 19.9 µs, 19.21 µs
-     - more than 19.9 µs, 17.32 µs
-   * - mos_ss, 1.08 V, 125 °C
-     - high
-     - 14.63 µs, more than 19.9 µs
-     - 13.74 µs, more than 19.9 µs
-   * - mos_tt, 1.20 V, 125 °C
      - low
-     - more than 19.9 µs, 3.62 µs
-     - more than 19.9 µs, 3.20 µs
-   * - mos_tt, 1.20 V, 125 °C
-     - high
-     - 2.86 µs, more than 19.9 µs
-     - 2.60 µs, more than 19.9 µs
-   * - mos_ff, 1.32 V, 125 °C
+     - more than 19.9 µs
+     - more than 19.9 µs
+     - more than 19.9 µs
+   * - slow_1p08V_125C
      - low
-     - more than 19.9 µs, 0.66 µs
-     - more than 19.9 µs, 0.57 µs
-   * - mos_ff, 1.32 V, 125 °C
      - high
-     - 0.51 µs, more than 19.9 µs
-     - 0.46 µs, more than 19.9 µs
+     - 12.57 µs
+     - 15.70 µs
+     - 14.59 µs
+   * - slow_1p08V_125C
+     - high
+     - low
+     - 13.33 µs
+     - 18.42 µs
+     - 16.71 µs
+   * - slow_1p08V_125C
+     - high
+     - high
+     - more than 19.9 µs
+     - more than 19.9 µs
+     - more than 19.9 µs
+   * - fast_1p32V_125C
+     - low
+     - low
+     - more than 19.9 µs
+     - 4.57 µs
+     - 4.15 µs
+   * - fast_1p32V_125C
+     - low
+     - high
+     - 0.38 µs
+     - 4.23 µs
+     - 3.83 µs
+   * - fast_1p32V_125C
+     - high
+     - low
+     - 0.45 µs
+     - 6.30 µs
+     - 6.15 µs
+   * - fast_1p32V_125C
+     - high
+     - high
+     - more than 19.9 µs
+     - more than 19.9 µs
+     - more than 19.9 µs
 
-With the clock stopped low the state node S floats, and a low S leaks high. With the clock stopped high after a high S has been written, X is held low, the precharge node Y floats low, and when Y leaks high it discharges S.
+With the clock stopped low the state node S floats between MP4 and MN4, and with the clock stopped high after a high S has been written, the precharge node Y floats low between MP3 and the MN3 and MN2 stack. In the previous layout the minimum-length PMOS on each node leaked about twice the current of the NMOS opposite it at mos_ff and 125 °C (15.1 nA against 7.1 nA for a 1 µm wide device, from an ngspice operating point with the gate at the source and 1.32 V across the device), so a low S or a low Y rose within half a microsecond. The hold probe run with ``--netlist`` on copies of the schematic with MP3 and MP4 at lengths from 0.13 µm to 0.24 µm gave, at that corner, a shortest retention of 0.42 µs at 0.13 µm, 2.59 µs at 0.20 µm, 4.23 µs at 0.22 µm and 2.47 µs at 0.24 µm, where the NMOS leakage takes over and the opposite states become the weak ones. 0.22 µm lies near the balance, so a shift of the leakage ratio either way costs little.
 
-The load probe (``python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --load 200``, on the schematic) puts 200 fF on Q at slow_1p08V_125C. Q divides by 2 at 1 GHz, and at 1.5 GHz it misses crossings of half the supply within the twelve output edges that the check measures. A copy of the 3 GHz deck that measures S instead of Q found every S period equal to two clock periods, so the load stays out of the loop and only the output inverter's drive limits Q.
+The division check (``python -m pexdiv.prelayout CELL --frequency F``) clocks the cell with 25 ps edges and requires twelve output periods of two clock periods each. Its results for both layouts are in the README, section 1.1.
 
-5. How rows are closed
+6. How rows are closed
 ----------------------
 
 A row changes to covered only when the named test or ``signoff run`` check has passed on the landing that closes it. The change to the row names that run.

@@ -11,14 +11,12 @@ from pathlib import Path
 CORNERS = {
     "typ_1p20V_25C":   {"models": "mos_tt", "vdd": 1.20, "temp": 25},
     "slow_1p08V_125C": {"models": "mos_ss", "vdd": 1.08, "temp": 125},
-}
-
-# Hot corners for leakage probes only; the library is not characterised there
-HOT_CORNERS = {
-    "slow_1p08V_125C": CORNERS["slow_1p08V_125C"],
-    "typ_1p20V_125C":  {"models": "mos_tt", "vdd": 1.20, "temp": 125},
+    "fast_1p32V_m40C": {"models": "mos_ff", "vdd": 1.32, "temp": -40},
     "fast_1p32V_125C": {"models": "mos_ff", "vdd": 1.32, "temp": 125},
 }
+
+# Retention and the minimum rate are specified at the hot corners
+HOT_CORNERS = ("slow_1p08V_125C", "fast_1p32V_125C")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 FAILED = re.compile(r"^\.measure\s+\w+\s+([A-Za-z_][A-Za-z0-9_]*)\s.*\bfailed!?$", re.I)
 
@@ -38,10 +36,9 @@ def kit_root():
 
 
 def corner_lines(corner):
-    known = {**CORNERS, **HOT_CORNERS}
-    if corner not in known:
+    if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner}")
-    values = known[corner]
+    values = CORNERS[corner]
     return [f".lib cornerMOSlv.lib {values['models']}",
             f".param vdd={values['vdd']}",
             f".temp {values['temp']}"]

@@ -136,23 +136,23 @@ def test_layers_are_the_rule_table_numbers(drawn):
     assert RULES.layer("Metal1_text") == (8, 25)
 
 
-def test_boundary_is_nine_sites_by_one_row(drawn):
-    assert boxes(drawn, "prBoundary") == [(0, 0, 4320, 3780)]
+def test_boundary_is_ten_sites_by_one_row(drawn):
+    assert boxes(drawn, "prBoundary") == [(0, 0, 4800, 3780)]
 
 
 def test_rails_are_full_width(drawn):
     metal = shapes(drawn, "Metal1")
-    for rail in (db.Box(0, -220, 4320, 220), db.Box(0, 3560, 4320, 4000)):
+    for rail in (db.Box(0, -220, 4800, 220), db.Box(0, 3560, 4800, 4000)):
         assert (db.Region(rail) - metal).is_empty()
         assert rail.height() == 440
-    beside = db.Region(db.Box(-1000, -1000, 0, 5000)) + db.Region(db.Box(4320, -1000, 5320, 5000))
+    beside = db.Region(db.Box(-1000, -1000, 0, 5000)) + db.Region(db.Box(4800, -1000, 5800, 5000))
     assert (metal & beside).is_empty()
 
 
 def test_tie_contacts_on_their_pitch(drawn):
     for centre in (0, 3780):
         row = [box for box in boxes(drawn, "Cont") if (box[1] + box[3]) // 2 == centre]
-        assert row == [(160 + 480 * k, centre - 80, 320 + 480 * k, centre + 80) for k in range(9)]
+        assert row == [(160 + 480 * k, centre - 80, 320 + 480 * k, centre + 80) for k in range(10)]
 
 
 def test_labels_sit_on_their_pin_boxes(drawn):
@@ -163,8 +163,8 @@ def test_labels_sit_on_their_pin_boxes(drawn):
     for name, (x, y) in labels.items():
         assert any(left <= x <= right and bottom <= y <= top
                    for left, bottom, right, top in pins), name
-    assert (0, -220, 4320, 220) in pins and (0, 3560, 4320, 4000) in pins
-    assert (300, 800, 610, 1200) in pins and (3675, 1600, 4120, 1900) in pins
+    assert (0, -220, 4800, 220) in pins and (0, 3560, 4800, 4000) in pins
+    assert (300, 800, 610, 1200) in pins and (3850, 1600, 4430, 1900) in pins
 
 
 def test_every_drawn_layer_has_shapes(drawn):
@@ -332,7 +332,7 @@ FAULTS = {
     "contact one step past the left edge": (
         contact(1, "x", 0.865), r"contact 1 at \(0\.865, 0\.86\) is not enclosed by Activ by Cnt\.c"),
     "contact one step past the right edge": (
-        contact(6, "x", 4.045), r"contact 6 at \(4\.045, 0\.86\) is not enclosed by Activ by Cnt\.c"),
+        contact(6, "x", 4.315), r"contact 6 at \(4\.315, 0\.86\) is not enclosed by Activ by Cnt\.c"),
     "contact one step past the bottom edge": (
         contact(1, "y", [0.855, 1.29]), r"contact 1 at \(0\.87, 0\.855\) is not enclosed"),
     "contact one step past the top edge": (
@@ -384,7 +384,7 @@ FAULTS = {
 
     # cell size
     "cell one site narrower than its strips": (
-        lambda d: d.update(sites=8), r"strip 2 from 2\.56 to 4\.19 is not inside the cell"),
+        lambda d: d.update(sites=9), r"strip 2 from 2\.65 to 4\.46 is not inside the cell"),
 }
 
 

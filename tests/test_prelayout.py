@@ -69,7 +69,7 @@ def test_unknown_corner_fails():
 # The first cell before layout
 # ----------------------------------------------------------------------------
 
-def test_first_cell_divides_at_both_corners():
+def test_first_cell_divides_at_every_corner():
     assert prelayout.main(["pexdiv_tspc_div2_1", "--frequency", "2"]) == 0
 
 
@@ -77,48 +77,75 @@ def test_first_cell_divides_at_both_corners():
 # Hold probe
 # ----------------------------------------------------------------------------
 
-def hold(stored, final, leave, supply=1.08):
-    return {"stored": stored, "final": final, "leave": leave, "supply": supply}
+def hold(stored, final, upper=None, lower=None, supply=1.08):
+    return {"stored": stored, "final": final, "upper": upper, "lower": lower, "supply": supply}
 
 
 def test_held_state_reports_the_window():
-    retention, held = prelayout.judge_hold(hold(0.001, 0.002, None), 0.01)
+    retention, held = prelayout.judge_hold(hold(0.001, 0.002), 0.01)
     assert held and retention == pytest.approx(prelayout.WINDOW_US - 0.02)
 
 
-def test_lost_state_reports_the_crossing():
-    retention, held = prelayout.judge_hold(hold(1.07, 0.0, 0.51e-6), 0.01)
+def test_lost_state_reports_where_q_leaves_its_band():
+    retention, held = prelayout.judge_hold(hold(1.07, 0.0, upper=0.51e-6), 0.01)
     assert not held and retention == pytest.approx(0.50)
 
 
-def test_drift_without_crossing_fails_just_past_the_valid_band():
+def test_band_edge_of_the_stored_level_is_the_one_taken():
+    high = prelayout.judge_hold(hold(1.07, 0.0, upper=0.51e-6, lower=2.01e-6), 0.01)
+    low = prelayout.judge_hold(hold(0.01, 1.0, upper=0.51e-6, lower=2.01e-6), 0.01)
+    assert high == (pytest.approx(0.50), False) and low == (pytest.approx(2.0), False)
+    high = prelayout.judge_hold(hold(1.07, 0.0, upper=2.01e-6, lower=0.51e-6), 0.01)
+    low = prelayout.judge_hold(hold(0.01, 1.0, upper=2.01e-6, lower=0.51e-6), 0.01)
+    assert high == (pytest.approx(2.0), False) and low == (pytest.approx(0.50), False)
+
+
+def test_drift_past_the_band_without_a_crossing_fails():
     band = prelayout.VALID * 1.08
-    prelayout.judge_hold(hold(0.0, band - 0.001, None), 0.01)
-    with pytest.raises(SimulationError, match="without crossing"):
-        prelayout.judge_hold(hold(0.0, band + 0.001, None), 0.01)
-    with pytest.raises(SimulationError, match="without crossing"):
-        prelayout.judge_hold(hold(1.08, 1.08 - band - 0.001, None), 0.01)
+    prelayout.judge_hold(hold(0.0, band - 0.001), 0.01)
+    with pytest.raises(SimulationError, match="without leaving its band"):
+        prelayout.judge_hold(hold(0.0, band + 0.001), 0.01)
+    with pytest.raises(SimulationError, match="without leaving its band"):
+        prelayout.judge_hold(hold(1.08, 1.08 - band - 0.001), 0.01)
 
 
-def test_unsettled_output_at_the_stop_fails():
+def test_output_off_its_rail_at_the_stop_fails_just_past_the_band():
+    band = prelayout.VALID * 1.08
+    prelayout.judge_hold(hold(band - 0.001, band - 0.001), 0.01)
+    prelayout.judge_hold(hold(1.08 - band + 0.001, 1.08 - band + 0.001), 0.01)
     with pytest.raises(SimulationError, match="not at a rail"):
-        prelayout.judge_hold(hold(0.54, 0.54, None), 0.01)
+        prelayout.judge_hold(hold(band + 0.001, band + 0.001), 0.01)
+    with pytest.raises(SimulationError, match="not at a rail"):
+        prelayout.judge_hold(hold(0.54, 0.54), 0.01)
+
+
+def test_both_stored_states_are_required_at_each_stop():
+    good = {("slow", 0, "low", 8): "high", ("slow", 0, "low", 9): "low",
+            ("slow", 0, "high", 8): "low", ("slow", 0, "high", 9): "high"}
+    prelayout.untried_states(good)
+    for case in good:
+        bad = dict(good)
+        bad[case] = "low" if good[case] == "high" else "high"
+        with pytest.raises(SimulationError, match="one state is untried"):
+            prelayout.untried_states(bad)
 
 
 def test_may_fail_measurement_reads_as_missing_value():
-    text = (" .measure tran leave when v(q)=6.6e-01 cross=1 from=10.0n failed!\n"
+    text = (" .measure tran upper when v(q)=1.188e+00 cross=1 from=10.0n failed!\n"
             "stored = 1e-3\n")
-    figures = read_figures(text, ["leave", "stored"], may_fail=["leave"])
-    assert figures == {"leave": None, "stored": 1e-3}
-    with pytest.raises(SimulationError, match="leave failed"):
-        read_figures(text, ["leave", "stored"])
+    figures = read_figures(text, ["upper", "stored"], may_fail=["upper"])
+    assert figures == {"upper": None, "stored": 1e-3}
+    with pytest.raises(SimulationError, match="upper failed"):
+        read_figures(text, ["upper", "stored"])
 
 
 def test_hold_deck_stops_the_clock_at_the_named_level():
     low, stop = prelayout.hold_deck("pexdiv_tspc_div2_1", "fast_1p32V_125C", 8, "low")
-    high, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "fast_1p32V_125C", 8, "high")
+    high, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "fast_1p32V_125C", 8, "high", 0)
     assert stop == pytest.approx(0.009)
     assert "mos_ff" in low and ".temp 125" in low
+    assert "CLOAD q 0 20f" in low and "CLOAD q 0 0f" in high
+    assert "v(q)={0.9*vdd}" in low and "v(q)={0.1*vdd}" in low
     assert low.split("PWL(")[1].split(")")[0].endswith("{vdd} 8.525n 0")
     assert high.split("PWL(")[1].split(")")[0].endswith("8.025n {vdd}")
 
@@ -128,7 +155,7 @@ def test_extracted_runs_keep_their_own_folders():
     extracted = prelayout.run_folder("pexdiv_tspc_div2_1", "/x/extracted/pexdiv_tspc_div2_1.spice", "hold")
     assert schematic.name == "schematic_hold" and extracted.name == "extracted_hold"
     text, _ = prelayout.hold_deck("pexdiv_tspc_div2_1", "slow_1p08V_125C", 9, "low",
-                                  "/x/extracted/pexdiv_tspc_div2_1.spice")
+                                  netlist="/x/extracted/pexdiv_tspc_div2_1.spice")
     assert ".include /x/extracted/pexdiv_tspc_div2_1.spice" in text
 
 

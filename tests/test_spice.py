@@ -69,7 +69,7 @@ def test_eleven_devices_with_their_nets(divider):
 def test_widths_and_lengths(divider):
     for device in divider.devices.values():
         assert device.width == pytest.approx(0.73 if device.row == "n" else 1.01), device.name
-        assert device.length == pytest.approx(0.13), device.name
+        assert device.length == pytest.approx(0.22 if device.name in ("MP3", "MP4") else 0.13), device.name
 
 
 # ----------------------------------------------------------------------------

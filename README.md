@@ -8,22 +8,37 @@ The library holds one cell so far. It is drawn by the project's own layout write
 
 | Cell | Function | Ports | Width | Area |
 |---|---|---|---|---|
-| pexdiv_tspc_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | CLK, Q, VDD, VSS | 9 sites (4.32 um) | 16.33 um² |
+| pexdiv_tspc_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | CLK, Q, VDD, VSS | 10 sites (4.80 um) | 18.14 um² |
 
 The kit's sg13g2_dfrbp_1, which the library's counters replace, is 29 sites wide with 52.6 um². The area of the Pexdiv cell is the figure `pexdiv_tspc_div2_1.area_um2` of `make` on this revision.
 
-pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with an output inverter, so a load on Q stays out of its feedback loop. It has no reset and is dynamic, so a stopped clock leaves one internal node floating. The schematic is schematic/pexdiv_tspc_div2_1.spice.
+pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with an output inverter, so a load on Q stays out of its feedback loop. It has no reset and is dynamic. With the clock stopped high the precharge node Y floats, and with the clock stopped low the state node S floats. Each of them sits between an off PMOS (MP3 for Y, MP4 for S) and an off NMOS. MP3 and MP4 have a gate length of 0.22 um, which brings their leakage close to that of the NMOS opposite them at mos_ff and 125 °C, where a minimum-length PMOS leaks about twice as much. The schematic is schematic/pexdiv_tspc_div2_1.spice.
 
-The division check of `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist build/extracted/pexdiv_tspc_div2_1.spice` clocks the extracted netlist with 25 ps edges and 5 fF on Q. The table below gives its result on this revision.
+### 1.1 Retention and its cost
 
-| Clock | typ_1p20V_25C | slow_1p08V_125C |
+The previous layout (commit cd53091) had minimum-length gates throughout and was 9 sites wide. The table below compares it with this revision. Every figure comes from the netlist that `signoff extract` writes, with the checks of this revision: the hold probe (`make hold-probe`) for retention and `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist ...` for division.
+
+| Figure | Previous layout | This revision |
 |---|---|---|
-| 2 GHz | divides by 2 | divides by 2 |
-| 4 GHz | divides by 2 | divides by 2 |
-| 6 GHz | divides by 2 | fails |
-| 8 GHz | divides by 2 | fails |
+| Width | 9 sites (4.32 um) | 10 sites (4.80 um) |
+| Area | 16.33 um² | 18.14 um² |
+| Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us |
+| Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us |
 
-These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. Retention with a stopped clock is in doc/design_review.rst, section 4.
+Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. Retention is judged by the hold bench in `signoff run` once that bench exists, and doc/design_review.rst, section 5, lists every probe case.
+
+The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the previous layout first and this revision second in each cell.
+
+| Clock | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| 2 GHz | divides, divides | divides, divides | divides, divides |
+| 3 GHz | divides, divides | divides, divides | divides, divides |
+| 4 GHz | divides, divides | divides, fails | divides, divides |
+| 5 GHz | divides, divides | fails, fails | divides, divides |
+| 6 GHz | divides, fails | fails, fails | divides, divides |
+| 8 GHz | fails, fails | fails, fails | divides, fails |
+
+The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. The specification asks for 1.5 times the top frequency of the ring, which the plan estimates at 1.55 GHz at typ, so about 2.3 GHz.
 
 ## 2. Set-up
 
@@ -64,9 +79,9 @@ The make targets are listed below.
 |---|---|
 | `gds`, `lef`, `library` | build/gds and build/lef for every cell in layout/ |
 | `check` | committed LEF against the built LEF |
-| `prelayout` | each schematic clocked at 2 GHz at both corners, with its output periods checked |
+| `prelayout` | each schematic clocked at 2 GHz at every corner, with its output periods checked |
 | `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
-| `hold-probe` | retention of each stored state with the clock stopped, at three hot corners, on the schematic and the extracted netlist |
+| `hold-probe` | retention of each stored state with the clock stopped high and low, at every corner with 0 fF and 20 fF on Q, on the schematic and the extracted netlist |
 | `rules` | the rule table regenerated from the kit |
 | `signoff` | `signoff run` on the built library |
 | `unit` | the unit tests |
