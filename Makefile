@@ -11,14 +11,15 @@ TIMED     := scripts/timed
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all library gds lef check extracted prelayout hold-probe rules signoff test unit clean
+.PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: library
+all: library width
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
+	$(TIMED) crosscheck $(PYTHON) -m pexdiv.handcalc
 
 library: gds lef
 
@@ -63,6 +64,15 @@ rules: | $(PYTHON)
 extracted: library
 	signoff extract signoff/pexdiv.toml $(CELLS)
 
+# The ring's period at typ and code 31 fixes the counter width before any
+# block is built; the ring's CLK is loaded by the first cell
+width: extracted | $(PYTHON)
+	$(TIMED) width $(PYTHON) -m pexdiv.width --measure
+
+# Bench figures of the last sign-off run against hand calculations
+crosscheck: | $(PYTHON)
+	$(PYTHON) -m pexdiv.handcalc
+
 # Retention of each stored state at every corner and load, before and after layout
 hold-probe: extracted
 	for cell in $(CELLS); do \
@@ -84,4 +94,5 @@ signoff: library
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
 
 clean:
-	rm -rf build/gds build/lef build/signoff build/prelayout build/extracted build/drc
+	rm -rf build/gds build/lef build/signoff build/prelayout build/extracted build/drc build/bench \
+	       build/ring build/handcalc

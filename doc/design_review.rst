@@ -6,7 +6,7 @@ Design review of the Pexdiv plan
 1. Scope
 --------
 
-This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. This edition of the table describes the project after issue 9. Issue 10 brings the ring bench source and the counting benches, issue 11 the characteriser and Liberty, issue 5 the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
+This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. Issue 10 brought the ring bench source and the counting benches, and this edition of the table describes the project after it. Issue 11 brings the characteriser and Liberty, issue 5 the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
 
 2. Findings R1 to R13
 ---------------------
@@ -28,19 +28,19 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - At slow_1p08V_125C a ring slowed towards fmin has edges near 1 µs, so the cell fails on the slow edge near 1 MHz and fmin describes the buffer.
      - high
      - The ring drives every cell through a squaring chain that keeps the CLK edge within 20 % of the top-speed edge, and the fmin bench prints that edge. A hold bench measures retention with the clock stopped, and fmin is bracketed from it.
-     - Not covered yet; issue 10.
+     - The ring source drives every cell through a squaring chain, an XSPICE Schmitt bridge and inverters, and a three-inverter buffer. The fmin bench in ``signoff run`` prints the CLK edge at 0.8·fmin beside the top-speed edge, 34.8 ps against 31.8 ps at slow_1p08V_125C and 19.5 ps against 18.9 ps at fast_1p32V_125C (doc/study.rst, section 3.2). Every slow run is refined until its CLK edges lie within 20 % of the top-speed edge.
    * - R2
      - The low-rate bound was set against the wrong clock.
      - The old row accepted any fmin up to 360 MHz, although a stopped counter and the last ripple stage behind the slowest ring hold a level for 0.5 µs or more.
      - high
      - A retention row of at least 1 µs at the slow corner, with the clock stopped high and then low. fmin stays a reported figure with its below-fmin failure row.
-     - Not covered yet; issue 10.
+     - The hold bench hold_tspc_div2_1 and the row tspc_div2_1_retention, met in ``signoff run`` at both hot corners and both loads, 3.73 µs at fast_1p32V_125C and 14.05 µs at slow_1p08V_125C. fmin stays a reported figure, and its below-fmin row is met.
    * - R3
      - A 64-cycle window could not judge a prescaler.
      - 64 input cycles hold 21 or 22 periods of a divide-by-3, and a slip to divide-by-2 gives 22 edges as well.
      - high
      - A 60-cycle window started at the first output rising edge after settling, in which every output period equals M input periods, at both levels of MC.
-     - Not covered yet; issue 10.
+     - Partly. pexdiv/waves.py counts 60 input cycles from the first output rise after 12 settling cycles and requires every period to hold exactly M clock edges. tests/test_waves.py passes clean divide-by-2 and divide-by-3 waveforms and fails a slipped period. Both MC levels come with the 2/3 prescaler (issue 15).
    * - R4
      - Three of the four planted faults would crash or slip through.
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
@@ -76,7 +76,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - W changes at 256 cycles (1.28 GHz), which lies between the 1.2 GHz floor and the 1.55 GHz planning estimate, so the counters may need 8 or 9 bits.
      - medium
      - A make step runs the ring at typ before any block is built, and the counters' Verilog is generated from the W it gives, with a test against the ring bench and tests on each side of 256 cycles.
-     - Not covered yet; issue 10.
+     - Partly. ``make width`` runs the ring at typ and code 31 before any block and writes build/ring/period.txt, and pexdiv/width.py computes W, with tests on each side of 256 cycles and of a garbled period file. ``make crosscheck`` compares that W with the one from the ring row of report.json, 9 bits on this revision. Counter Verilog generated from W comes with the counter comparison (a later issue).
    * - R10
      - CI missed 60 minutes on 2 cores.
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
@@ -94,7 +94,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - Summing C·VDD² over every node of a correct divide-by-2, CLK included, gives the factor of 2 that the check must catch.
      - medium
      - Each node is weighted by its transitions per input cycle, the CLK pin is left out, the tolerance is 1.3, and the check is tested with a doubled load and with halved activity.
-     - Not covered yet; issue 10.
+     - pexdiv/handcalc.py weights each node by its transitions per input cycle and leaves CLK out, and tests/test_handcalc.py shows the 1.3 bound failing with a doubled load and with halved activity. On this revision the cell draws 1.47 times the sum, which stays a listed miss (doc/study.rst, section 4).
    * - R13
      - The central cells were not kept first.
      - A tile holding every cell from the start lets one unroutable rest-of-core cell fail the routed check for the central cells too.
@@ -122,7 +122,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - A divide-by-2 recovers its period from either state, so a count that flipped during the stop still looks correct after the restart.
      - high
      - The hold bench requires Q to keep a valid, unchanged level for the whole stop and the first edges after the restart to continue the expected sequence. It repeats the stop for every count state and both clock levels and reports the shortest retention.
-     - Not covered yet; issue 10. The rule stands in the reason of the pending row plan:bench:counting. The hold probe of section 5 tries every stored state at both clock levels and fails when one state goes untried, but it judges Q alone and does not restart the clock.
+     - The hold bench keeps Q within 10 % of its rail through each stop and requires the output edges after it to continue the count (``continues`` in pexdiv/waves.py, whose tests include a lost bit that the divider recovers from). It stops in both phases at both clock levels, and its retention row is met in ``signoff run``.
    * - C2
      - Retention and the minimum rate are judged only at mos_ss, 1.08 V and 125 °C.
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
@@ -134,7 +134,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
      - high
      - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. The locked counting rows carry the stated maximum load (20 fF for a drive of 1, 40 fF for a drive of 2) as the deck parameter cload, and Liberty writes it as max_capacitance.
-     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, the locked rows carry cload since issue 9, and the division and hold probes of section 5 run with 20 fF on Q. The benches that read cload are not covered yet (issue 10), nor is max_capacitance (issue 11).
+     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, the locked rows carry cload since issue 9, and the toggle, hold and fmin benches read it and load Q with it in ``signoff run``. max_capacitance is not covered yet (issue 11).
    * - C4
      - Synthesis can map static registers onto a dynamic flip-flop.
      - A dynamic cell whose Liberty reads as an ordinary ff is a legal choice for any register that synthesis maps.
@@ -168,13 +168,13 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - With the ring oscillating behind a gated buffer, ngspice steps at 5 to 10 ps through the whole stop, about 3 to 5 core-minutes per microsecond, so the retention bisection needs thousands of core-minutes.
      - high
      - Trim code 0 turns the ring's header off, so the ring stops and the bench is static through the stop. The hold bench's step times are measured with two cores pinned before more cells join it.
-     - Not covered yet; issue 10.
+     - Trim code 0 turns every header off, and the hold and fmin benches stop the ring with it. doc/study.rst, section 5, gives the benches' cost with two cores pinned.
    * - R15
      - Retention measured at the stated load was the most favourable case.
      - A TSPC output node that floats with the clock low held 0.32 µs unloaded and 2.74 µs with 20 fF at mos_ff, 1.32 V and 125 °C, so a bench at 20 fF passes a cell that loses its bit in a block.
      - high
      - The retention and below-fmin rows run at cload 0 and at the stated load, and both must hold.
-     - Not covered yet; issue 10.
+     - The retention and below-fmin rows run at cload 0 fF and 20 fF in ``signoff run`` and are met at both, 3.733 µs and 3.729 µs at fast_1p32V_125C.
    * - R16
      - max_transition and minimum_period could not hold together.
      - A minimum_period from a 25 ps edge and a max_transition of 200 ps let OpenSTA accept a 2.3 GHz clock whose full ramp is longer than its half period.
@@ -186,18 +186,18 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - The ring at code 31 gives margins of 1.00, 1.28, 1.76 or 2.92 for N = 9, 7, 5 and 3, so a cell that counts to 1.66 times the top reports 1.28 and fails a row that asks for 1.5.
      - medium
      - The toggle bench adds N = 5 at the lowest trim code whose frequency is at least 1.5 times the 9-stage top, and margin is the measured frequency over the top.
-     - Not covered yet; issue 10.
+     - The toggle bench adds N = 5 at the lowest code at or above 1.5 times the 9-stage top, code 3 or 4 on this revision, and margin is the measured frequency over the top. Tests cover a margin on each side of 1.5 and the code search at its bound.
    * - R18
      - A prescaler's minimum rate took the better MC level.
      - A 2/3 prescaler that counts down to 220 kHz with MC low and fails below 400 kHz with MC high is reported at 220 kHz and passes its below-fmin row.
      - medium
      - A prescaler's minimum rate is the higher of the two MC levels and its retention the lower, with tests in both orders, and fmin is compared with retention level by level.
-     - Not covered yet; issue 10 (the counting code), with the 2/3 prescaler of issue 15.
+     - Partly. pexdiv/waves.py takes a prescaler's maximum rate and retention from the lower MC level and its minimum rate from the higher, with tests in both orders, and the benches apply it to any cell with MC. The 2/3 prescaler itself is issue 15.
 
 5. Probe runs on the first cell
 -------------------------------
 
-Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 20 fF on Q unless another load is named, on the schematic and on the netlist that ``signoff extract`` writes. They are no part of sign-off, and the benches of issue 10 replace them.
+Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 20 fF on Q unless another load is named, on the schematic and on the netlist that ``signoff extract`` writes. They are no part of sign-off. The benches of doc/study.rst, which ``signoff run`` calls, judge the same cases from a ring-driven clock.
 
 The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs. It runs at all four corners, with 0 fF and with 20 fF on Q, and fails when both edge counts leave Q at the same level. Retention is the time until Q leaves the band within 10 % of its rail. The table below lists the hot corners, each figure being the shorter of the two loads. The loads gave equal times at fast_1p32V_125C and times within 0.25 µs of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state of both layouts held for the whole window. The previous layout is that of commit cd53091, probed with this revision's probe.
 

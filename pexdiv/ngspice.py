@@ -69,7 +69,7 @@ def read_figures(text, names, may_fail=()):
     return figures
 
 
-def run(deck, folder, names, may_fail=()):
+def execute(deck, folder):
     # One thread a run, so parallel make jobs share the cores evenly
     kit = kit_root()
     if shutil.which("ngspice") is None:
@@ -79,14 +79,29 @@ def run(deck, folder, names, may_fail=()):
     init = (kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     (folder / "deck.spice").write_text(deck)
+    for stale in ("run.raw", "run.log"):
+        (folder / stale).unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    environment.pop("SPICE_USERINIT_DIR", None)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
-    text = result.stdout + "\n" + result.stderr
-    if result.returncode != 0 or simulator_errors(text, names):
+    return result.returncode, result.stdout + "\n" + result.stderr
+
+
+def run(deck, folder, names, may_fail=()):
+    status, text = execute(deck, folder)
+    if status != 0 or simulator_errors(text, names):
         raise SimulationError(f"ngspice failed in {folder}; see run.log")
     return read_figures(text, names, may_fail)
+
+
+def run_raw(deck, folder):
+    status, text = execute(deck, folder)
+    raw = Path(folder) / "run.raw"
+    if status != 0 or simulator_errors(text, ()) or not raw.is_file():
+        raise SimulationError(f"ngspice failed in {folder}; see run.log")
+    return raw
 
 
 def simulator_errors(text, names):

@@ -1,0 +1,284 @@
+.. doc/study.rst: the ring bench source, the counting benches and their results
+
+Pexdiv bench source and divider study
+=====================================
+
+1. Ring source
+--------------
+
+Every bench that a specification row reads is clocked by bench/ring_source.spice, the 9-stage pseudo-differential ring of the TDC (Study of a very high precision time-to-digital converter, sections 4.5.1 to 4.5.5) re-sized for sg13_lv devices at 1.2 V. Each stage is two inverters with a cross-coupled NMOS pair between their outputs. The ring supply VRING is fed from VDDR through five parallel PMOS headers in their linear region, one for each bit of the trim code, so code 31 gives the highest frequency and code 1 the lowest. Code 0 turns every header off, and the ring stops.
+
+The table below gives the device sizes. All gates are 0.13 µm long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Width
+     - Role
+   * - stage PMOS, two a stage
+     - 3.14 µm
+     - pull-up of each inverter, 3.14 times the NMOS as in the thesis (section 4.5.4)
+   * - stage NMOS, two a stage
+     - 1.0 µm
+     - pull-down of each inverter
+   * - cross-coupled NMOS, two a stage
+     - 1.3 µm
+     - hold the two outputs in opposite states
+   * - header PMOS, bits 0 to 4
+     - 2.5, 5, 10, 20 and 40 µm
+     - VRING from VDDR under the trim code
+   * - start clamp
+     - NMOS 2.0 µm, PMOS 4.0 µm
+     - hold the loop in one state while START is high
+
+The subcircuit takes the stage count (3, 5, 7 or 9), an extra capacitive load on every stage output and a switch for the complementary output CLK_N. The ring, its squaring chain and its gate run from VDDR, which each bench feeds from a source of its own, so the cell's supply carries only the cell's current.
+
+Each output phase reaches the cell through a squaring chain and a gated buffer. The Schmitt trigger of the chain is an XSPICE bridge pair with thresholds at 40 % and 60 % of the supply and 20 ps output ramps, followed by two inverters. A transistor Schmitt trigger was tried first. On the microsecond ramps of a ring slowed to tens of kHz, ngspice either failed to converge at its switching point or stepped over its output edge, so that the cell saw a nanosecond edge. The bridge's ramp is a breakpoint that the solver always resolves. The gate latches its two controls, EN and HI, through two latches each, clocked by the squared phase, so that CLK never carries a runt whenever a control changes. EN low holds CLK low and HI high holds it high. Three inverters of growing size then drive CLK. A single large inverter behind the gate gave a falling edge 40 % slower at kHz rates than at the top rate.
+
+While START is high, the start clamp holds the loop input low and its complement high. The benches raise START at time zero and at every restart, so the ring always starts from one state rather than from the balanced point that a supply ramp leaves it in. A bleeder of 1 MΩ gives VRING a path to ground when every header is off, so a stop has a fixed end and ngspice keeps converging through it.
+
+2. Benches
+----------
+
+pexdiv/benches.py holds the benches, and pexdiv/waves.py reads ngspice's raw files and counts the edges. Each bench runs on the netlist that ``signoff extract`` writes and prints its figures as ``name = value``. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Clock
+     - Figures
+   * - ring
+     - the 9-stage ring at codes 31, 1 and 16, CLK loaded by pexdiv_tspc_div2_1
+     - f_top_ghz, f_bottom_ghz, period_ns, td_ps, period_error_pct, ring_supply_v, ring_current_ma, edge_ps
+   * - toggle_CELL
+     - N = 9, 7, 5 and 3 at code 31, and N = 5 at the lowest code at or above 1.5 times the 9-stage top
+     - count_ok, margin, energy_fj, edge_ps, top_ghz
+   * - hold_CELL
+     - N = 9 at code 31, stopped high and low in every phase of the divider
+     - retention_us
+   * - fmin_CELL
+     - N = 9 at code 31 with a load on every stage output
+     - fmin_khz, below_fails, edge_ps, top_edge_ps
+
+A count follows architecture section 7.2. The window holds 60 input cycles and starts at the first output rising edge after 12 settling cycles. Every output period in it must hold exactly M clock rising edges, and the output must reach within 10 % of each rail between its edges. Counting clock edges between output edges, rather than time, lets the clock-to-output latency exceed a clock period.
+
+The toggle bench measures each point's frequency from the CLK edges of its own run. margin is the highest frequency counted exactly below which every measured point was counted too, over the 9-stage top frequency. energy_fj is the charge drawn from the cell's own supply over the counted window, times VDD, over its 60 input cycles, with the stated load on Q.
+
+The hold bench first runs the ring without a stop and reads from it, for each clock edge, the phase in which the divider holds after it. For every phase and both clock levels it then places a stop on such an edge. The control changes in the middle of the half period before the edge, code 0 follows 2 ns after the edge, the code returns 10 ns before the gate reopens, and START holds the ring from the stop until 1 ns after the code returns. A stop passes when Q stays within 10 % of its rail from 1 ns after the edge to the reopening, and when the output then rises after exactly the clock edges that complete the period it had begun, followed by three whole periods. The first stop lasts 100 µs. If it fails because Q left its band, a stop 2 % shorter than that time is tried next, and otherwise a bisection of six steps on a log scale from 0.1 µs follows. retention_us is the shortest of the longest passing stops.
+
+The fmin bench first holds the clock in each stop for 100 µs and takes the shortest time in which Q left its band as the retention r. It then calibrates the stage load against the rate, since the period grows linearly with it. A bisection of four steps on a log scale between 1/(6r) and 3/(2r) counts a short window of 3 settling cycles and 3 output periods, because each cycle of a ring slowed to these rates costs about two seconds of simulation. The lowest rate counted there is counted again over the full 60-cycle window and gives fmin_khz. The rate of 0.8·fmin is counted over the first 6 output periods of the full window, and over the whole window if those pass. below_fails is 1 when it miscounts.
+
+Runs of the ring at GHz use a largest step of 10 ps. Runs through a stop or at a slowed ring let the step follow the waveform (trtol 3). In those runs every CLK edge after the ring's start must be within 20 % of the top-speed edge of its direction at that corner, and a run that fails this or fails to converge is run again with a largest step four times shorter, twice at most, before the bench fails.
+
+3. Results
+----------
+
+All figures in this section are those of ``make`` on this revision, from the logs of ``signoff run`` (build/signoff/pexdiv/spec/BENCH/CORNER/command.log). Every row of the specification for the ring and pexdiv_tspc_div2_1 is met.
+
+3.1 Ring
+~~~~~~~~
+
+The table below gives the ring at each corner. T and Td are taken at code 16 over whole periods, and 2·N·Td stands beside T. The edge is the mean 20 % to 80 % rising edge at CLK at code 31, with the CLK pin of pexdiv_tspc_div2_1 as the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at code 1
+     - f at code 16
+     - f at code 31
+     - T
+     - Td
+     - 2·N·Td
+     - Edge
+   * - typ_1p20V_25C
+     - 0.778 GHz
+     - 1.243 GHz
+     - 1.302 GHz
+     - 804.5 ps
+     - 44.68 ps
+     - 804.2 ps
+     - 21.0 ps
+   * - slow_1p08V_125C
+     - 0.498 GHz
+     - 0.792 GHz
+     - 0.834 GHz
+     - 1262.6 ps
+     - 70.15 ps
+     - 1262.6 ps
+     - 31.7 ps
+   * - fast_1p32V_m40C
+     - 1.201 GHz
+     - 1.874 GHz
+     - 1.955 GHz
+     - 533.6 ps
+     - 29.64 ps
+     - 533.6 ps
+     - 14.7 ps
+   * - fast_1p32V_125C
+     - 1.127 GHz
+     - 1.696 GHz
+     - 1.752 GHz
+     - 589.6 ps
+     - 32.75 ps
+     - 589.6 ps
+     - 18.4 ps
+
+At typ the ring spans 0.778 GHz to 1.302 GHz over the codes, which covers the thesis's range of 0.85 GHz to 1.2 GHz (section 4.5.7). Its period at code 31, 0.768 ns, gives 260.4 cycles in the 200 ns conversion time, so the coarse counters need 9 bits (``make width``). The ring lies 1.7 % above the 1.28 GHz at which the width changes to 8 bits.
+
+3.2 pexdiv_tspc_div2_1
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the toggle bench at each corner with 20 fF on Q. The cell counted exactly at every ring setting at every corner, so the margin is that of the 3-stage ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 9-stage top
+     - Highest counted
+     - Margin
+     - Energy a cycle
+   * - typ_1p20V_25C
+     - 1.303 GHz
+     - 3.848 GHz
+     - 2.95
+     - 31.6 fJ
+   * - slow_1p08V_125C
+     - 0.834 GHz
+     - 2.457 GHz
+     - 2.95
+     - 25.4 fJ
+   * - fast_1p32V_m40C
+     - 1.955 GHz
+     - 5.795 GHz
+     - 2.96
+     - 38.6 fJ
+   * - fast_1p32V_125C
+     - 1.754 GHz
+     - 5.215 GHz
+     - 2.97
+     - 38.6 fJ
+
+The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4. At slow_1p08V_125C the weakest stop is the clock held low with Q high (14.08 µs without load), and Q low with the clock high lasts 17.06 µs. At fast_1p32V_125C, also without load, both levels of S are weak with the clock held low, 3.73 µs with Q low and 4.06 µs with Q high, and Q low with the clock high lasts 5.86 µs. Every other stop held for the full 100 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load on Q
+     - Retention
+     - fmin
+     - 0.8·fmin
+     - Edge at 0.8·fmin
+     - Edge at top speed
+   * - slow_1p08V_125C
+     - 0 fF
+     - 14.08 µs
+     - 39.9 kHz
+     - miscounts
+     - 34.8 ps
+     - 31.8 ps
+   * - slow_1p08V_125C
+     - 20 fF
+     - 14.05 µs
+     - 40.0 kHz
+     - miscounts
+     - 34.8 ps
+     - 31.8 ps
+   * - fast_1p32V_125C
+     - 0 fF
+     - 3.73 µs
+     - 66.0 kHz
+     - miscounts
+     - 19.4 ps
+     - 18.4 ps
+   * - fast_1p32V_125C
+     - 20 fF
+     - 3.73 µs
+     - 87.0 kHz
+     - miscounts
+     - 19.5 ps
+     - 18.9 ps
+
+The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so the cell fails below fmin on leakage and not on a slow clock edge (design review R1).
+
+4. Cross-checks
+---------------
+
+``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The table below gives the result of each comparison on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Figure
+     - By hand
+     - Ratio
+     - Bound
+     - Result
+   * - T and 2·N·Td, each corner
+     - section 3.1
+     - section 3.1
+     - 1.000
+     - 5 %
+     - pass
+   * - Td and equation 4.24, typ
+     - 44.7 ps
+     - 7.6 ps
+     - 5.85
+     - factor 1.5
+     - miss
+   * - retention and C·ΔV/I, slow_1p08V_125C, 0 fF
+     - 14.08 µs
+     - 14.15 µs
+     - 0.995
+     - factor 2
+     - pass
+   * - retention and C·ΔV/I, fast_1p32V_125C, 0 fF
+     - 3.73 µs
+     - 3.72 µs
+     - 1.003
+     - factor 2
+     - pass
+   * - fmin and 1/(2·retention), slow_1p08V_125C, 0 fF and 20 fF
+     - 39.9 kHz, 40.0 kHz
+     - 35.5 kHz, 35.6 kHz
+     - 1.12
+     - factor 2
+     - pass
+   * - fmin and 1/(2·retention), fast_1p32V_125C, 0 fF
+     - 66.0 kHz
+     - 133.9 kHz
+     - 0.49
+     - factor 2
+     - miss
+   * - fmin and 1/(2·retention), fast_1p32V_125C, 20 fF
+     - 87.0 kHz
+     - 134.1 kHz
+     - 0.65
+     - factor 2
+     - pass
+   * - energy and switched C·VDD², typ, 20 fF
+     - 31.6 fJ
+     - 21.4 fJ
+     - 1.47
+     - factor 1.3
+     - miss
+   * - counter width from the ring bench and from build/ring/period.txt
+     - 9
+     - 9
+     - 1
+     - equal
+     - pass
+
+Three comparisons miss their bound and are kept, printed as misses with their reasons, without failing ``make``. The ring's stages draw about six times the current that charges C_L, because each stage's cross-coupled pair conducts against the rising output during a transition, and equation 4.24 has no term for it. At fast_1p32V_125C without load the divider keeps counting although Q rises from 0 V to 0.39 V within a low phase at 66 kHz, well out of the 10 % band that the hold bench holds it to, so fmin lies at 0.49 of 1/(2·retention). The energy drawn is 1.47 times the switched-capacitance sum, which has no short-circuit current and no charge that CLK couples into nodes held by the supply. How much of the difference each part makes was not measured.
+
+5. Bench cost
+-------------
+
+The table below gives the time of each bench for one corner and load, from runs by hand with two cores pinned (``taskset -c 2,3``, one bench on each core). It is the cost in core-minutes, since each bench runs on one thread.
+
+COST_TABLE

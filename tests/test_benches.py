@@ -1,0 +1,320 @@
+# ----------------------------------------------------------------------------
+# test_benches.py: ring source decks, bench figures and counter width
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from pexdiv import benches, ring, waves, width
+from pexdiv.ring import BenchError
+
+VDD = 1.2
+
+
+def square(period, cycles, start=0.0, edge=25e-12, delay=0.0):
+    times, values = [0.0], [0.0]
+    for cycle in range(cycles):
+        rise = start + delay + cycle * period
+        times += [rise, rise + edge, rise + period / 2, rise + period / 2 + edge]
+        values += [0.0, VDD, VDD, 0.0]
+    return times, values
+
+
+# ----------------------------------------------------------------------------
+# Controls and decks
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, farads", [("20f", 20e-15), ("0f", 0.0), ("1p", 1e-12),
+                                          ("40e-15", 40e-15), (" 5fF ", 5e-15)])
+def test_loads_are_read_with_their_suffix(text, farads):
+    assert ring.farads(text) == pytest.approx(farads)
+
+
+@pytest.mark.parametrize("text", ["twenty", "", "20x", "-5f"])
+def test_garbled_load_fails(text):
+    with pytest.raises(BenchError, match="unreadable capacitance"):
+        ring.farads(text)
+
+
+def test_code_bits_run_from_the_least_significant():
+    assert ring.code_bits(31) == [1, 1, 1, 1, 1]
+    assert ring.code_bits(16) == [0, 0, 0, 0, 1]
+    assert ring.code_bits(1) == [1, 0, 0, 0, 0]
+    assert ring.code_bits(0) == [0, 0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_just_outside_the_trim_range_fails(code):
+    with pytest.raises(BenchError, match="outside 0 to 31"):
+        ring.code_bits(code)
+
+
+def test_header_gates_are_low_for_the_bits_that_are_on():
+    lines = ring.trim_sources([(0.0, 31), (5e-9, 0), (9e-9, 16)], VDD)
+    assert lines[0].startswith("VTRIM0 trim0_n 0 PWL(0.000000000000e+00 0.0000 ")
+    assert lines[0].endswith("9.010000000000e-09 1.2000)")
+    assert lines[4].endswith("9.010000000000e-09 0.0000)")
+
+
+def test_controls_out_of_order_fail():
+    with pytest.raises(BenchError, match="must increase"):
+        ring.pwl("VEN", "en", [(0.0, 1), (5e-9, 0), (5e-9, 1)], VDD)
+
+
+def setting(cell="pexdiv_tspc_div2_1", ports=("CLK", "Q", "VDD", "VSS"), load=20e-15):
+    return ring.Setting(corner="typ_1p20V_25C", vdd=VDD, header=["* header"], folder=None,
+                        cell=cell, netlist="/x/cell.spice", cload=load, ports=list(ports))
+
+
+def test_deck_ties_ports_and_loads_each_output():
+    text = ring.deck(setting(ports=("CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS")),
+                     ring.Clocking(stages=7), 1e-9, ["v(clk)"], "case")
+    assert text.startswith("* case\n* header\n")
+    assert "XCELL clk vdd_cell q q_n vdd_cell 0 pexdiv_tspc_div2_1" in text
+    assert "CLOAD_Q q 0 2.000000e-14" in text and "CLOAD_Q_N q_n 0 2.000000e-14" in text
+    assert "stages=7 " in text and "CCLK" not in text
+
+
+def test_deck_without_a_cell_loads_the_clock():
+    text = ring.deck(setting(cell=None, ports=()), ring.Clocking(), 1e-9, ["v(clk)"], "ring")
+    assert "XCELL" not in text and "CCLK clk 0 5.000000e-15" in text
+
+
+def test_unknown_port_and_stage_count_fail():
+    with pytest.raises(BenchError, match="no bench net for port D"):
+        ring.deck(setting(ports=("CLK", "D", "Q", "VDD", "VSS")), ring.Clocking(), 1e-9, [], "case")
+    with pytest.raises(BenchError, match="3, 5, 7 or 9 stages, not 4"):
+        ring.deck(setting(), ring.Clocking(stages=4), 1e-9, [], "case")
+
+
+def test_by_hand_refuses_an_unknown_corner():
+    with pytest.raises(BenchError, match="unknown corner nokit_typ"):
+        ring.by_hand("ring", "nokit_typ")
+
+
+def test_outside_signoff_the_environment_is_refused(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError, match="not run by signoff"):
+        ring.from_environment("pexdiv_tspc_div2_1")
+
+
+def test_a_row_without_its_load_is_refused(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_25C")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SIGNOFF_CLOAD", raising=False)
+    with pytest.raises(BenchError, match="no cload"):
+        ring.from_environment("pexdiv_tspc_div2_1", needs_load=True)
+    monkeypatch.setenv("SIGNOFF_CLOAD", "20f")
+    assert ring.from_environment("pexdiv_tspc_div2_1", needs_load=True).cload == pytest.approx(20e-15)
+
+
+# ----------------------------------------------------------------------------
+# Ring figures
+# ----------------------------------------------------------------------------
+
+def test_period_and_stage_delay_of_a_synthetic_ring():
+    # Three phases, each 100 ps after the one before and inverted, so the
+    # period is 2 * 3 * 100 ps
+    period = 600e-12
+    times = [k * 1e-12 for k in range(0, 6001)]
+
+    def phase(shift, inverted):
+        values = []
+        for t in times:
+            high = ((t - shift) % period) < period / 2
+            values.append(VDD if high != inverted else 0.0)
+        return values
+
+    phases = [phase(0.0, False), phase(100e-12, True), phase(200e-12, False)]
+    length, used = ring.period(times, phases[0], VDD, skip=1)
+    assert length == pytest.approx(period, rel=1e-3)
+    delay = ring.stage_delay(times, phases, VDD, used[0], used[-1])
+    assert delay == pytest.approx(100e-12, rel=1e-2)
+    assert 2 * 3 * delay == pytest.approx(length, rel=1e-2)
+
+
+def test_slowest_edge_is_found_in_either_place_and_direction():
+    # a 300 ps ramp is 180 ps from 20 % to 80 %; 25 ps ramps give 15 ps
+    times, values = square(1e-9, 6)
+    times = times[:-1] + [times[-2] + 300e-12]
+    rising, falling = ring.slowest_edge(times, values, VDD, 0.0, times[-1])
+    assert rising == pytest.approx(15e-12, rel=1e-3) and falling == pytest.approx(180e-12, rel=1e-3)
+    times, values = square(1e-9, 6)
+    times = times[:2] + [times[1] + 300e-12] + times[3:]
+    rising, falling = ring.slowest_edge(times, values, VDD, 0.0, times[-1])
+    assert rising == pytest.approx(180e-12, rel=1e-3) and falling == pytest.approx(15e-12, rel=1e-3)
+
+
+def test_too_few_edges_for_a_period_fail():
+    times, values = square(1e-9, 3)
+    with pytest.raises(BenchError, match="too few for a period"):
+        ring.period(times, values, VDD, skip=4)
+
+
+# ----------------------------------------------------------------------------
+# Toggle figures
+# ----------------------------------------------------------------------------
+
+def point(rate, counted):
+    return benches.Point(9, 31, rate, counted, "")
+
+
+def test_margin_is_the_fastest_point_below_the_first_miss():
+    top = 1.3e9
+    points = [point(1.3e9, True), point(1.7e9, True), point(2.3e9, False), point(3.8e9, True)]
+    assert benches.margin(points, top) == pytest.approx(1.7 / 1.3)
+    assert benches.margin(list(reversed(points)), top) == pytest.approx(1.7 / 1.3)
+
+
+def test_margin_of_a_cell_that_misses_at_the_top_is_zero():
+    assert benches.margin([point(1.3e9, False), point(1.7e9, True)], 1.3e9) == 0.0
+
+
+def test_margin_just_past_the_row_limit():
+    top = 1.0e9
+    under = [point(1.0e9, True), point(1.499e9, True), point(1.6e9, False)]
+    over = [point(1.0e9, True), point(1.501e9, True), point(1.6e9, False)]
+    assert benches.margin(under, top) < benches.MARGIN_TARGET < benches.margin(over, top)
+
+
+def test_energy_is_the_charge_from_the_cell_supply_per_cycle():
+    # 10 uA drawn for 60 cycles of 1 ns at 1.2 V gives 12 fJ a cycle
+    times = [0.0, 10e-9, 70e-9, 80e-9]
+    current = [-10e-6] * 4
+    value = benches.energy(times, current, VDD, 10e-9, 70e-9, 60)
+    assert value == pytest.approx(10e-6 * 1e-9 * VDD)
+    doubled = benches.energy(times, [2 * i for i in current], VDD, 10e-9, 70e-9, 60)
+    assert doubled == pytest.approx(2 * value)
+
+
+def test_energy_counts_only_the_window():
+    times = [0.0, 10e-9, 10e-9, 70e-9, 70e-9, 80e-9]
+    current = [-1e-3, -1e-3, -10e-6, -10e-6, -1e-3, -1e-3]
+    assert benches.energy(times, current, VDD, 10e-9, 70e-9, 60) == pytest.approx(10e-6 * 1e-9 * VDD)
+
+
+def test_energy_without_cycles_fails():
+    with pytest.raises(BenchError, match="no whole cycles"):
+        benches.energy([0.0, 1e-9], [0.0, 0.0], VDD, 0.0, 1e-9, 0)
+
+
+def test_lowest_code_meets_the_floor_exactly(monkeypatch):
+    rates = {code: 1e9 + code * 20e6 for code in range(32)}
+    monkeypatch.setattr(ring, "frequency", lambda s, n, code, guess=None: rates[code])
+    assert benches.lowest_code(None, 5, rates[17]) == 17
+    assert benches.lowest_code(None, 5, rates[17] + 1) == 18
+    assert benches.lowest_code(None, 5, rates[1]) == 1
+    with pytest.raises(BenchError, match="stays under"):
+        benches.lowest_code(None, 5, rates[31] + 1)
+
+
+def test_prescaler_figures_take_the_worse_mode_level():
+    assert benches.over_levels({None: 2.9}, waves.max_rate) == 2.9
+    assert benches.over_levels({0: 2.1, 1: 1.7}, waves.max_rate) == 1.7
+    assert benches.over_levels({0: 1.7, 1: 2.1}, waves.max_rate) == 1.7
+    assert benches.over_levels({0: 90.0, 1: 120.0}, waves.min_rate) == 120.0
+    assert benches.over_levels({0: 120.0, 1: 90.0}, waves.min_rate) == 120.0
+
+
+def test_cell_without_moduli_fails():
+    with pytest.raises(BenchError, match="no moduli known for nokit_cell"):
+        benches.moduli("nokit_cell")
+
+
+# ----------------------------------------------------------------------------
+# Hold figures
+# ----------------------------------------------------------------------------
+
+def test_time_q_left_its_band_bounds_the_retention():
+    left = waves.Verdict(False, "out leaves its high band at 3812.300 ns, 3803.000 ns after the clock stops",
+                         [], 9.3e-9, 3812.3e-9)
+    assert benches.left_after(left, 9.3e-9) == pytest.approx(3803e-9)
+    miscount = waves.Verdict(False, "out rises 1 input cycles after the stop, not 2", [], 9.3e-9, 5e-6)
+    assert benches.left_after(miscount, 9.3e-9) is None
+
+
+def test_phase_cases_place_each_stop_on_an_edge_of_that_phase():
+    period = 1e-9
+    times, clock = square(period, 24, start=0.5e-9, delay=50e-12)
+    _, squared = square(period, 24, start=0.5e-9)
+    out_times, out = square(2 * period, 12, start=0.5e-9, delay=120e-12)
+    # resample the output on the clock's time points
+    data = {"time": times, "v(clk)": clock, "v(xring.sq)": squared,
+            "v(q)": [waves.value_at(out_times, out, t) for t in times]}
+    cases = benches.phase_cases(data, VDD, 2)
+    assert [(case.level, case.done) for case in cases] == [("low", 0), ("low", 1), ("high", 0), ("high", 1)]
+    for case in cases:
+        assert case.edge > 12 * period
+    low = cases[0]
+    assert low.edge - period / 2 < low.switch < low.edge + period / 2
+
+
+# ----------------------------------------------------------------------------
+# Counter width
+# ----------------------------------------------------------------------------
+
+def test_width_on_each_side_of_256_cycles():
+    exact = width.CONVERSION_NS / 256
+    assert width.counter_width(exact) == 8
+    assert width.counter_width(exact * 1.001) == 8
+    assert width.counter_width(exact * 0.999) == 9
+    assert width.counter_width(0.777) == 9
+    assert width.counter_width(0.85) == 8
+
+
+@pytest.mark.parametrize("value", [0.0, -0.8, float("nan"), "0.8"])
+def test_width_of_an_impossible_period_fails(value):
+    with pytest.raises(width.WidthError, match="not a positive number"):
+        width.counter_width(value)
+
+
+def test_period_file_is_read(tmp_path):
+    path = tmp_path / "period.txt"
+    path.write_text("# written by pexdiv/width.py\nperiod_ns = 0.777140\n")
+    assert width.read_period(path) == pytest.approx(0.77714)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("period_ns = 0.7x7\n",   "not a number"),
+    ("period_ns 0.777\n",     "unreadable line"),
+    ("frequency_ghz = 1.3\n", "no period_ns line"),
+    ("",                      "no period_ns line"),
+])
+def test_garbled_period_file_fails(tmp_path, text, message):
+    path = tmp_path / "period.txt"
+    path.write_text(text)
+    with pytest.raises(width.WidthError, match=message):
+        width.read_period(path)
+
+
+def test_missing_period_file_fails(tmp_path):
+    with pytest.raises(width.WidthError, match="cannot read"):
+        width.read_period(tmp_path / "period.txt")
+
+
+def test_mean_is_weighted_by_time():
+    # 1 V for 9 ns in one step, then 0 V for 1 ns in many steps
+    times = [0.0, 9e-9] + [9e-9 + k * 0.1e-9 for k in range(1, 11)]
+    values = [1.0, 1.0] + [0.0] * 10
+    assert ring.mean_between(times, values, 0.0, 10e-9) == pytest.approx(0.905, rel=1e-3)
+
+
+def test_phase_follows_the_output_of_the_stopping_edge_at_a_short_period():
+    # A period of 570 ps with 100 ps to Q: the output edge of the next clock
+    # edge comes within a nanosecond, and must not be taken for this one's
+    period, latency = 570e-12, 100e-12
+    times, clock = square(period, 30, start=0.5e-9, delay=50e-12)
+    _, squared = square(period, 30, start=0.5e-9)
+    out_times, out = square(2 * period, 15, start=0.5e-9, delay=50e-12 + latency)
+    output = [waves.value_at(out_times, out, t) for t in times]
+    data = {"time": times, "v(clk)": clock, "v(xring.sq)": squared, "v(q)": output}
+    for case in benches.phase_cases(data, VDD, 2):
+        settled = waves.value_at(times, output, case.edge + latency + 50e-12)
+        assert (settled > VDD / 2) == (case.done == 0), case
