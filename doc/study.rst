@@ -162,7 +162,7 @@ The table below gives the toggle bench at each corner with 20 fF on Q. The cell 
      - 2.97
      - 38.6 fJ
 
-The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4. At slow_1p08V_125C the weakest stop is the clock held low with Q high (14.08 µs without load), and Q low with the clock high lasts 17.06 µs. At fast_1p32V_125C, also without load, both levels of S are weak with the clock held low, 3.73 µs with Q low and 4.06 µs with Q high, and Q low with the clock high lasts 5.86 µs. Every other stop held for the full 100 µs.
+The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4. The weakest stop at both corners is the clock held low with Q high, where S floats low: 14.08 µs at slow_1p08V_125C and 3.73 µs at fast_1p32V_125C without load. With the clock held high, Q low lasts 17.06 µs and 5.86 µs. At fast_1p32V_125C the clock held low with Q low also loses its state, after 4.06 µs. Every other stop held for the full 100 µs.
 
 .. list-table::
    :header-rows: 1
@@ -208,14 +208,14 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
 4. Cross-checks
 ---------------
 
-``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The table below gives the result of each comparison on this revision.
+``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At fast_1p32V_125C it gives 3.72 µs from the low rail and 4.01 µs from the high rail, against 3.73 µs and 4.06 µs in the hold bench, and at slow_1p08V_125C 14.15 µs from the low rail, while the leakage holds S at the high rail. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The table below gives the result of each comparison on this revision.
 
 .. list-table::
    :header-rows: 1
 
    * - Comparison
      - Figure
-     - By hand
+     - Hand value
      - Ratio
      - Bound
      - Result
@@ -279,6 +279,55 @@ Three comparisons miss their bound and are kept, printed as misses with their re
 5. Bench cost
 -------------
 
-The table below gives the time of each bench for one corner and load, from runs by hand with two cores pinned (``taskset -c 2,3``, one bench on each core). It is the cost in core-minutes, since each bench runs on one thread.
+The table below gives the time of each bench for pexdiv_tspc_div2_1 at one corner and load, from runs of ``python -m pexdiv.benches BENCH pexdiv_tspc_div2_1 --corner CORNER --cload LOAD`` outside ``signoff run``, pinned with ``taskset`` to one core each, two at a time, while ``.ci/run`` ran on two other cores. Each bench runs on one thread, so its time is its cost in core-minutes. The last column multiplies it by the corners and loads that the rows name.
 
-COST_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner and load of the run
+     - Time
+     - Runs a cell
+     - Core-minutes a cell
+   * - ring (once for the library)
+     - typ_1p20V_25C
+     - 56 s
+     - 4
+     - 3.7
+   * - toggle
+     - typ_1p20V_25C, 20 fF
+     - 196 s
+     - 4
+     - 13.1
+   * - hold
+     - fast_1p32V_125C, 20 fF
+     - 249 s
+     - 4
+     - 16.6
+   * - fmin
+     - fast_1p32V_125C, 20 fF
+     - 687 s
+     - 4
+     - 45.8
+
+One cell therefore costs about 76 core-minutes of benches and the ring 3.7 more, against 40 core-minutes that architecture section 11 plans for the benches of all nine cells. The minimum-rate bench takes most of it, because every clock cycle of a ring slowed to tens of kHz costs about two seconds of simulation and each full count holds about 100 cycles. The plan's budget cannot take a second cell with these benches as they stand.
+
+The table below gives the step times that ``.ci/run`` printed for commit d0379f9 on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. The whole run took 39 minutes 27 seconds, against the 60 minutes that CI allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Python packages
+     - 9.8 s
+   * - unit tests
+     - 40.0 s
+   * - GDS and LEF
+     - 0.9 s
+   * - ring period and counter width
+     - 14.5 s
+   * - ``signoff run``
+     - 2291.3 s
+   * - cross-checks
+     - 7.0 s

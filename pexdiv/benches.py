@@ -454,13 +454,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pexdiv.benches")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("cell")
-    parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
-    parser.add_argument("--cload", help="load on each output, such as 20f (by hand)")
-    parser.add_argument("--netlist", help="cell netlist (by hand; default build/extracted/CELL.spice)")
+    parser.add_argument("--corner", help="run at this corner outside signoff")
+    parser.add_argument("--cload", help="load on each output, such as 20f (outside signoff)")
+    parser.add_argument("--netlist", help="cell netlist outside signoff (default build/extracted/CELL.spice)")
     args = parser.parse_args(argv)
     try:
         if args.corner:
-            setting = ring.by_hand(args.bench, args.corner, args.cell, args.netlist, args.cload)
+            setting = ring.standalone(args.bench, args.corner, args.cell, args.netlist, args.cload)
         else:
             setting = ring.from_environment(args.cell, needs_load=args.bench != "ring")
         figures = BENCHES[args.bench](setting)

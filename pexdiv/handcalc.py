@@ -452,7 +452,7 @@ def main(argv=None):
         print(f"handcalc: {error}", file=sys.stderr)
         return 1
     failed = False
-    print(f"{'comparison':60} {'figure':>12} {'by hand':>12} {'ratio':>7}  result")
+    print(f"{'comparison':60} {'figure':>12} {'hand value':>12} {'ratio':>7}  result")
     for result in results:
         if result.ok:
             verdict = "pass"

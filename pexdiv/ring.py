@@ -48,7 +48,7 @@ def farads(text):
 # Where a bench runs
 # ----------------------------------------------------------------------------
 # Under `signoff run` the corner, header, netlist and folder come from the
-# environment; by hand they come from the command line and the kit.
+# environment; outside it they come from the command line and the kit.
 
 @dataclass
 class Setting:
@@ -94,7 +94,7 @@ def from_environment(cell=None, needs_load=False):
     return setting
 
 
-def by_hand(kind, corner, cell=None, netlist=None, cload=None):
+def standalone(kind, corner, cell=None, netlist=None, cload=None):
     if corner not in CORNERS:
         raise BenchError(f"unknown corner {corner}")
     load = farads(cload) if cload is not None else 0.0

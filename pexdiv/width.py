@@ -49,7 +49,7 @@ def read_period(path=PERIOD_FILE):
 
 
 def write_period(path=PERIOD_FILE, netlist=None):
-    setting = ring.by_hand("width", CORNER, LOAD_CELL, netlist)
+    setting = ring.standalone("width", CORNER, LOAD_CELL, netlist)
     period_ns = 1e9 / ring.frequency(setting, STAGES, TOP_CODE)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -86,9 +86,9 @@ def test_unknown_port_and_stage_count_fail():
         ring.deck(setting(), ring.Clocking(stages=4), 1e-9, [], "case")
 
 
-def test_by_hand_refuses_an_unknown_corner():
+def test_standalone_refuses_an_unknown_corner():
     with pytest.raises(BenchError, match="unknown corner nokit_typ"):
-        ring.by_hand("ring", "nokit_typ")
+        ring.standalone("ring", "nokit_typ")
 
 
 def test_outside_signoff_the_environment_is_refused(monkeypatch):
