@@ -148,15 +148,15 @@ def device_values(corner, devices, levels, vdd, names, folder):
         for name in names:
             prints.append(f"@n.{device.name.lower()}.n{device.model}[{name}]")
     lines += [".control", "op"]
-    figures = []
+    labels = []
     for index, probe in enumerate(prints):
-        figure = f"value{index}"
-        lines.append(f"let {figure} = {probe}")
-        lines.append(f"print {figure}")
-        figures.append(figure)
+        label = f"value{index}"
+        lines.append(f"let {label} = {probe}")
+        lines.append(f"print {label}")
+        labels.append(label)
     lines += [".endc", ".end"]
     try:
-        found = run("\n".join(lines) + "\n", folder, figures)
+        found = run("\n".join(lines) + "\n", folder, labels)
     except SimulationError as error:
         raise CheckError(str(error)) from None
     values = {}
