@@ -38,7 +38,7 @@ The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q 
 | 6 GHz | divides, fails | fails, fails | divides, divides |
 | 8 GHz | fails, fails | fails, fails | divides, fails |
 
-The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly up to 2.95 times that top at every corner, the fastest setting the ring reaches (doc/study.rst, section 3.2).
+The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting, up to 2.95 to 2.97 times that top depending on the corner, the fastest setting the ring reaches (doc/study.rst, section 3.2).
 
 ## 2. Set-up
 
