@@ -8,18 +8,29 @@ CELLS     := $(basename $(notdir $(wildcard layout/*.toml)))
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 TIMED     := scripts/timed
+CORNERS   := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C fast_1p32V_125C
+LIBS      := $(CORNERS:%=build/lib/pexdiv_%.lib)
+VERILOG   := $(CELLS:%=build/verilog/%.v)
+CHARACTER := $(wildcard pexdiv/char/*.py) pexdiv/ngspice.py pexdiv/waves.py
+STUDIED   := $(CELLS) sg13g2_dfrbp_1
+JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean
+# Cell and corner jobs run side by side, each ngspice run on one thread
+MAKEFLAGS += --jobs=$(JOBS)
+
+.PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean \
+        characterisation liberty verilog views study
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: library width
+all: library width liberty verilog build/extracted/sg13g2_dfrbp_1.spice
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
 	$(TIMED) crosscheck $(PYTHON) -m pexdiv.handcalc
+	$(TIMED) limits-check $(PYTHON) -m pexdiv.char.crosscheck $(CELLS)
 
 library: gds lef
 
@@ -50,6 +61,53 @@ lef: $(LEF)
 build/lef/%.lef: build/gds/%.gds pexdiv/lef.py | $(PYTHON)
 	$(TIMED) lef $(PYTHON) -m pexdiv.lef $*
 
+# ----------------------------------------------------------------------------
+# Characterisation and timing views
+# ----------------------------------------------------------------------------
+# The largest working clock slew of every corner comes first, because the
+# slew index of every corner ends at the worst of them less a margin.
+
+define CELL_CORNER
+build/char/$(1)/$(2)/limits.json: build/extracted/$(1).spice $(CHARACTER) | $(PYTHON)
+	$$(TIMED) limits $$(PYTHON) -m pexdiv.char limits $(1) $(2)
+
+build/char/$(1)/$(2)/tables.json: $(CORNERS:%=build/char/$(1)/%/limits.json)
+	$$(TIMED) tables $$(PYTHON) -m pexdiv.char tables $(1) $(2)
+
+build/char/$(1)/$(2)/toggle.json: build/extracted/$(1).spice $(CHARACTER) bench/ring_source.spice | $(PYTHON)
+	$$(TIMED) toggle $$(PYTHON) -m pexdiv.char.toggle $(1) $(2)
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call CELL_CORNER,$(cell),$(corner)))))
+
+characterisation: $(foreach cell,$(CELLS),$(CORNERS:%=build/char/$(cell)/%/tables.json))
+
+liberty: $(LIBS)
+
+build/lib/pexdiv_%.lib: $(foreach cell,$(CELLS),build/char/$(cell)/%/tables.json) pexdiv/liberty.py $(CELLS:%=lef/%.lef)
+	$(PYTHON) -m pexdiv.liberty $* $(CELLS)
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: verilog/%.v build/lib/pexdiv_typ_1p20V_25C.lib pexdiv/verilog.py | $(PYTHON)
+	$(PYTHON) -m pexdiv.verilog $* --liberty build/lib/pexdiv_typ_1p20V_25C.lib
+
+# Freshly built LEF, Liberty and Verilog over the committed views
+views: library liberty verilog
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+# Maximum toggle rate of each cell and of the kit's flip-flop wired as a
+# toggle, for the study table; not part of the main job
+build/extracted/sg13g2_dfrbp_1.spice:
+	signoff extract signoff/pexdiv.toml sg13g2_dfrbp_1
+
+build/char/sg13g2_dfrbp_1/%/toggle.json: build/extracted/sg13g2_dfrbp_1.spice $(CHARACTER) bench/ring_source.spice | $(PYTHON)
+	$(TIMED) toggle $(PYTHON) -m pexdiv.char.toggle sg13g2_dfrbp_1 $*
+
+study: $(foreach cell,$(STUDIED),$(CORNERS:%=build/char/$(cell)/%/toggle.json))
+	$(PYTHON) -m pexdiv.char.toggle --table $(STUDIED) --run "\`make study\` at commit $$(git rev-parse --short HEAD)"
+
 # Committed views against the ones built from source
 check: library
 	for cell in $(CELLS); do \
@@ -61,8 +119,10 @@ rules: | $(PYTHON)
 	$(PYTHON) tech/measure_kit.py --pdk-root $(PDK_ROOT) --out tech/sg13g2_rules.toml
 
 # Netlists with parasitics, as signoff simulates them
-extracted: library
-	signoff extract signoff/pexdiv.toml $(CELLS)
+extracted: $(CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds schematic/%.spice
+	signoff extract signoff/pexdiv.toml $*
 
 # The ring's period at typ and code 31 fixes the counter width before any
 # block is built; the ring's CLK is loaded by the first cell
@@ -95,4 +155,5 @@ signoff: library
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/prelayout build/extracted build/drc build/bench \
+	       build/char build/lib build/verilog \
 	       build/ring build/handcalc

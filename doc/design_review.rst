@@ -6,7 +6,7 @@ Design review of the Pexdiv plan
 1. Scope
 --------
 
-This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. Issue 10 brought the ring bench source and the counting benches, and this edition of the table describes the project after it. Issue 11 brings the characteriser and Liberty, issue 5 the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
+This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. Issue 10 brought the ring bench source and the counting benches, and issue 11 the characteriser and Liberty. This edition of the table describes the project after issue 11. Issue 5 brings the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
 
 2. Findings R1 to R13
 ---------------------
@@ -70,7 +70,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - With the ring buffer's 25 ps edge no full-swing pulse exists above about 12 GHz at typ and 8 GHz at slow, so the fastest cells tie at the ceiling or get a clipped pulse.
      - medium
      - Specification rows use only the ring's reach. The study reports a cell that counts at the ceiling as above it, and a request past the ceiling fails with a message and a test.
-     - Not covered yet; issue 11.
+     - pexdiv/char/toggle.py bisects the study's maximum toggle rate to 1 % with the ring up to its reach and a PULSE source with the ring buffer's edge above it, reports a cell that counts at that source's ceiling as above it, and refuses a request past the ceiling with a message, which tests/test_char_toggle.py shows. No specification row uses the pulse source. The table is doc/toggle_rates.rst, from ``make study``.
    * - R9
      - The counter width was typed before it was measured.
      - W changes at 256 cycles (1.28 GHz), which lies between the 1.2 GHz floor and the 1.55 GHz planning estimate, so the counters may need 8 or 9 bits.
@@ -82,13 +82,13 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
      - high
      - The budget is kept in core-minutes against 2 cores. The 1 % searches run once, in characterisation, benches use four ring settings, fault builds remake one cell, the tile flow runs from the committed views, and every step is timed with two cores pinned.
-     - Partly. .ci/run prints the wall time of each step. The characterisation part is not covered yet (issue 11), and the two-core measurement is recorded in doc/study.rst from issues 10 and 11 on.
+     - Partly. .ci/run prints the wall time of each step, and doc/study.rst, section 8, gives the run of this revision with two cores pinned. The characterisation runs once, in ``make``, as one job for each cell and corner, and the 1 % toggle-rate searches run once, in ``make study``, outside CI. The fault builds and the tile flow come with issues 5 and 12.
    * - R11
      - Clock-pin limits were taken under the wrong conditions.
      - A 50 % duty search gives both phases the worse limit, so a 30 % short pulse on the better phase disturbs nothing, and clocks repaired against the typical Liberty can exceed max_transition at slow by 1.5 times.
      - medium
      - Each pulse width is searched on its own, and the tile and study flows are timed at the slow corner too.
-     - Not covered yet; issue 11.
+     - Partly. pexdiv/char/corner.py searches the high and the low pulse width each on its own, with one short pulse between long phases, and the arcs check of ``signoff run`` finds the cell working at each and disturbed 30 % short of it at every corner. Timing the tile at the slow corner comes with the tile (issue 12).
    * - R12
      - The energy cross-check was off by two on a correct cell.
      - Summing C·VDD² over every node of a correct divide-by-2, CLK included, gives the factor of 2 that the check must catch.
@@ -128,25 +128,25 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, where the retention and below-fmin rows are judged as well. pexdiv_tspc_div2_1 is redesigned with 0.22 µm gates on MP3 and MP4, which leak most at that corner.
-     - Partly. The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 5 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench, which is not covered yet (issue 10).
+     - The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 5 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench in ``signoff run`` since issue 10 and are met at both hot corners.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
      - high
      - pexdiv_tspc_div2_1 drives Q through an output inverter, so a load on Q stays out of the feedback loop. The locked counting rows carry the stated maximum load (20 fF for a drive of 1, 40 fF for a drive of 2) as the deck parameter cload, and Liberty writes it as max_capacitance.
-     - Partly. The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, the locked rows carry cload since issue 9, and the toggle, hold and fmin benches read it and load Q with it in ``signoff run``. max_capacitance is not covered yet (issue 11).
+     - The output inverter is in schematic/pexdiv_tspc_div2_1.spice and passes LVS, the locked rows carry cload since issue 9, and the toggle, hold and fmin benches load Q with it in ``signoff run``. Every Liberty file gives Q a max_capacitance of 20 fF, where its load index ends, and the cross-check of minimum_period runs at that load (doc/study.rst, section 6.2).
    * - C4
      - Synthesis can map static registers onto a dynamic flip-flop.
      - A dynamic cell whose Liberty reads as an ordinary ff is a legal choice for any register that synthesis maps.
      - high
      - The Liberty writer marks every dynamic cell dont_use, and the counter comparison lifts the mark explicitly.
-     - Not covered yet; issue 11.
+     - Partly. pexdiv/liberty.py marks every dynamic cell dont_use, and tests/test_liberty.py checks the mark. The Yosys test that a register with asynchronous reset maps only to kit flip-flops comes with the TSPC flip-flop and stays in the reason of the row plan:views:liberty.
    * - C5
      - The clock max_transition is taken at the slow corner, where a TSPC stage tolerates slow edges best, and at the point of failure.
      - A clock slew that still divides at slow can fail at a faster corner, and the limit leaves no margin at any corner.
      - medium
      - The largest working clock slew is found at every corner including a fast one, and the smallest of them, less a stated margin, is written as max_transition in every Liberty file.
-     - Not covered yet; issue 11.
+     - pexdiv/char/corner.py finds the largest working clock slew at each of the four corners, and every Liberty file gives CLK 0.8 times the smallest, 270.0 ps from 337.5 ps at fast_1p32V_125C. The cross-check of ``make`` divides at that slew at every corner and fails at 1.25 times the worst corner's limit (doc/study.rst, section 6.2).
 
 4. Cases from the review of the changed plan
 --------------------------------------------
@@ -180,7 +180,7 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - A minimum_period from a 25 ps edge and a max_transition of 200 ps let OpenSTA accept a 2.3 GHz clock whose full ramp is longer than its half period.
      - high
      - minimum_period is searched with the clock slew at max_transition and the load at max_capacitance, and a run at that point must divide at every corner.
-     - Not covered yet; issue 11.
+     - pexdiv/char/corner.py searches minimum_period with the clock slew at max_transition and 20 fF on Q, and the cross-check of ``make`` divides at that point at every corner (doc/study.rst, section 6.2). At max_transition the period is set by two full ramps, 905.0 ps.
    * - R17
      - The margin figure could take only four values.
      - The ring at code 31 gives margins of 1.00, 1.28, 1.76 or 2.92 for N = 9, 7, 5 and 3, so a cell that counts to 1.66 times the top reports 1.28 and fails a row that asks for 1.5.

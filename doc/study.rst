@@ -1,4 +1,4 @@
-.. doc/study.rst: the ring bench source, the counting benches and their results
+.. doc/study.rst: bench source, benches, characterisation and toggle rates
 
 Pexdiv bench source and divider study
 =====================================
@@ -208,7 +208,7 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
 4. Cross-checks
 ---------------
 
-``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At fast_1p32V_125C it gives 3.72 µs from the low rail and 4.01 µs from the high rail, against 3.73 µs and 4.06 µs in the hold bench, and at slow_1p08V_125C 14.15 µs from the low rail, while the leakage holds S at the high rail. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The table below gives the result of each comparison on this revision.
+``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At fast_1p32V_125C it gives 3.72 µs from the low rail and 4.01 µs from the high rail, against 3.73 µs and 4.06 µs in the hold bench, and at slow_1p08V_125C 14.15 µs from the low rail, while the leakage holds S at the high rail. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The energy is also set against the typical Liberty file, whose tables give one rising CLK edge, moving Q up or down in turn, and one falling edge at the ring's CLK edge and 20 fF, with the load's C·VDD² on the rising Q. That comparison covers the energy of CLK's falling edge, which ``signoff run`` does not simulate again and which makes up nearly a third of the cycle, and fails on a factor of 2 in it. The table below gives the result of each comparison on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -267,6 +267,12 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
      - 1.47
      - factor 1.3
      - miss
+   * - energy a cycle from Liberty's tables and the toggle bench, typ, 20 fF
+     - 31.66 fJ
+     - 31.61 fJ
+     - 1.001
+     - 10 %
+     - pass
    * - counter width from the ring bench and from build/ring/period.txt
      - 9
      - 9
@@ -311,6 +317,132 @@ The table below gives the time of each bench for pexdiv_tspc_div2_1 at one corne
      - 45.8
 
 One cell therefore costs about 76 core-minutes of benches and the ring 3.7 more, against 40 core-minutes that architecture section 11 plans for the benches of all nine cells. The minimum-rate bench takes most of it, because every clock cycle of a ring slowed to tens of kHz costs about two seconds of simulation and each full count holds about 100 cycles. The plan's budget cannot take a second cell with these benches as they stand.
+
+6. Characterisation and Liberty
+-------------------------------
+
+pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. Make runs each cell and corner as a job of its own. Each job uses two sessions for its coarse and fine trials, and a third for the leakage states.
+
+The characterisation runs in two steps. The first finds, at each corner, the largest clock slew at which the cell still divides with 20 fF on Q, from 16 slews between 50 ps and 4 ns and 5 more inside the bracket. The smallest of the four, less 20 %, is max_transition on CLK in every file, and the slew index of every table ends there. The second step runs the tables, the pulse widths and the minimum period at each corner with that max_transition.
+
+The table below gives the first step for pexdiv_tspc_div2_1, from ``make liberty`` on this revision. The fast hot corner sets the limit. A slow edge there lets the clocked PMOS and NMOS of a stage conduct together long enough for the state to race through, so Q moves twice on one edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest working slew
+     - First failing slew
+   * - typ_1p20V_25C
+     - 1524.5 ps
+     - 1594.8 ps
+   * - slow_1p08V_125C
+     - 2860.6 ps
+     - 2986.7 ps
+   * - fast_1p32V_m40C
+     - 693.1 ps
+     - 732.3 ps
+   * - fast_1p32V_125C
+     - 337.5 ps
+     - 353.8 ps
+
+max_transition is therefore 270.0 ps at every corner. The tables start from a grid of 6 slews, geometric from 10 ps to max_transition, and 6 loads from 1 fF to 20 fF. A grid point is dropped where linear interpolation from the points kept beside it reproduces every delay and slew within 1 % or 0.5 ps and every energy within 2 % or 0.05 fJ. The files keep 4 or 5 slews and 5 loads.
+
+The Liberty cell is an ff group whose next state is IQN, clocked on the rising edge of CLK, and Q is IQ. Q has cell_rise, cell_fall, rise_transition and fall_transition tables against CLK slew and load, and internal_power tables for the energy of a rising edge of CLK that makes Q rise or fall. The energy of a rising Q excludes the load's C·VDD², which the supply delivers to the load, and the falling edge of CLK carries its energy on the CLK pin. max_capacitance on Q is the stated 20 fF, at which the load index ends. The cell is dont_use.
+
+The table below gives the clock limits and a few entries at each corner. The pulse widths are searched at the first slew index, 10 ps, each with one short pulse between long phases, as the width at which the cell still divides and the delay after the short phase grows by no more than 5 % over that after long phases. The delays are at 10 ps and 20 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High pulse
+     - Low pulse
+     - Q rise delay
+     - Q fall delay
+     - CLK capacitance
+   * - typ_1p20V_25C
+     - 83.4 ps
+     - 92.5 ps
+     - 129.7 ps
+     - 185.6 ps
+     - 5.3 fF
+   * - slow_1p08V_125C
+     - 139.4 ps
+     - 139.4 ps
+     - 203.7 ps
+     - 289.6 ps
+     - 5.1 fF
+   * - fast_1p32V_m40C
+     - 52.2 ps
+     - 60.8 ps
+     - 87.8 ps
+     - 127.5 ps
+     - 5.5 fF
+   * - fast_1p32V_125C
+     - 65.1 ps
+     - 74.2 ps
+     - 98.3 ps
+     - 150.1 ps
+     - 5.5 fF
+
+At max_transition the shortest pulse tried, one full ramp of 450 ps plus 5 ps, already divides at every corner, and so does the shortest period tried, two full ramps plus 5 ps. min_period is therefore 905.0 ps at every corner, and both pulse widths at that slew are 455.0 ps. These limits are set by the ramp that max_transition allows and not by the cell. A block that clocks the cell faster than 1.1 GHz must hold its clock slew well under max_transition, which OpenSTA cannot check against one min_period.
+
+Leakage is taken from the DC operating point of each state, solved from the node voltages that a clocked run leaves in it, because the floating nodes of a TSPC stage still move a nanosecond after an edge. In DC a floating node settles where its leakage currents balance, near mid-rail, and the stage it drives then conducts from VDD to VSS. The states keep Q in DC only at one level a corner and clock level, and they draw between 1.9 nW (slow_1p08V_125C, clock low) and 120 µW (fast_1p32V_125C, clock low). That is what a cell draws once its clock has stopped for longer than its retention. A clocked cell draws far less between edges, but Liberty has no place for that figure. ``signoff run`` compares the states that DC keeps with its own operating points.
+
+Verilog's specify block, written by pexdiv/verilog.py from the typical Liberty, gives the CLK to Q delays at the middle entry of each table, both pulse widths at 10 ps, and min_period.
+
+6.1 Sign-off of the views
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run`` passes logic, liberty, arcs and rebuilt for pexdiv_tspc_div2_1 at all four corners. Its arcs check simulates every delay and slew table again at a grid point, both pulse widths at 10 ps (the cell works at each and is disturbed 30 % short of it), the CLK capacitance, the energy of Q and the leakage of the states that its own operating point keeps. It does not simulate the energy of CLK, which no quiet clock edge shows in a toggle cell, nor min_period, max_transition or max_capacitance.
+
+6.2 Cross-checks of the clock limits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The last step of ``make`` (pexdiv/char/crosscheck.py) reads max_transition, min_period and max_capacitance as written in lib/ and runs each once more for 16 clock cycles. It fails on a factor of 2 in either direction. A max_transition written too large fails to divide at the worst corner, and one written too small divides beyond 1.25 times the worst corner's limit. The table below gives its runs on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At max_transition, 270.0 ps
+     - At 1.25 times the worst corner's limit, 421.9 ps
+     - At min_period, 905.0 ps
+   * - typ_1p20V_25C
+     - divides
+     - divides
+     - divides
+   * - slow_1p08V_125C
+     - divides
+     - divides
+     - divides
+   * - fast_1p32V_m40C
+     - divides
+     - divides
+     - divides
+   * - fast_1p32V_125C
+     - divides
+     - fails, Q moves twice after the first edge
+     - divides
+
+7. Maximum toggle rate
+----------------------
+
+pexdiv/char/toggle.py finds each cell's maximum toggle rate to 1 % with 20 fF on each output, as architecture section 7.4 plans it. It counts with the same 60-cycle window as the benches. It first counts with the 3-stage ring at code 31, the ring's reach. A cell that counts there is then clocked by a PULSE source whose 20 % to 80 % edge is that of the ring buffer in the same run and which swings rail to rail as the buffer does. A full-swing pulse needs a period of two full ramps, which sets the pulse source's ceiling. A cell that counts at the ceiling is reported as above it, and a request past the ceiling fails with a message rather than clipping the pulse. Between the reach and the ceiling the search bisects on a log scale until the bracket is 1 % wide. A cell that fails at the ring's reach is bisected with the ring itself, whose stage load slows it smoothly, until the fastest counting and the slowest failing runs lie within 1 % of each other.
+
+The kit's sg13g2_dfrbp_1 runs through the same search on the netlist that ``signoff extract`` writes for it, with D tied to Q_N, RESET_B tied high and 20 fF on Q and Q_N. The decks include no cell library of the kit, so its subcircuit is defined once and is the extracted one.
+
+The table below is doc/toggle_rates.rst, which the search writes. The energy is that of the counting run at the ring's reach, per input cycle, with the load on Q.
+
+.. include:: toggle_rates.rst
+
+pexdiv_tspc_div2_1 toggles 1.55 to 1.93 times as fast as the kit's flip-flop wired as a toggle, on 0.34 of its area (18.14 µm² against 52.62 µm²). Both exceed 1.5 times the 9-stage ring's top at every corner, the kit's flip-flop by the least margin at slow_1p08V_125C, 1.456 GHz against 1.251 GHz. The TSPC cell's rate lies above the ring's reach at every corner, and that of the kit's flip-flop below it, so the two figures come from different sources.
+
+A search takes 9 or 10 runs at each corner. For the TSPC cell one of them is a ring run and the others are short pulse runs, and for the kit's flip-flop every run is a ring run. ``make study`` runs the searches, outside CI, and doc/toggle_rates.rst names the commit that it ran on. The cross-check of ``make`` counts each cell with the ring at its reach at typ_1p20V_25C once more and requires it to count where the written rate lies at or above the reach and to fail where it lies below. Above the reach that bounds the figure only from below, so a rate written twice too high would pass it. The ring cannot test such a rate, and the second simulation there is the pulse source itself.
+
+8. CI time
+----------
 
 The table below gives the step times that ``.ci/run`` printed for commit d0379f9 on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. The whole run took 39 minutes 27 seconds, against the 60 minutes that CI allows.
 

@@ -10,6 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from pexdiv.liberty import LibertyError, cycle_energy
 from pexdiv.ngspice import CORNERS, SimulationError, corner_lines, run
 from pexdiv.rules import ROOT
 from pexdiv.width import WidthError, counter_width, read_period
@@ -30,6 +31,7 @@ EQUATION_TOLERANCE  = 1.5     # Td against equation 4.24
 RETENTION_TOLERANCE = 2.0     # retention against C dV / I
 FMIN_TOLERANCE      = 2.0     # fmin against 1 / (2 retention)
 ENERGY_TOLERANCE    = 1.3     # energy against the sum of C VDD^2 over transitions
+LIBERTY_TOLERANCE   = 0.1     # Liberty's energy a cycle against the toggle bench
 
 # The floating nodes of the stops that the hand calculation follows, with the
 # levels held around each as shares of VDD and the output that shows the
@@ -425,6 +427,16 @@ def comparisons(items, cell, netlist, folder):
     found.append(compare(f"{short} energy and switched C VDD^2, {TYPICAL}",
                          figure(items, f"toggle_{short}", "energy_fj", TYPICAL, "20f") * 1e-15, energy,
                          ENERGY_TOLERANCE))
+
+    # CLK's own energy, which the arcs check does not simulate, is a third of the cycle
+    edge = figure(items, f"toggle_{short}", "edge_ps", TYPICAL, "20f") * 1e-12
+    try:
+        tables = cycle_energy(ROOT / "lib" / f"pexdiv_{TYPICAL}.lib", cell, edge, 20e-15, vdd)
+    except LibertyError as error:
+        raise CheckError(str(error)) from None
+    found.append(compare_close(f"{short} energy from Liberty and the toggle bench, {TYPICAL}",
+                               tables, figure(items, f"toggle_{short}", "energy_fj", TYPICAL, "20f") * 1e-15,
+                               LIBERTY_TOLERANCE))
 
     try:
         measured = counter_width(read_period())

@@ -24,8 +24,9 @@ START       = 1e-9      # the start clamp lets go of the ring
 CLOCK_LOAD  = 5e-15     # CLK load of the ring bench, about one cell's CLK pin
 SUFFIX      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-# Nets of the cell's ports in a bench; RESET_B is tied inactive
-PORT_NETS = {"CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "q_n", "MC": "mc",
+# Nets of the cell's ports in a bench; RESET_B is tied inactive and a D
+# flip-flop is wired as a toggle
+PORT_NETS = {"CLK": "clk", "CLK_N": "clk_n", "Q": "q", "Q_N": "q_n", "MC": "mc", "D": "q_n",
              "RESET_B": "vdd_cell", "VDD": "vdd_cell", "VSS": "0"}
 OUTPUTS   = ("Q", "Q_N")
 

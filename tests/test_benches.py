@@ -80,8 +80,8 @@ def test_deck_without_a_cell_loads_the_clock():
 
 
 def test_unknown_port_and_stage_count_fail():
-    with pytest.raises(BenchError, match="no bench net for port D"):
-        ring.deck(setting(ports=("CLK", "D", "Q", "VDD", "VSS")), ring.Clocking(), 1e-9, [], "case")
+    with pytest.raises(BenchError, match="no bench net for port SCE"):
+        ring.deck(setting(ports=("CLK", "SCE", "Q", "VDD", "VSS")), ring.Clocking(), 1e-9, [], "case")
     with pytest.raises(BenchError, match="3, 5, 7 or 9 stages, not 4"):
         ring.deck(setting(), ring.Clocking(stages=4), 1e-9, [], "case")
 

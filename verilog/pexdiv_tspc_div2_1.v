@@ -23,5 +23,14 @@ module pexdiv_tspc_div2_1 (CLK, Q);
 
 	buf (Q, state);
 
+	// Path delays and clock limits: written by pexdiv/verilog.py
+	// from the typical Liberty; regenerate, do not edit
+	specify
+		(CLK => Q) = (0.139, 0.192);
+		$width(posedge CLK, 0.083);
+		$width(negedge CLK, 0.093);
+		$period(posedge CLK, 0.905);
+	endspecify
+
 endmodule
 `endcelldefine

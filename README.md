@@ -4,7 +4,7 @@ Pexdiv is a small standard-cell library for the IHP SG13G2 process. It holds the
 
 ## 1. Cells
 
-The library holds one cell so far. It is drawn by the project's own layout writer and passes the kit's DRC and LVS in `signoff run`.
+The library holds one cell so far. It is drawn by the project's own layout writer, passes the kit's DRC and LVS in `signoff run`, and has LEF, Liberty at four corners and Verilog views.
 
 | Cell | Function | Ports | Width | Area |
 |---|---|---|---|---|
@@ -38,7 +38,22 @@ The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q 
 | 6 GHz | divides, fails | fails, fails | divides, divides |
 | 8 GHz | fails, fails | fails, fails | divides, fails |
 
-The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates, not the maximum toggle rate, which the characteriser will search to 1 % with the Liberty views. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting, up to 2.95 to 2.97 times that top depending on the corner, the fastest setting the ring reaches (doc/study.rst, section 3.2).
+The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting, up to 2.95 to 2.97 times that top depending on the corner, the fastest setting the ring reaches (doc/study.rst, section 3.2).
+
+### 1.2 Timing views
+
+lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specification, characterised by pexdiv/char on the netlist that `signoff extract` writes. verilog/pexdiv_tspc_div2_1.v carries a specify block taken from the typical file. `signoff run` passes its logic, liberty, arcs and rebuilt checks at every corner. The table below gives the clock limits written in every file, from `make liberty` on this revision.
+
+| Limit | Value | How it is found |
+|---|---|---|
+| max_transition on CLK | 270.0 ps | 0.8 times the largest working clock slew of the worst corner, 337.5 ps at fast_1p32V_125C |
+| min_period on CLK | 905.0 ps | the shortest period that divides with the slew at max_transition and 20 fF on Q, which is two full ramps |
+| max_capacitance on Q | 20 fF | the stated load of a drive of 1 |
+| dont_use | true | the cell is dynamic |
+
+At max_transition the clock's own ramp sets min_period, so the cell runs far faster with a sharp clock. The study's maximum toggle rate uses the ring buffer's edge and gives 4.428 GHz at typ_1p20V_25C and 2.815 GHz at slow_1p08V_125C (doc/study.rst, section 7). The kit's sg13g2_dfrbp_1 wired as a toggle reaches 2.392 GHz and 1.456 GHz in the same search, on about three times the area.
+
+Liberty's leakage is the DC operating point of each state. In DC a floating node of the cell settles near mid-rail and the stage behind it conducts, so the figures reach tens of µW, which is what a cell draws once its clock has stopped for longer than its retention (doc/study.rst, section 6).
 
 ## 2. Set-up
 
@@ -46,7 +61,7 @@ Two commands do all the set-up on a machine that has the tools of section 3.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from source (GDS, LEF), measures the ring period for the counter width, runs `signoff run signoff/pexdiv.toml`, the main job, and sets its bench figures against hand calculations |
+| `make` | builds the library from source (GDS, LEF), measures the ring period for the counter width, characterises the cells and writes Liberty and Verilog, runs `signoff run signoff/pexdiv.toml`, the main job, and sets its figures against hand calculations and second simulations |
 | `make test` | runs the unit tests, then `make` |
 
 The Python packages of requirements.txt are installed into build/venv on the first run, without a cache. `.ci/run` installs the Debian packages it uses, then calls `make test`, prints signoff/pending and prints the wall time of each step.
@@ -69,7 +84,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 4. Build flow
 
-Each cell starts as a hand-written SPICE schematic in schematic/ and a placement and routing description in layout/. The layout writer draws build/gds/CELL.gds from the two and the rule table, and the LEF writer writes build/lef/CELL.lef from the GDS. The committed lef/CELL.lef must equal the built one, which `signoff run` checks.
+Each cell starts as a hand-written SPICE schematic in schematic/ and a placement and routing description in layout/. The layout writer draws build/gds/CELL.gds from the two and the rule table, and the LEF writer writes build/lef/CELL.lef from the GDS. The characteriser then runs on the extracted netlist at each corner, pexdiv/liberty.py writes build/lib/pexdiv_CORNER.lib, and pexdiv/verilog.py rewrites the specify block of each cell's Verilog from the typical file. The committed lef/, lib/ and verilog/ views must equal the built ones, which the rebuilt check of `signoff run` judges. Make runs each cell and corner of the characterisation as a job of its own, as many at once as the machine has cores.
 
 tech/sg13g2_rules.toml is generated by tech/measure_kit.py from the kit's sg13g2_stdcell GDS and LEF and the rule values of the kit's KLayout deck. It holds the row template that makes a cell abut the kit's cells, and the layout rules under their names in the SG13G2 layout rules.
 
@@ -85,6 +100,9 @@ The make targets are listed below.
 | `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
 | `width` | build/ring/period.txt from the ring at typ and code 31, and the coarse counter width from it |
 | `crosscheck` | the figures of the last `signoff run` against hand calculations (doc/study.rst, section 4) |
+| `characterisation`, `liberty`, `verilog` | build/char records of each cell and corner, build/lib/pexdiv_CORNER.lib and build/verilog/CELL.v |
+| `views` | the built LEF, Liberty and Verilog copied over the committed views |
+| `study` | the maximum toggle rate of each cell and of the kit's sg13g2_dfrbp_1 at every corner, and doc/toggle_rates.rst from them |
 | `hold-probe` | retention of each stored state with the clock stopped high and low, at every corner with 0 fF and 20 fF on Q, on the schematic and the extracted netlist |
 | `rules` | the rule table regenerated from the kit |
 | `signoff` | `signoff run` on the built library |
@@ -114,8 +132,9 @@ The folders follow the views of a cell library.
 | layout/ | placement and routing descriptions |
 | tech/ | the rule table and its generator |
 | bench/ | the ring source netlist that clocks every bench |
-| pexdiv/ | the Python package: layout and LEF writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations |
-| lef/, verilog/ | committed views |
+| pexdiv/ | the Python package: layout, LEF, Liberty and Verilog writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations |
+| pexdiv/char/ | the characteriser, its clock-limit searches, the toggle-rate search and the clock-limit cross-checks |
+| lef/, lib/, verilog/ | committed views |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the study |
+| doc/ | the design review table, the study and its generated toggle-rate table |
 | tests/ | unit tests, with inputs in tests/cases/ |
