@@ -444,7 +444,7 @@ A search takes 9 or 10 runs at each corner. For the TSPC cell one of them is a r
 8. CI time
 ----------
 
-The table below gives the step times that ``.ci/run`` printed for commit d0379f9 on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. The whole run took 39 minutes 27 seconds, against the 60 minutes that CI allows.
+The table below gives the step times that ``.ci/run`` printed for commit 1a9d16b on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. Make ran the four characterisation jobs of each step two at a time, so their wall time is about half the sum of the jobs. The whole run took 36 minutes 22 seconds, against the 60 minutes that CI allows. The run of commit d0379f9, before the characterisation joined it, took 39 minutes 27 seconds, and its ``signoff run`` alone 2291.3 s.
 
 .. list-table::
    :header-rows: 1
@@ -452,14 +452,22 @@ The table below gives the step times that ``.ci/run`` printed for commit d0379f9
    * - Step
      - Time
    * - Python packages
-     - 9.8 s
+     - 10.9 s
    * - unit tests
-     - 40.0 s
+     - 38.0 s
    * - GDS and LEF
-     - 0.9 s
+     - 0.6 s
    * - ring period and counter width
-     - 14.5 s
+     - 8.2 s
+   * - largest working clock slew, four jobs
+     - 10.3 s to 12.6 s each, 46.2 s in all
+   * - tables and clock limits, four jobs
+     - 45.9 s to 50.4 s each, 190.0 s in all
    * - ``signoff run``
-     - 2291.3 s
-   * - cross-checks
-     - 7.0 s
+     - 1941.0 s
+   * - hand calculations
+     - 8.3 s
+   * - clock-limit and toggle-rate cross-checks
+     - 52.7 s
+
+The arcs check reported 671 s inside ``signoff run``, while its runs shared the two cores with the benches. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit 1a9d16b. Each search of pexdiv_tspc_div2_1 took 32 s to 36 s, and each of sg13g2_dfrbp_1, all of whose runs use the ring, 261 s to 342 s.
