@@ -21,7 +21,7 @@ export PDK_ROOT
 MAKEFLAGS += --jobs=$(JOBS)
 
 .PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean \
-        characterisation liberty verilog views study
+        characterisation liberty verilog views study synth
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -108,11 +108,20 @@ build/char/sg13g2_dfrbp_1/%/toggle.json: build/extracted/sg13g2_dfrbp_1.spice $(
 study: $(foreach cell,$(STUDIED),$(CORNERS:%=build/char/$(cell)/%/toggle.json))
 	$(PYTHON) -m pexdiv.char.toggle --table $(STUDIED) --run "\`make study\` at commit $$(git rev-parse --short HEAD)"
 
-# Committed views against the ones built from source
-check: library
+# Committed views against the ones built from source, and each placement
+# against the rules without a solver
+check: library synth
 	for cell in $(CELLS); do \
 	  $(PYTHON) -m pexdiv.lef $$cell --compare lef/$$cell.lef || exit 1; \
 	done
+	$(PYTHON) -m pexdiv.placement_check layout/*.toml
+	$(PYTHON) -m pexdiv.placement_check --exact build/synth/*/euler.toml build/synth/*/cpsat.toml
+
+# Folded fingers placed by the Euler baseline and by CP-SAT, with their widths
+synth: $(CELLS:%=build/synth/%/report.json)
+
+build/synth/%/report.json: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
+	$(TIMED) synth $(PYTHON) -m pexdiv.synth $*
 
 # The rule table is committed; this regenerates it from the kit
 rules: | $(PYTHON)
@@ -155,5 +164,5 @@ signoff: library
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/prelayout build/extracted build/drc build/bench \
-	       build/char build/lib build/verilog \
+	       build/char build/lib build/verilog build/synth \
 	       build/ring build/handcalc

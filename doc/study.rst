@@ -1,4 +1,4 @@
-.. doc/study.rst: bench source, benches, characterisation and toggle rates
+.. doc/study.rst: bench source, benches, characterisation, toggle rates and placement
 
 Pexdiv bench source and divider study
 =====================================
@@ -471,3 +471,50 @@ The table below gives the step times that ``.ci/run`` printed for commit 1a9d16b
      - 52.7 s
 
 The arcs check reported 671 s inside ``signoff run``, while its runs shared the two cores with the benches. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit 1a9d16b. Each search of pexdiv_tspc_div2_1 took 32 s to 36 s, and each of sg13g2_dfrbp_1, all of whose runs use the ring, 261 s to 342 s.
+
+9. Placement
+------------
+
+The cell synthesiser starts from the schematic. pexdiv/synth/fingers.py folds each transistor wider than its row's room into the least count of equal fingers on the grid. The NMOS row has room from 0.71 µm to 1.44 µm and the PMOS row from 2.06 µm to 3.07 µm, which leaves the channel between them for the poly contacts and one Metal1 track. Both placers then order the fingers of each row, turn each finger's source left or right, and let neighbours share diffusion only where their touching terminals are on one net. Shared diffusion between two gates needs a contact unless its net joins just those two terminals, as N1, N2 and N3 do in pexdiv_tspc_div2_1.
+
+pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets joined by fingers, from a net of odd degree, and breaks the diffusion where the walk runs out. pexdiv/synth/cpsat.py models the same choices in CP-SAT. The successors in each row form a circuit, and each spacing rule is a named constraint (Cnt.f between a contact and its gates, Gat.b between gates on uncontacted diffusion, Act.b across a break, and the cell edge). A bound keeps at most four other nets across any gate column. The objective is the width in sites, then the breaks, then the raw width on the 5 nm grid. A second solve keeps that objective and aligns as many gates of one net across the channel as it can. Both solves run on one worker with seed 1 and a limit of 20 deterministic seconds each. A solve that ends at the limit, or an infeasible or invalid model, fails the cell with a message that names the cell, the step and the limit.
+
+pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the hand-written description in layout/ and, with the width required to match, on both placements.
+
+The table below gives the placements of ``make synth`` on this revision, beside the hand-written layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Placement
+     - Width
+     - Area
+     - Raw width
+     - Breaks
+     - Solver work
+   * - pexdiv_tspc_div2_1
+     - Euler baseline
+     - 8 sites
+     - 14.52 µm²
+     - 3.680 µm
+     - 2
+     - none
+   * - pexdiv_tspc_div2_1
+     - CP-SAT, optimal
+     - 8 sites
+     - 14.52 µm²
+     - 3.680 µm
+     - 2
+     - 0.147 deterministic s
+   * - pexdiv_tspc_div2_1
+     - hand-written layout
+     - 10 sites
+     - 18.14 µm²
+     - 4.460 µm
+     - 2
+     - none
+
+Both placers reach 8 sites for the divider, whose rows each fall into two chains. CP-SAT aligns two pairs of gates of one net across the channel, and the Euler walk, which does not look for such pairs, happens to align two as well. The hand-written layout is two sites wider, because it leaves room for the poly contacts and the Metal1 routes beside the diffusion. The z3 router that would turn a placement into a layout is not on main, so the GDS of the cell still comes from the hand-written description, and the widths above are those of placement alone.
+
+tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package, it places pexdiv_tspc_div2_1 in 7 sites and 3.280 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for the router.

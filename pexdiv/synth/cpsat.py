@@ -1,0 +1,223 @@
+# ----------------------------------------------------------------------------
+# cpsat.py: CP-SAT placer of the fingers of each row
+# ----------------------------------------------------------------------------
+
+import itertools
+
+from ortools.sat.python import cp_model
+
+from pexdiv.synth.fingers import SynthError
+from pexdiv.synth.placement import Placed, Placement, check_complete
+
+SEED       = 1
+WORK_LIMIT = 20.0     # deterministic seconds of CP-SAT work
+CROSSING   = 4        # nets that may cross one gate column
+STRETCH    = 4        # sites past the Euler width the model may use
+
+# Lexicographic weights: a site outweighs every break, a break every step
+SITE_WEIGHT  = 10 ** 8
+BREAK_WEIGHT = 10 ** 5
+
+
+class Model:
+    def __init__(self, cell, rows, fingers, spacing, internal, limit_sites, crossing=CROSSING):
+        self.cell, self.rows, self.fingers = cell, rows, fingers
+        self.spacing, self.internal, self.crossing = spacing, internal, crossing
+        self.model = cp_model.CpModel()
+        self.span = limit_sites * spacing.site
+        self.names = []
+        self.x, self.right, self.shares = {}, {}, {}
+        self.breaks = []
+
+    def named(self, name, expression, condition=None):
+        # Every spacing rule is a constraint of its own name, so a fault
+        # patch or a reader of the model finds it
+        self.names.append(name)
+        constraint = self.model.Add(expression)
+        constraint.WithName(f"{name}_{len(self.names)}")
+        if condition is not None:
+            constraint.OnlyEnforceIf(condition)
+        return constraint
+
+    # ------------------------------------------------------------------
+    # Rules
+    # ------------------------------------------------------------------
+
+    def contact_to_gate(self, before, after, condition):
+        # Cnt.f on both sides of a contact in shared diffusion
+        gap = self.spacing.half(before) + self.spacing.contacted() + self.spacing.half(after)
+        self.named("Cnt.f", self.x[after] - self.x[before] >= int(gap), condition)
+
+    def poly_space(self, before, after, condition):
+        gap = self.spacing.half(before) + self.spacing.gate_space + self.spacing.half(after)
+        self.named("Gat.b", self.x[after] - self.x[before] >= int(gap), condition)
+
+    def diffusion_break(self, before, after, condition):
+        gap = self.spacing.half(before) + self.spacing.broken() + self.spacing.half(after)
+        self.named("Act.b", self.x[after] - self.x[before] >= int(gap), condition)
+
+    def strip_ends(self, finger, first, last):
+        reach = int(self.spacing.half(finger) + self.spacing.end() + self.spacing.edge)
+        self.named("edge", self.x[finger] >= reach, first)
+        self.named("edge", self.x[finger] + reach <= self.width, last)
+
+    # ------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------
+
+    def build(self):
+        model = self.model
+        self.width = model.NewIntVar(0, self.span, "width")
+        self.sites = model.NewIntVar(1, self.span // self.spacing.site, "sites")
+        model.Add(self.sites * self.spacing.site >= self.width)
+        for finger in self.fingers:
+            self.x[finger] = model.NewIntVar(0, self.span, f"x_{finger.name}")
+            self.right[finger] = model.NewBoolVar(f"source_right_{finger.name}")
+        for row in ("n", "p"):
+            self.order(sorted((f for f in self.fingers if f.row == row), key=lambda f: f.name))
+        self.align()
+        self.bound_crossings()
+        return self
+
+    def order(self, fingers):
+        model, arcs = self.model, []
+        for number, finger in enumerate(fingers, 1):
+            first = model.NewBoolVar(f"first_{finger.name}")
+            last = model.NewBoolVar(f"last_{finger.name}")
+            arcs += [(0, number, first), (number, 0, last)]
+            self.strip_ends(finger, first, last)
+        for (i, before), (j, after) in itertools.permutations(enumerate(fingers, 1), 2):
+            follows = model.NewBoolVar(f"{after.name}_after_{before.name}")
+            arcs.append((i, j, follows))
+            self.neighbours(before, after, follows)
+        model.AddCircuit(arcs)
+
+    def neighbours(self, before, after, follows):
+        model = self.model
+        share = model.NewBoolVar(f"share_{before.name}_{after.name}")
+        model.AddImplication(share, follows)
+        apart = model.NewBoolVar(f"apart_{before.name}_{after.name}")
+        model.Add(apart == 1).OnlyEnforceIf([follows, share.Not()])
+        model.AddImplication(apart, follows)
+        model.AddImplication(apart, share.Not())
+        self.breaks.append(apart)
+        self.shares[before, after] = share
+        self.diffusion_break(before, after, apart)
+        for left_right, right_right in itertools.product((False, True), repeat=2):
+            touching = before.nets(left_right)[1]
+            states = [self.right[before] if left_right else self.right[before].Not(),
+                      self.right[after] if right_right else self.right[after].Not()]
+            if touching != after.nets(right_right)[0]:
+                model.AddBoolOr([share.Not(), states[0].Not(), states[1].Not()])
+                continue
+            condition = model.NewBoolVar(f"touch_{before.name}_{after.name}_{int(left_right)}{int(right_right)}")
+            model.AddBoolAnd([share, *states]).OnlyEnforceIf(condition)
+            model.AddBoolOr([share.Not(), states[0].Not(), states[1].Not(), condition])
+            self.poly_space(before, after, condition)
+            if touching not in self.internal:
+                self.contact_to_gate(before, after, condition)
+
+    def align(self):
+        # Gates on one net face each other across the channel where they can;
+        # the second solve picks the most such pairs among optimal placements
+        self.pairs, mates = [], {}
+        for top in (f for f in self.fingers if f.row == "p"):
+            for bottom in (f for f in self.fingers if f.row == "n" and f.gate == top.gate):
+                pair = self.model.NewBoolVar(f"align_{bottom.name}_{top.name}")
+                self.model.Add(self.x[top] == self.x[bottom]).OnlyEnforceIf(pair)
+                self.pairs.append(pair)
+                for finger in (top, bottom):
+                    mates.setdefault(finger, []).append(pair)
+        for pairs in mates.values():
+            if len(pairs) > 1:
+                self.model.AddAtMostOne(pairs)
+
+    def bound_crossings(self):
+        # Nets whose span covers a gate column, other than that gate's own,
+        # may number no more than the tracks that can carry them
+        model, spans = self.model, {}
+        for net in sorted({n for f in self.fingers for n in (f.gate, f.source, f.drain)} - {"VDD", "VSS"}):
+            touching = [f for f in self.fingers if net in (f.gate, f.source, f.drain)]
+            if len(touching) < 2:
+                continue
+            low = model.NewIntVar(0, self.span, f"low_{net}")
+            high = model.NewIntVar(0, self.span, f"high_{net}")
+            model.AddMinEquality(low, [self.x[f] for f in touching])
+            model.AddMaxEquality(high, [self.x[f] for f in touching])
+            spans[net] = (low, high)
+        for finger in self.fingers:
+            crossing = []
+            for net, (low, high) in spans.items():
+                if net in (finger.gate, finger.source, finger.drain):
+                    continue
+                inside = model.NewBoolVar(f"cross_{net}_{finger.name}")
+                above, below = model.NewBoolVar(""), model.NewBoolVar("")
+                model.Add(self.x[finger] > low).OnlyEnforceIf(above)
+                model.Add(self.x[finger] <= low).OnlyEnforceIf(above.Not())
+                model.Add(self.x[finger] < high).OnlyEnforceIf(below)
+                model.Add(self.x[finger] >= high).OnlyEnforceIf(below.Not())
+                model.AddBoolAnd([above, below]).OnlyEnforceIf(inside)
+                model.AddBoolOr([above.Not(), below.Not(), inside])
+                crossing.append(inside)
+            self.named("crossing", sum(crossing) <= self.crossing)
+
+    # ------------------------------------------------------------------
+    # Solving
+    # ------------------------------------------------------------------
+
+    def objective(self):
+        return self.sites * SITE_WEIGHT + sum(self.breaks) * BREAK_WEIGHT + self.width
+
+    def solve(self, limit=WORK_LIMIT):
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_deterministic_time = limit
+        self.model.Minimize(self.objective())
+        status = self.run(solver, "width", limit)
+        best = round(solver.ObjectiveValue())
+        first = solver.deterministic_time
+        self.model.Add(self.objective() == best)
+        self.model.Maximize(sum(self.pairs))
+        for finger in self.fingers:
+            self.model.AddHint(self.x[finger], solver.Value(self.x[finger]))
+        self.run(solver, "alignment", limit)
+        return solver, status, first + solver.deterministic_time
+
+    def run(self, solver, stage, limit):
+        status = solver.Solve(self.model)
+        if status == cp_model.OPTIMAL:
+            return status
+        if status == cp_model.INFEASIBLE:
+            raise SynthError(f"{self.cell}: CP-SAT placement ({stage}) is infeasible")
+        if status == cp_model.MODEL_INVALID:
+            raise SynthError(f"{self.cell}: CP-SAT placement ({stage}) model is invalid: "
+                             f"{self.model.Validate()}")
+        raise SynthError(f"{self.cell}: CP-SAT placement ({stage}) reached its work limit of "
+                         f"{limit:g} deterministic seconds without proving a result "
+                         f"({solver.StatusName(status)})")
+
+    def placement(self, solver, work):
+        placed = [Placed(f, solver.Value(self.x[f]), bool(solver.Value(self.right[f]))) for f in self.fingers]
+        strips = []
+        for row in ("n", "p"):
+            ordered = sorted((item for item in placed if item.finger.row == row), key=lambda item: item.x)
+            start = None
+            for number, item in enumerate(ordered):
+                reach = self.spacing.half(item.finger) + self.spacing.end()
+                if start is None:
+                    start = item.x - reach
+                nxt = ordered[number + 1] if number + 1 < len(ordered) else None
+                if nxt is None or not solver.Value(self.shares[item.finger, nxt.finger]):
+                    strips.append((row, int(start), int(item.x + reach)))
+                    start = None
+        aligned = sum(solver.Value(pair) for pair in self.pairs)
+        return Placement(self.cell, self.rows, placed, strips, solver.Value(self.sites), solver.Value(self.width),
+                         sum(solver.Value(b) for b in self.breaks), "cpsat",
+                         f"{work:.3f} deterministic s", [f"{aligned} aligned gate pairs"])
+
+
+def place(cell, rows, fingers, spacing, internal, limit_sites, limit=WORK_LIMIT, crossing=CROSSING):
+    model = Model(cell, rows, fingers, spacing, internal, limit_sites, crossing).build()
+    solver, _, work = model.solve(limit)
+    return check_complete(model.placement(solver, work), fingers)

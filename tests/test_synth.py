@@ -1,0 +1,372 @@
+# ----------------------------------------------------------------------------
+# test_synth.py: folding, both placers and the placer fault patch
+# ----------------------------------------------------------------------------
+
+import functools
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pexdiv import placement_check
+from pexdiv.rules import RULE_TABLE, Rules, load_rules
+from pexdiv.spice import Device, Schematic, read_schematic
+from pexdiv.synth import __main__ as synth
+from pexdiv.synth import cpsat, euler
+from pexdiv.synth.fingers import (Finger, Spacing, SynthError, finger_count, fold, internal_nets,
+                                  rows_for)
+from pexdiv.synth.placement import check_complete, from_description, pack, to_toml
+
+ROOT    = Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases" / "synth"
+PATCH   = ROOT / "tests" / "faults" / "placer_spacing.patch"
+CELL    = "pexdiv_tspc_div2_1"
+CELLS   = sorted(path.stem for path in (ROOT / "layout").glob("*.toml"))
+RULES   = load_rules()
+GRID    = RULES.grid
+SPACING = Spacing(RULES)
+ROWS    = {"n": {"bottom": 0.71, "top": 1.44}, "p": {"bottom": 2.06, "top": 3.07}}
+
+
+def schematic(cell=CELL, folder=ROOT / "schematic"):
+    return read_schematic(cell, folder / f"{cell}.spice")
+
+
+def finger(name, drain, source, row="n", length=0.13):
+    return Finger(name, name.split(".")[0], row, "A", source, drain, 0.73, length)
+
+
+def device(name, width, row="n", drain="Y", gate="A", source="VSS"):
+    return Device(name, drain, gate, source, "VSS", row, width, 0.13)
+
+
+def case(*devices, ports=("A", "Y", "VDD", "VSS")):
+    return Schematic("case", list(ports), {}, {item.name: item for item in devices})
+
+
+def walked(sequence):
+    return [(item.name, source_right) for item, source_right in sequence]
+
+
+@functools.cache
+def prepared(cell):
+    found = schematic(cell)
+    fingers = fold(found, GRID)
+    return rows_for(fingers), fingers, internal_nets(found)
+
+
+@functools.cache
+def placements(cell):
+    rows, fingers, internal = prepared(cell)
+    baseline = euler.place(cell, rows, fingers, SPACING, internal)
+    return baseline, cpsat.place(cell, rows, fingers, SPACING, internal, baseline.sites + cpsat.STRETCH)
+
+
+# ----------------------------------------------------------------------------
+# Folding
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, count", [
+    (0.5, 1), (0.73, 1), (0.735, 3), (0.74, 2), (1.46, 2), (2.19, 3),
+])
+def test_finger_count_is_the_least_on_the_grid(width, count):
+    assert finger_count(width, 0.73, GRID) == count
+
+
+@pytest.mark.parametrize("width, message", [
+    (0.0, "no fingers for a width of 0.0 um in a row of 0.73 um"),
+    (-0.5, "no fingers for a width of -0.5 um"),
+    (0.003, "a width of 0.003 um splits into no equal fingers on the 0.005 um grid"),
+    # 1465 nm is 5 times a prime, so no count under 293 lands on the grid
+    (1.465, "a width of 1.465 um splits into no equal fingers"),
+])
+def test_finger_count_refuses(width, message):
+    with pytest.raises(SynthError, match=message):
+        finger_count(width, 0.73, GRID)
+
+
+def test_fold_names_the_fingers_of_a_wide_device():
+    fingers = fold(case(device("MN1", 1.46), device("MP1", 1.01, "p", source="VDD")), GRID)
+    assert [(item.name, item.device, item.width) for item in fingers] == [
+        ("MN1.1", "MN1", 0.73), ("MN1.2", "MN1", 0.73), ("MP1", "MP1", 1.01)]
+
+
+def test_fold_keeps_the_committed_devices_whole():
+    rows, fingers, _ = prepared(CELL)
+    assert sorted(item.name for item in fingers) == sorted(schematic().devices)
+    assert rows == ROWS
+
+
+def test_rows_follow_the_finger_widths():
+    fingers = [finger("MN1", "Y", "VSS"), Finger("MP1", "MP1", "p", "A", "VDD", "Y", 0.8, 0.13)]
+    assert rows_for(fingers) == {"n": {"bottom": 0.71, "top": 1.44}, "p": {"bottom": 2.27, "top": 3.07}}
+
+
+@pytest.mark.parametrize("widths", [(0.5, 0.73), (0.73, 0.5)])
+def test_two_widths_in_one_row_fail(widths):
+    fingers = [Finger(f"MN{number}", f"MN{number}", "n", "A", "VSS", "Y", width, 0.13)
+               for number, width in enumerate(widths, 1)]
+    with pytest.raises(SynthError, match=r"row n holds fingers of 2 widths \(0.5, 0.73\)"):
+        rows_for(fingers + [finger("MP1", "Y", "VDD", row="p")])
+
+
+def test_an_empty_row_fails():
+    with pytest.raises(SynthError, match=r"row p holds fingers of 0 widths \(none\)"):
+        rows_for([finger("MN1", "Y", "VSS")])
+
+
+# ----------------------------------------------------------------------------
+# Spacing and internal nets
+# ----------------------------------------------------------------------------
+
+def changed(values):
+    table = tomllib.loads(RULE_TABLE.read_text())
+    table["rules"].update(values)
+    return Rules(table)
+
+
+def test_spacing_in_grid_steps():
+    assert (SPACING.contact_gap, SPACING.contact, SPACING.enclosure, SPACING.gate_space,
+            SPACING.activ_space, SPACING.edge, SPACING.site) == (22, 32, 14, 36, 42, 21, 96)
+    assert SPACING.half(finger("MN1", "Y", "VSS")) == 13
+    assert SPACING.half(finger("MP3", "Y", "VDD", "p", 0.22)) == 22
+
+
+@pytest.mark.parametrize("values, contacted, end, broken, edge", [
+    ({}, 76, 68, 178, 21),
+    ({"Cnt.f": 0.115}, 78, 69, 180, 21),
+    ({"Act.b": 0.215}, 76, 68, 179, 22),
+])
+def test_spacing_follows_the_rule_table(values, contacted, end, broken, edge):
+    spacing = Spacing(changed(values))
+    assert (spacing.contacted(), spacing.end(), spacing.broken(), spacing.edge) == (contacted, end, broken, edge)
+
+
+def test_internal_nets_of_the_committed_cell():
+    assert internal_nets(schematic()) == {"N1", "N2", "N3"}
+
+
+@pytest.mark.parametrize("devices, ports, internal", [
+    ([device("MN1", 0.73, drain="M"), device("MN2", 0.73, source="M")], (), {"M"}),
+    ([device("MN1", 0.73, drain="M"), device("MN2", 0.73, source="M")], ("M",), set()),
+    ([device("MN1", 0.73, drain="M"), device("MN2", 0.73, source="M"), device("MN3", 0.73, gate="M")], (), set()),
+    ([device("MN1", 0.73, drain="M"), device("MN2", 0.73, source="M"), device("MN3", 0.73, drain="M")], (), set()),
+])
+def test_internal_nets_join_two_diffusion_terminals_only(devices, ports, internal):
+    assert internal_nets(case(*devices, ports=("A", "Y", "VDD", "VSS") + ports)) == internal
+
+
+# ----------------------------------------------------------------------------
+# Euler walk and packing
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("ends, sequence", [
+    (("P", "Q"), [("MA", False), ("MB", False)]),
+    (("Q", "P"), [("MB", True), ("MA", True)]),
+])
+def test_walk_starts_on_the_first_odd_net(ends, sequence, reverse):
+    fingers = [finger("MA", "M", ends[0]), finger("MB", ends[1], "M")]
+    assert walked(euler.walk(fingers[::-1] if reverse else fingers)) == sequence
+
+
+def test_walk_without_an_odd_net_starts_on_the_first_net():
+    fingers = [finger("MA", "M", "VSS"), finger("MB", "M", "VSS")]
+    assert walked(euler.walk(fingers)) == [("MA", True), ("MB", False)]
+
+
+def test_walk_breaks_where_no_finger_is_left_on_the_net():
+    sequence = euler.walk([finger("MB", "R", "S"), finger("MA", "P", "Q")])
+    assert walked(sequence) == [("MA", True), ("MB", True)]
+    assert [item.nets(right) for item, right in sequence] == [("P", "Q"), ("R", "S")]
+
+
+def test_walk_of_the_committed_rows():
+    _, fingers, _ = prepared(CELL)
+    for row, order in (("n", ["MN6", "MN1", "MN4", "MN5", "MN2", "MN3"]),
+                       ("p", ["MP5", "MP1", "MP2", "MP4", "MP3"])):
+        sequence = euler.walk([item for item in fingers if item.row == row])
+        assert [item.name for item, _ in sequence] == order
+
+
+def test_euler_places_the_committed_cell():
+    baseline, _ = placements(CELL)
+    assert (baseline.sites, baseline.width, baseline.breaks) == (8, 736, 2)
+    assert baseline.strips == [("n", 21, 285), ("n", 327, 715), ("p", 21, 347), ("p", 389, 689)]
+    assert [(item.finger.name, item.x) for item in baseline.row("n")][:2] == [("MN6", 102), ("MN1", 204)]
+
+
+def test_euler_shares_diffusion_between_folded_fingers():
+    found = schematic("case_fold_1", CASES)
+    fingers = fold(found, GRID)
+    placement = euler.place("case_fold_1", rows_for(fingers), fingers, SPACING, internal_nets(found))
+    assert [(item.finger.name, item.x, item.source_right) for item in placement.row("n")] == [
+        ("MN1.1", 102, False), ("MN1.2", 204, True)]
+    assert (placement.sites, placement.width, placement.breaks) == (4, 306, 0)
+
+
+@pytest.mark.parametrize("internal, flipped, pitch, breaks", [
+    ({"M"}, False, 62, 0),
+    (set(), False, 102, 0),
+    ({"M"}, True, 204, 1),
+])
+def test_pack_spaces_neighbours_by_their_touching_nets(internal, flipped, pitch, breaks):
+    sequences = {"n": [(finger("MA", "M", "VSS"), False), (finger("MB", "Y", "M"), flipped)],
+                 "p": [(finger("MP", "Y", "VDD", "p"), False)]}
+    placement = pack("case", ROWS, sequences, SPACING, internal, "test")
+    first, second = placement.row("n")
+    assert (second.x - first.x, placement.breaks) == (pitch, breaks)
+    assert len([strip for strip in placement.strips if strip[0] == "n"]) == breaks + 1
+
+
+@pytest.mark.parametrize("longer", ["n", "p"])
+def test_pack_width_follows_the_longer_row(longer):
+    shorter = "p" if longer == "n" else "n"
+    sequences = {longer: [(finger("MA", "M", "VSS", longer), False), (finger("MB", "Y", "M", longer), False)],
+                 shorter: [(finger("MC", "Y", "VSS", shorter), False)]}
+    placement = pack("case", ROWS, sequences, SPACING, set(), "test")
+    assert (placement.width, placement.sites) == (306, 4)
+
+
+@pytest.mark.parametrize("length, width, sites", [(0.07, 192, 2), (0.08, 194, 3)])
+def test_pack_rounds_up_to_whole_sites(length, width, sites):
+    sequences = {row: [(finger(f"M{row}", "Y", "VSS", row, length), False)] for row in ("n", "p")}
+    placement = pack("case", ROWS, sequences, SPACING, set(), "test")
+    assert (placement.width, placement.sites) == (width, sites)
+
+
+@pytest.mark.parametrize("sequence, held", [
+    (["MA"], "MA, MP"),
+    (["MA", "MA", "MB"], "MA, MA, MB, MP"),
+])
+def test_check_complete_refuses_a_missing_or_doubled_finger(sequence, held):
+    fingers = {"MA": finger("MA", "M", "VSS"), "MB": finger("MB", "Y", "M"), "MP": finger("MP", "Y", "VDD", "p")}
+    sequences = {"n": [(fingers[name], False) for name in sequence], "p": [(fingers["MP"], False)]}
+    placement = pack("case", ROWS, sequences, SPACING, set(), "test")
+    with pytest.raises(SynthError, match=f"case: the placement holds {held}, not every finger"):
+        check_complete(placement, list(fingers.values()))
+
+
+# ----------------------------------------------------------------------------
+# Placement file
+# ----------------------------------------------------------------------------
+
+def test_placement_file_reads_back():
+    baseline, _ = placements(CELL)
+    text = to_toml(baseline, GRID, "euler placement")
+    assert text.startswith("# euler placement\n\ncell  = \"pexdiv_tspc_div2_1\"\nsites = 8\n")
+    back = from_description(tomllib.loads(text), prepared(CELL)[1], RULES)
+    assert (back.sites, back.width, back.breaks, back.strips) == (8, 736, 2, baseline.strips)
+    assert sorted((item.finger.name, item.x, item.source_right) for item in back.placed) == \
+        sorted((item.finger.name, item.x, item.source_right) for item in baseline.placed)
+
+
+def test_committed_description_reads_as_a_placement():
+    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    placement = from_description(description, prepared(CELL)[1], RULES)
+    assert (placement.sites, placement.width, placement.breaks, len(placement.placed)) == (10, 913, 2, 11)
+
+
+@pytest.mark.parametrize("name", ["MN9", "MN1"])
+def test_description_with_a_device_beyond_the_schematic_fails(name):
+    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    description["device"].append({"name": name, "x": 5.0, "source": "left"})
+    with pytest.raises(SynthError, match=f"device {name} of the description is not a finger of the schematic"):
+        from_description(description, prepared(CELL)[1], RULES)
+
+
+def test_description_without_strips_fails():
+    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    del description["strip"]
+    with pytest.raises(SynthError):
+        from_description(description, prepared(CELL)[1], RULES)
+
+
+# ----------------------------------------------------------------------------
+# CP-SAT placer
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cpsat_is_no_wider_than_euler_and_passes_the_check(cell, tmp_path):
+    baseline, solved = placements(cell)
+    assert solved.sites <= baseline.sites
+    for placement in (baseline, solved):
+        path = tmp_path / f"{placement.method}.toml"
+        path.write_text(to_toml(placement, GRID, f"{cell}: {placement.method} placement"))
+        checker = placement_check.check_file(path, RULES, exact=True)
+        assert (checker.faults, checker.width) == ([], placement.sites)
+
+
+def test_cpsat_places_the_committed_cell():
+    _, solved = placements(CELL)
+    assert (solved.sites, solved.width, solved.breaks) == (8, 736, 2)
+    assert solved.method == "cpsat" and solved.work.endswith(" deterministic s")
+
+
+def test_cpsat_fits_a_limit_at_the_cells_width():
+    rows, fingers, internal = prepared(CELL)
+    assert cpsat.place(CELL, rows, fingers, SPACING, internal, 8).sites == 8
+
+
+def test_cpsat_refuses_a_limit_one_site_under_the_cells_width():
+    rows, fingers, internal = prepared(CELL)
+    with pytest.raises(SynthError, match=rf"^{CELL}: CP-SAT placement \(width\) is infeasible$"):
+        cpsat.place(CELL, rows, fingers, SPACING, internal, 7)
+
+
+def test_cpsat_stops_at_its_work_limit():
+    rows, fingers, internal = prepared(CELL)
+    with pytest.raises(SynthError, match=rf"^{CELL}: CP-SAT placement \(width\) reached its work limit "
+                                         r"of 1e-09 deterministic seconds without proving a result"):
+        cpsat.place(CELL, rows, fingers, SPACING, internal, 12, limit=1e-9)
+
+
+def test_model_names_its_spacing_rules():
+    rows, fingers, internal = prepared(CELL)
+    model = cpsat.Model(CELL, rows, fingers, SPACING, internal, 12).build()
+    assert {"Cnt.f", "Gat.b", "Act.b", "edge", "crossing"} <= set(model.names)
+    # one break rule for each ordered pair of fingers in a row: 6 * 5 + 5 * 4
+    assert model.names.count("Act.b") == 50
+
+
+def test_synth_refuses_a_cell_without_a_schematic(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(synth, "BUILD", tmp_path)
+    assert synth.main(["pexdiv_missing_1"]) == 1
+    assert "synth: pexdiv_missing_1: cannot read schematic" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------------
+# Fault patch
+# ----------------------------------------------------------------------------
+
+def test_placer_spacing_fault_narrows_the_cell(tmp_path):
+    # copy and patch
+    assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
+    for folder in ("pexdiv", "schematic", "tech"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+
+    # No fuzz, so a patch whose context has drifted fails here rather than landing elsewhere
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--input", str(PATCH)],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # synthesis in the copy
+    run = subprocess.run([sys.executable, "-m", "pexdiv.synth", CELL], cwd=tmp_path, capture_output=True,
+                         text=True, env={**os.environ, "PYTHONPATH": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    folder = tmp_path / "build" / "synth" / CELL    # the copy's ROOT is tmp_path
+    report = json.loads((folder / "report.json").read_text())
+
+    # patched against unpatched
+    _, solved = placements(CELL)
+    assert (report["cpsat"]["sites"], solved.sites) == (7, 8)
+    assert report["cpsat"]["raw_width_um"] < round(solved.width * GRID, 4)
+    assert report["euler"]["sites"] == 8
+    faults = placement_check.check_file(folder / "cpsat.toml", RULES, exact=True).faults
+    assert any("under the gate pitch's 0.380 um" in fault for fault in faults)
