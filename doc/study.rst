@@ -470,7 +470,7 @@ The table below gives the step times that ``.ci/run`` printed for commit 1a9d16b
    * - clock-limit and toggle-rate cross-checks
      - 52.7 s
 
-The arcs check reported 671 s inside ``signoff run``, while its runs shared the two cores with the benches. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit 1a9d16b. Each search of pexdiv_tspc_div2_1 took 32 s to 36 s, and each of sg13g2_dfrbp_1, all of whose runs use the ring, 261 s to 342 s.
+The arcs check reported 671 s inside ``signoff run``, while its runs shared the two cores with the benches. The next run, of commit 3540076, which adds the placers and their tests, took 43 minutes 46 seconds with ``signoff run`` at 2341.5 s and the unit tests at 40.8 s. Router experiments were using other cores of the machine during that run, and how much they slowed the two pinned cores was not measured. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit 1a9d16b. Each search of pexdiv_tspc_div2_1 took 32 s to 36 s, and each of sg13g2_dfrbp_1, all of whose runs use the ring, 261 s to 342 s.
 
 9. Placement
 ------------
