@@ -321,7 +321,7 @@ One cell therefore costs about 76 core-minutes of benches and the ring 3.7 more,
 6. Characterisation and Liberty
 -------------------------------
 
-pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. Make runs each cell and corner as a job of its own. Each job uses two sessions for its coarse and fine trials, and a third for the leakage states.
+pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. Make runs each cell and corner as a job of its own. The first step of a job uses two sessions, for its coarse and fine trials. The second uses five: one for the delays that the pulse widths are set against, one each for the coarse and fine trials, and two for the leakage states.
 
 The characterisation runs in two steps. The first finds, at each corner, the largest clock slew at which the cell still divides with 20 fF on Q, from 16 slews between 50 ps and 4 ns and 5 more inside the bracket. The smallest of the four, less 20 %, is max_transition on CLK in every file, and the slew index of every table ends there. The second step runs the tables, the pulse widths and the minimum period at each corner with that max_transition.
 

@@ -47,7 +47,7 @@ lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specific
 | Limit | Value | How it is found |
 |---|---|---|
 | max_transition on CLK | 270.0 ps | 0.8 times the largest working clock slew of the worst corner, 337.5 ps at fast_1p32V_125C |
-| min_period on CLK | 905.0 ps | the shortest period that divides with the slew at max_transition and 20 fF on Q, which is two full ramps |
+| min_period on CLK | 905.0 ps | the shortest period that divides with the slew at max_transition and 20 fF on Q, two full ramps and 5 ps, the shortest period tried |
 | max_capacitance on Q | 20 fF | the stated load of a drive of 1 |
 | dont_use | true | the cell is dynamic |
 
