@@ -82,7 +82,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
      - high
      - The budget is kept in core-minutes against 2 cores. The 1 % searches run once, in characterisation, benches use four ring settings, fault builds remake one cell, the tile flow runs from the committed views, and every step is timed with two cores pinned.
-     - Partly. .ci/run prints the wall time of each step, and doc/study.rst, section 8, gives the run of this revision with two cores pinned. The characterisation runs once, in ``make``, as one job for each cell and corner, and the 1 % toggle-rate searches run once, in ``make study``, outside CI. The fault builds and the tile flow come with issues 5 and 12.
+     - Partly. .ci/run prints the wall time of each step, and doc/study.rst, section 8, gives the runs of commits 1a9d16b and 3540076 with two cores pinned. The characterisation runs once, in ``make``, as one job for each cell and corner, and the 1 % toggle-rate searches run once, in ``make study``, outside CI. The fault builds and the tile flow come with issues 5 and 12.
    * - R11
      - Clock-pin limits were taken under the wrong conditions.
      - A 50 % duty search gives both phases the worse limit, so a 30 % short pulse on the better phase disturbs nothing, and clocks repaired against the typical Liberty can exceed max_transition at slow by 1.5 times.
@@ -146,7 +146,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - A clock slew that still divides at slow can fail at a faster corner, and the limit leaves no margin at any corner.
      - medium
      - The largest working clock slew is found at every corner including a fast one, and the smallest of them, less a stated margin, is written as max_transition in every Liberty file.
-     - pexdiv/char/corner.py finds the largest working clock slew at each of the four corners, and every Liberty file gives CLK 0.8 times the smallest, 270.0 ps from 337.5 ps at fast_1p32V_125C. The cross-check of ``make`` divides at that slew at every corner and fails at 1.25 times the worst corner's limit (doc/study.rst, section 6.2).
+     - pexdiv/char/corner.py finds the largest working clock slew at each of the four corners, and every Liberty file gives CLK 0.8 times the smallest, 270.0 ps from 337.5 ps at fast_1p32V_125C (``make liberty`` on this revision). The cross-check of ``make`` divides at that slew at every corner and fails at 1.25 times the worst corner's limit (doc/study.rst, section 6.2).
 
 4. Cases from the review of the changed plan
 --------------------------------------------
@@ -180,7 +180,7 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - A minimum_period from a 25 ps edge and a max_transition of 200 ps let OpenSTA accept a 2.3 GHz clock whose full ramp is longer than its half period.
      - high
      - minimum_period is searched with the clock slew at max_transition and the load at max_capacitance, and a run at that point must divide at every corner.
-     - pexdiv/char/corner.py searches minimum_period with the clock slew at max_transition and 20 fF on Q, and the cross-check of ``make`` divides at that point at every corner (doc/study.rst, section 6.2). At max_transition the period is set by two full ramps, 905.0 ps.
+     - pexdiv/char/corner.py searches minimum_period with the clock slew at max_transition and 20 fF on Q, and the cross-check of ``make`` divides at that point at every corner (doc/study.rst, section 6.2). At max_transition the period is set by two full ramps, 905.0 ps (``make liberty`` on this revision).
    * - R17
      - The margin figure could take only four values.
      - The ring at code 31 gives margins of 1.00, 1.28, 1.76 or 2.92 for N = 9, 7, 5 and 3, so a cell that counts to 1.66 times the top reports 1.28 and fails a row that asks for 1.5.

@@ -517,4 +517,4 @@ The table below gives the placements of ``make synth`` on this revision, beside 
 
 Both placers reach 8 sites for the divider, whose rows each fall into two chains. CP-SAT aligns two pairs of gates of one net across the channel, and the Euler walk, which does not look for such pairs, happens to align two as well. The hand-written layout is two sites wider, because it leaves room for the poly contacts and the Metal1 routes beside the diffusion. The z3 router that would turn a placement into a layout is not on main, so the GDS of the cell still comes from the hand-written description, and the widths above are those of placement alone.
 
-tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package, it places pexdiv_tspc_div2_1 in 7 sites and 3.280 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for the router.
+tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.280 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for the router.

@@ -178,18 +178,42 @@ def braced(text, start, where):
 
 def named_group(text, kind, name, where):
     found = list(re.finditer(rf"\b{kind}\s*\(\s*{re.escape(name)}\s*\)\s*{{", text))
-    if len(found) != 1:
+    if not found:
+        raise LibertyError(f"{where} has no {kind} ({name})")
+    if len(found) > 1:
         raise LibertyError(f"{where} holds {kind} ({name}) {len(found)} times, not once")
-    return braced(text, found[0].end() - 1, where)
+    try:
+        return braced(text, found[0].end() - 1, where)
+    except LibertyError:
+        raise LibertyError(f"{where}: {kind} ({name}) is not closed") from None
+
+
+def groups(text, kind, where):
+    # The bodies of the unnamed groups of one kind, such as timing ()
+    for match in re.finditer(rf"\b{kind}\s*\(\s*\)\s*{{", text):
+        yield braced(text, match.end() - 1, where)
+
+
+def attribute(text, name, where):
+    found = re.findall(rf"^\s*{name}\s*:\s*(\S+?)\s*;", text, re.M)
+    if len(found) != 1:
+        raise LibertyError(f"{where} gives {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise LibertyError(f"{where}: {name} is '{found[0]}', no number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {name} is '{found[0]}', no number")
+    return value
 
 
 def numbers(text, where):
     try:
         values = [float(value) for value in text.split(",")]
     except ValueError:
-        raise LibertyError(f"{where}: '{text.strip()}' holds a value that is no number") from None
+        raise LibertyError(f"{where} holds a value that is no number: '{text.strip()}'") from None
     if not all(map(math.isfinite, values)):
-        raise LibertyError(f"{where}: '{text.strip()}' holds a value that is not finite")
+        raise LibertyError(f"{where} holds a value that is not finite: '{text.strip()}'")
     return values
 
 
@@ -199,11 +223,11 @@ def lookup(body, kind, where):
     if len(found) != 1:
         raise LibertyError(f"{where} holds {len(found)} {kind} tables, not one")
     table = braced(body, found[0].end() - 1, where)
-    axes = [numbers(text, where) for text in re.findall(r'index_\d\s*\(\s*"([^"]*)"\s*\)', table)]
+    axes = [numbers(text, f"{where}: {kind}") for text in re.findall(r'index_\d\s*\(\s*"([^"]*)"\s*\)', table)]
     values = re.search(r"values\s*\((.*?)\)\s*;", table, re.S)
     if not axes or not values:
         raise LibertyError(f"{where}: {kind} has no index or no values")
-    rows = [numbers(row, where) for row in re.findall(r'"([^"]*)"', values[1])]
+    rows = [numbers(row, f"{where}: {kind}") for row in re.findall(r'"([^"]*)"', values[1])]
     if len(axes) == 1:
         rows = [[value] for value in rows[0]] if len(rows) == 1 else rows
     shape = (len(axes[0]), len(axes[1]) if len(axes) > 1 else 1)

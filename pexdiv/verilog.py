@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from pexdiv.files import replace_text
+from pexdiv.liberty import LibertyError, attribute, groups, lookup, named_group
 from pexdiv.rules import ROOT
 
 TYPICAL = ROOT / "lib" / "pexdiv_typ_1p20V_25C.lib"
@@ -21,52 +22,9 @@ class VerilogError(Exception):
     pass
 
 
-def group(text, kind, name, where):
-    match = re.search(rf"\b{kind}\s*\(\s*{re.escape(name)}\s*\)\s*{{", text)
-    if not match:
-        raise VerilogError(f"{where} has no {kind} ({name})")
-    depth, start = 0, match.end() - 1
-    for at in range(start, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[at], 0)
-        if depth == 0:
-            return text[start + 1:at]
-    raise VerilogError(f"{where}: {kind} ({name}) is not closed")
-
-
-def timing_groups(text):
-    for match in re.finditer(r"\btiming\s*\(\s*\)\s*{", text):
-        depth = 0
-        for at in range(match.end() - 1, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[at], 0)
-            if depth == 0:
-                yield text[match.end():at]
-                break
-
-
-def table_values(text, kind, where):
-    match = re.search(rf"\b{kind}\s*\([^)]*\)\s*{{(.*?)}}", text, re.S)
-    if not match:
-        raise VerilogError(f"{where} has no {kind} table")
-    body = re.search(r"values\s*\((.*?)\)\s*;", match[1], re.S)
-    if not body:
-        raise VerilogError(f"{where}: {kind} has no values")
-    try:
-        return [[float(value) for value in row.split(",")]
-                for row in re.findall(r'"([^"]*)"', body[1])]
-    except ValueError:
-        raise VerilogError(f"{where}: {kind} holds a value that is no number") from None
-
-
 def middle(rows):
     row = rows[len(rows) // 2]
     return row[len(row) // 2]
-
-
-def attribute(text, name, where):
-    match = re.search(rf"\b{name}\s*:\s*([-\d.eE+]+)\s*;", text)
-    if not match:
-        raise VerilogError(f"{where} has no {name}")
-    return float(match[1])
 
 
 def limits(cell, liberty=TYPICAL):
@@ -75,18 +33,21 @@ def limits(cell, liberty=TYPICAL):
     except OSError as error:
         raise VerilogError(f"cannot read {liberty}: {error.strerror}") from None
     where = f"{liberty} cell {cell}"
-    body = group(text, "cell", cell, liberty)
-    clock = group(body, "pin", "CLK", where)
-    output = group(body, "pin", "Q", where)
-    widths = [body for body in timing_groups(clock)
-              if re.search(r"timing_type\s*:\s*min_pulse_width\s*;", body)]
-    if len(widths) != 1:
-        raise VerilogError(f"{where}: CLK has {len(widths)} min_pulse_width groups, not one")
-    return {"rise": middle(table_values(output, "cell_rise", where)),
-            "fall": middle(table_values(output, "cell_fall", where)),
-            "high": table_values(widths[0], "rise_constraint", where)[0][0],
-            "low": table_values(widths[0], "fall_constraint", where)[0][0],
-            "period": attribute(clock, "min_period", where)}
+    try:
+        body = named_group(text, "cell", cell, liberty)
+        clock = named_group(body, "pin", "CLK", where)
+        output = named_group(body, "pin", "Q", where)
+        widths = [group for group in groups(clock, "timing", where)
+                  if re.search(r"timing_type\s*:\s*min_pulse_width\s*;", group)]
+        if len(widths) != 1:
+            raise VerilogError(f"{where}: CLK has {len(widths)} min_pulse_width groups, not one")
+        return {"rise": middle(lookup(output, "cell_rise", where)[1]),
+                "fall": middle(lookup(output, "cell_fall", where)[1]),
+                "high": lookup(widths[0], "rise_constraint", where)[1][0][0],
+                "low": lookup(widths[0], "fall_constraint", where)[1][0][0],
+                "period": attribute(clock, "min_period", where)}
+    except LibertyError as error:
+        raise VerilogError(str(error)) from None
 
 
 def specify(values):

@@ -10,9 +10,10 @@ import pytest
 from pexdiv.char import batch, crosscheck, measure
 from pexdiv.char.batch import RAMP_PER_SLEW, CharError
 from pexdiv.char.corner import SETTLE, TRANSITION_KEEP
-from pexdiv.char.crosscheck import (BEYOND, CYCLES, block, judge_period, judge_rate, judge_transition,
-                                    number, written_limits, written_rates)
+from pexdiv.char.crosscheck import (BEYOND, CYCLES, judge_period, judge_rate, judge_transition,
+                                    written_limits, written_rates)
 from pexdiv.char.toggle import Rate, table
+from pexdiv.liberty import LibertyError, attribute, named_group
 from pexdiv.ngspice import CORNERS
 
 CASES  = Path(__file__).resolve().parent / "cases" / "char" / "crosscheck"
@@ -36,31 +37,31 @@ def near(expected):
     ("case_div2_1", "max_transition : 0.26564;", "max_transition : 0.31;"),
     ("case_div2_2", "max_transition : 0.31;", "max_transition : 0.26564;"),
 ])
-def test_block_takes_the_named_cell_in_either_order(cell, inside, outside):
-    body = block((GOOD / "pexdiv_typ_1p20V_25C.lib").read_text(), "cell", cell, "case")
+def test_named_group_takes_the_named_cell_in_either_order(cell, inside, outside):
+    body = named_group((GOOD / "pexdiv_typ_1p20V_25C.lib").read_text(), "cell", cell, "case")
     assert inside in body
     assert outside not in body
 
 
-def test_block_runs_past_nested_groups():
-    cell = block((GOOD / "pexdiv_typ_1p20V_25C.lib").read_text(), "cell", "case_div2_1", "case")
-    output = block(cell, "pin", "Q", "case")
+def test_named_group_runs_past_nested_groups():
+    cell = named_group((GOOD / "pexdiv_typ_1p20V_25C.lib").read_text(), "cell", "case_div2_1", "case")
+    output = named_group(cell, "pin", "Q", "case")
     assert output.rstrip().endswith("}")
     assert '"0.151454, 0.220528"' in output
     assert "min_period" not in output
 
 
 @pytest.mark.parametrize("name", ["case_div2_4", "case_div2"])
-def test_block_refuses_a_cell_not_in_the_text(name):
+def test_named_group_refuses_a_cell_not_in_the_text(name):
     text = (GOOD / "pexdiv_typ_1p20V_25C.lib").read_text()
-    with pytest.raises(CharError, match=rf"^case has no cell \({name}\)$"):
-        block(text, "cell", name, "case")
+    with pytest.raises(LibertyError, match=rf"^case has no cell \({name}\)$"):
+        named_group(text, "cell", name, "case")
 
 
-def test_block_refuses_an_open_group():
+def test_named_group_refuses_an_open_group():
     text = "cell (case_div2_1) {\n  pin (CLK) {\n    max_transition : 0.25;\n  }\n"
-    with pytest.raises(CharError, match=r"case: cell \(case_div2_1\) is not closed"):
-        block(text, "cell", "case_div2_1", "case")
+    with pytest.raises(LibertyError, match=r"case: cell \(case_div2_1\) is not closed"):
+        named_group(text, "cell", "case_div2_1", "case")
 
 
 @pytest.mark.parametrize("text", [
@@ -69,8 +70,8 @@ def test_block_refuses_an_open_group():
     "  default_max_transition : 0.5;\n  max_transition : 0.25;\n",
     "  max_transition : 0.25;\n  default_max_transition : 0.5;\n",
 ])
-def test_number_reads_the_attribute_alone(text):
-    assert number(text, "max_transition", "case") == 0.25
+def test_attribute_reads_the_attribute_alone(text):
+    assert attribute(text, "max_transition", "case") == 0.25
 
 
 @pytest.mark.parametrize("text, message", [
@@ -78,9 +79,9 @@ def test_number_reads_the_attribute_alone(text):
     ("  max_transition : 0.25;\n  max_transition : 0.3;\n", "case gives max_transition 2 times, not once"),
     ("  max_transition : 0.25ns;\n", "case: max_transition is '0.25ns', no number"),
 ])
-def test_number_refuses(text, message):
-    with pytest.raises(CharError, match=f"^{message}$"):
-        number(text, "max_transition", "case")
+def test_attribute_refuses(text, message):
+    with pytest.raises(LibertyError, match=f"^{message}$"):
+        attribute(text, "max_transition", "case")
 
 
 # ----------------------------------------------------------------------------
@@ -114,7 +115,7 @@ def test_written_limits_refuse_a_missing_library(tmp_path):
 
 
 def test_written_limits_refuse_a_missing_cell():
-    with pytest.raises(CharError, match="does not hold cell case_div2_4 once"):
+    with pytest.raises(CharError, match=r"has no cell \(case_div2_4\)"):
         written_limits("case_div2_4", CORNER, GOOD)
 
 

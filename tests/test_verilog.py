@@ -56,7 +56,7 @@ def test_liberty_without_min_pulse_width_fails(tmp_path):
 
 def test_liberty_without_min_period_fails(tmp_path):
     path = edited(tmp_path, "      min_period : 0.8127;\n", "")
-    with pytest.raises(VerilogError, match="has no min_period"):
+    with pytest.raises(VerilogError, match="gives min_period 0 times, not once"):
         limits(CELL, path)
 
 

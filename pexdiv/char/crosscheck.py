@@ -15,6 +15,7 @@ from pexdiv.char import batch, measure
 from pexdiv.char.batch import RAMP_PER_SLEW, CharError
 from pexdiv.char.corner import SETTLE, TRANSITION_KEEP
 from pexdiv.char.toggle import REACH_STAGES, TABLE, ring_setting, study_cell
+from pexdiv.liberty import LibertyError, attribute, named_group
 from pexdiv.ngspice import CORNERS, SimulationError
 from pexdiv.ring import BenchError
 from pexdiv.rules import ROOT
@@ -29,31 +30,6 @@ RATE_CORNER = "typ_1p20V_25C"
 # ----------------------------------------------------------------------------
 # Figures as written
 # ----------------------------------------------------------------------------
-
-def block(text, kind, name, where):
-    match = re.search(rf"\b{kind}\s*\(\s*{re.escape(name)}\s*\)\s*{{", text)
-    if not match:
-        raise CharError(f"{where} has no {kind} ({name})")
-    depth = 0
-    for at in range(match.end() - 1, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[at], 0)
-        if depth == 0:
-            return text[match.end():at]
-    raise CharError(f"{where}: {kind} ({name}) is not closed")
-
-
-def number(text, name, where):
-    found = re.findall(rf"^\s*{name}\s*:\s*(\S+?)\s*;", text, re.M)
-    if len(found) != 1:
-        raise CharError(f"{where} gives {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise CharError(f"{where}: {name} is '{found[0]}', no number") from None
-    if not math.isfinite(value):
-        raise CharError(f"{where}: {name} is '{found[0]}', no number")
-    return value
-
 
 def read_text(path):
     try:
@@ -71,14 +47,15 @@ def written_limits(cell, corner, folder=ROOT / "lib"):
     for name, unit in units.items():
         if not re.search(rf"\b{name}\s*:?\s*{unit}", text):
             raise CharError(f"{path} does not give {name} as the ns and pF that this check reads")
-    if len(re.findall(rf"\bcell\s*\(\s*{re.escape(cell)}\s*\)", text)) != 1:
-        raise CharError(f"{path} does not hold cell {cell} once")
     where = f"{path} {cell}"
-    body = block(text, "cell", cell, path)
-    clock, output = block(body, "pin", "CLK", where), block(body, "pin", "Q", where)
-    return {"max_transition": number(clock, "max_transition", where) * 1e-9,
-            "min_period": number(clock, "min_period", where) * 1e-9,
-            "max_capacitance": number(output, "max_capacitance", where) * 1e-12}
+    try:
+        body = named_group(text, "cell", cell, path)
+        clock, output = named_group(body, "pin", "CLK", where), named_group(body, "pin", "Q", where)
+        return {"max_transition": attribute(clock, "max_transition", where) * 1e-9,
+                "min_period": attribute(clock, "min_period", where) * 1e-9,
+                "max_capacitance": attribute(output, "max_capacitance", where) * 1e-12}
+    except LibertyError as error:
+        raise CharError(str(error)) from None
 
 
 def written_rates(path=TABLE):
