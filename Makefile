@@ -21,7 +21,7 @@ export PDK_ROOT
 MAKEFLAGS += --jobs=$(JOBS)
 
 .PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean \
-        characterisation liberty verilog views study synth
+        characterisation liberty verilog views study synth route
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -122,6 +122,12 @@ synth: $(CELLS:%=build/synth/%/report.json)
 
 build/synth/%/report.json: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
 	$(TIMED) synth $(PYTHON) -m pexdiv.synth $*
+
+# The CP-SAT placement routed by z3; a cell that does not route fails here
+route: $(CELLS:%=build/synth/%/layout.toml)
+
+build/synth/%/layout.toml: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
+	$(TIMED) route $(PYTHON) -m pexdiv.synth $* --route
 
 # The rule table is committed; this regenerates it from the kit
 rules: | $(PYTHON)

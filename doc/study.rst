@@ -477,11 +477,13 @@ The arcs check reported 671 s inside ``signoff run``, while its runs shared the 
 
 The cell synthesiser starts from the schematic. pexdiv/synth/fingers.py folds each transistor wider than its row's room into the least count of equal fingers on the grid. The NMOS row has room from 0.71 µm to 1.44 µm and the PMOS row from 2.06 µm to 3.07 µm, which leaves the channel between them for the poly contacts and one Metal1 track. Both placers then order the fingers of each row, turn each finger's source left or right, and let neighbours share diffusion only where their touching terminals are on one net. Shared diffusion between two gates needs a contact unless its net joins just those two terminals, as N1, N2 and N3 do in pexdiv_tspc_div2_1.
 
+Every strip keeps 0.11 µm from the cell side. That is half of Act.b (0.105 µm) rounded up to the PMOS need, where pSD.c asks 0.18 µm of pSD around Activ and the template's pSD reaches only 0.07 µm past the side.
+
 pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets joined by fingers, from a net of odd degree, and breaks the diffusion where the walk runs out. pexdiv/synth/cpsat.py models the same choices in CP-SAT. The successors in each row form a circuit, and each spacing rule is a named constraint (Cnt.f between a contact and its gates, Gat.b between gates on uncontacted diffusion, Act.b across a break, and the cell edge). A bound keeps at most four other nets across any gate column. The objective is the width in sites, then the breaks, then the raw width on the 5 nm grid. A second solve keeps that objective and aligns as many gates of one net across the channel as it can. Both solves run on one worker with seed 1 and a limit of 20 deterministic seconds each. A solve that ends at the limit, or an infeasible or invalid model, fails the cell with a message that names the cell, the step and the limit.
 
 pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the hand-written description in layout/ and, with the width required to match, on both placements.
 
-The table below gives the placements of ``make synth`` on this revision, beside the hand-written layout.
+The table below gives the placements of ``make synth`` on this revision, beside the hand-written layout. The raw width counts the 0.11 µm edge on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -497,24 +499,59 @@ The table below gives the placements of ``make synth`` on this revision, beside 
      - Euler baseline
      - 8 sites
      - 14.52 µm²
-     - 3.680 µm
+     - 3.690 µm
      - 2
      - none
    * - pexdiv_tspc_div2_1
      - CP-SAT, optimal
      - 8 sites
      - 14.52 µm²
-     - 3.680 µm
+     - 3.690 µm
      - 2
-     - 0.147 deterministic s
+     - 0.175 deterministic s
    * - pexdiv_tspc_div2_1
      - hand-written layout
      - 10 sites
      - 18.14 µm²
-     - 4.460 µm
+     - 4.570 µm
      - 2
      - none
 
-Both placers reach 8 sites for the divider, whose rows each fall into two chains. CP-SAT aligns two pairs of gates of one net across the channel, and the Euler walk, which does not look for such pairs, happens to align two as well. The hand-written layout is two sites wider, because it leaves room for the poly contacts and the Metal1 routes beside the diffusion. The z3 router that would turn a placement into a layout is not on main, so the GDS of the cell still comes from the hand-written description, and the widths above are those of placement alone.
+Both placers reach 8 sites for the divider, whose rows each fall into two chains. CP-SAT aligns two pairs of gates of one net across the channel, and the Euler walk, which does not look for such pairs, happens to align two as well. The hand-written layout is two sites wider, because it leaves room for the poly contacts and the Metal1 routes beside the diffusion. The widths above are those of placement alone, and the GDS of the cell still comes from the hand-written description, because the router of section 10 does not route this cell yet.
 
-tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.280 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for the router.
+tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for a routed cell.
+
+10. Routing
+-----------
+
+pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources lie on columns (gate centres, every place a diffusion contact fits, the Metal2 tracks and the gaps between strips) and on levels (the contact rows, one channel track, and a poly lane beside each tie). Poly runs both ways, a contact is drawn only at the levels its net uses, and a pin is a Metal1 box where a Metal2 track crosses a level. No Metal2 is drawn. The rule table turns into pairs of resources that may not carry two nets, or one net without filling the gap between them.
+
+Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. Forty rounds of negotiation raise the price of what other nets hold or crowd, and a path that breaks a rule within its own net is tried again up to eight times. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds. Each fails the cell, and ``python -m pexdiv.synth CELL --route`` then removes any older build/synth/CELL/layout.toml.
+
+The table below gives the results of ``make route`` and of tests/test_route.py on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Placement
+     - Result
+     - Work
+   * - case_inv_1 (tests/cases/synth)
+     - CP-SAT, 3 sites
+     - routed
+     - 2 rounds, 6 candidate trees, 323 rlimit
+   * - case_inv_spare_1 (tests/cases/synth)
+     - CP-SAT, 3 sites
+     - routed
+     - 16 rounds, 32 candidate trees, 5871 rlimit
+   * - pexdiv_tspc_div2_1
+     - CP-SAT, 8 sites
+     - no way to join net Y
+     - stops before z3
+   * - pexdiv_tspc_div2_1
+     - hand-written, 10 sites
+     - unsatisfiable
+     - 40 rounds, 152 candidate trees
+
+case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. Both routed cases were drawn by pexdiv/layout.py, and ``signoff run`` on a configuration outside the repository that lists only these two cases passed drc, lvs, pex, lef, original and abutment. That configuration has no Verilog, Liberty or routed block, so its logic, liberty, arcs and routed checks failed there for want of those inputs. The divider does not route. In its CP-SAT placement the Y gate of MN5 lies under the S gate of MP1, so neither the channel nor a poly contact is left to join it. On the hand-written placement the negotiation does not settle, and z3 finds no legal pick among the trees it saw. Both stay in tests/test_route.py as expected failures and are listed misses. A placer that keeps room for a poly contact beside each gate is the likely remedy and is not built.

@@ -64,7 +64,8 @@ class Checker:
         self.plain_gap = rules["Gat.b"]
         self.end = rules["Cnt.f"] + contact + rules["Cnt.c"]
         self.break_gap = rules["Act.b"]
-        self.margin = math.ceil(rules["Act.b"] / 2 / rules.grid - 1e-9) * rules.grid
+        edge = max(rules["Act.b"] / 2, rules["pSD.c"] - rules.template["psd_overhang"])
+        self.margin = math.ceil(edge / rules.grid - 1e-9) * rules.grid
         self.site = rules.template["site_width"]
 
     def fault(self, text):

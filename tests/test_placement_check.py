@@ -18,12 +18,12 @@ RULES = load_rules()
 # CP-SAT placement of the committed cell in 8 sites. Gate edges lie exactly
 # 0.38 um apart over VSS and VDD, 0.18 um over N1, N2 and N3, and the breaks
 # are exactly Act.b.
-STRIPS = [("n", 0.105, 1.735), ("n", 1.945, 3.575), ("p", 0.105, 1.735), ("p", 1.945, 3.445)]
+STRIPS = [("n", 0.11, 1.74), ("n", 1.95, 3.58), ("p", 0.11, 1.74), ("p", 1.95, 3.45)]
 DEVICES = [
-    ("MN1", 0.51, "right"), ("MN2", 1.02, "left"), ("MN3", 1.33, "left"),
-    ("MN4", 2.35, "right"), ("MN5", 2.66, "right"), ("MN6", 3.17, "left"),
-    ("MP5", 0.51, "right"), ("MP1", 1.02, "left"), ("MP2", 1.33, "left"),
-    ("MP4", 2.395, "right"), ("MP3", 2.995, "left"),
+    ("MN1", 0.515, "right"), ("MN2", 1.025, "left"), ("MN3", 1.335, "left"),
+    ("MN4", 2.355, "right"), ("MN5", 2.665, "right"), ("MN6", 3.175, "left"),
+    ("MP5", 0.515, "right"), ("MP1", 1.025, "left"), ("MP2", 1.335, "left"),
+    ("MP4", 2.4, "right"), ("MP3", 3.0, "left"),
 ]
 ROWS = ["n = { bottom = 0.71, top = 1.44 }", "p = { bottom = 2.06, top = 3.07 }"]
 
@@ -72,17 +72,17 @@ def test_tight_placement_passes_exactly(tmp_path):
 
 @pytest.mark.parametrize("name, x, fault", [
     # contacted VSS
-    ("MN1", 0.51, None),
-    ("MN1", 0.515, "row n: MN1 and MN2 lie 0.375 um apart, under the gate pitch's 0.380 um"),
-    ("MN1", 0.71, "row n: MN1 and MN2 lie 0.180 um apart, under the gate pitch's 0.380 um"),
+    ("MN1", 0.515, None),
+    ("MN1", 0.52, "row n: MN1 and MN2 lie 0.375 um apart, under the gate pitch's 0.380 um"),
+    ("MN1", 0.715, "row n: MN1 and MN2 lie 0.180 um apart, under the gate pitch's 0.380 um"),
     # contacted VDD beside the 0.22 um gates
-    ("MP3", 2.995, None),
-    ("MP3", 2.99, "row p: MP4 and MP3 lie 0.375 um apart, under the gate pitch's 0.380 um"),
+    ("MP3", 3.0, None),
+    ("MP3", 2.995, "row p: MP4 and MP3 lie 0.375 um apart, under the gate pitch's 0.380 um"),
     # N2 and N1 join only two diffusion terminals
-    ("MN3", 1.33, None),
-    ("MN3", 1.325, "row n: MN2 and MN3 lie 0.175 um apart, under the gate pitch's 0.180 um"),
-    ("MP2", 1.33, None),
-    ("MP2", 1.325, "row p: MP1 and MP2 lie 0.175 um apart, under the gate pitch's 0.180 um"),
+    ("MN3", 1.335, None),
+    ("MN3", 1.33, "row n: MN2 and MN3 lie 0.175 um apart, under the gate pitch's 0.180 um"),
+    ("MP2", 1.335, None),
+    ("MP2", 1.33, "row p: MP1 and MP2 lie 0.175 um apart, under the gate pitch's 0.180 um"),
 ])
 def test_gate_pitch(tmp_path, name, x, fault):
     assert faults(write(tmp_path, at(name, x))) == ([fault] if fault else [])
@@ -106,30 +106,30 @@ def test_overlapping_gates_fail(tmp_path, order):
 
 @pytest.mark.parametrize("order", [1, -1])
 @pytest.mark.parametrize("right, fault", [
-    (1.735, None),
-    (1.74, "row n: diffusion break of 0.205 um is under Act.b 0.210 um"),
+    (1.74, None),
+    (1.745, "row n: diffusion break of 0.205 um is under Act.b 0.210 um"),
 ])
 def test_diffusion_break(tmp_path, order, right, fault):
-    strips = [("n", 0.105, right)] + STRIPS[1:]
+    strips = [("n", 0.11, right)] + STRIPS[1:]
     assert faults(write(tmp_path, strips=strips[::order])) == ([fault] if fault else [])
 
 
 @pytest.mark.parametrize("first, fault", [
+    (("n", 0.115, 1.74), "row n: the strip from 0.115 to 1.74 leaves no room for an end contact"),
     (("n", 0.11, 1.735), "row n: the strip from 0.11 to 1.735 leaves no room for an end contact"),
-    (("n", 0.105, 1.73), "row n: the strip from 0.105 to 1.73 leaves no room for an end contact"),
-    (("n", 0.1, 1.735), "row n: diffusion starts 0.100 um from the cell edge"),
+    (("n", 0.105, 1.74), "row n: diffusion starts 0.105 um from the cell edge"),
 ])
 def test_strip_ends(tmp_path, first, fault):
     assert faults(write(tmp_path, strips=[first] + STRIPS[1:])) == [fault]
 
 
 def test_gate_off_every_strip_fails(tmp_path):
-    path = write(tmp_path, strips=[("n", 1.945, 3.575)] + STRIPS[2:])
+    path = write(tmp_path, strips=[("n", 1.95, 3.58)] + STRIPS[2:])
     assert faults(path) == [f"row n: {name} lies on no strip" for name in ("MN1", "MN2", "MN3")]
 
 
 def test_strip_on_an_unknown_row_fails(tmp_path):
-    path = write(tmp_path, strips=STRIPS + [("q", 0.105, 1.0)])
+    path = write(tmp_path, strips=STRIPS + [("q", 0.11, 1.0)])
     assert faults(path) != []
 
 
@@ -143,9 +143,9 @@ def test_row_narrower_than_its_devices_fails(tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("row", ["n", "p"])
-@pytest.mark.parametrize("right, width", [(3.735, 8), (3.74, 9)])
+@pytest.mark.parametrize("right, width", [(3.73, 8), (3.735, 9)])
 def test_width_follows_the_longest_strip(tmp_path, row, right, width):
-    strips = [(name, left, right if (name, left) == (row, 1.945) else end) for name, left, end in STRIPS]
+    strips = [(name, left, right if (name, left) == (row, 1.95) else end) for name, left, end in STRIPS]
     checker = check_file(write(tmp_path, strips=strips), RULES)
     assert checker.width == width
     assert checker.faults == ([] if width == 8 else ["the placement states 8 sites, under the 9 that its strips need"])
@@ -199,7 +199,7 @@ def test_file_without_devices_fails(tmp_path):
     ("sites = 8", "sites = 0", "gives sites = 0, not a whole number of sites"),
     ("sites = 8", "sites = true", "gives sites = True, not a whole number"),
     ("sites = 8", "sites = 8.0", "gives sites = 8.0, not a whole number"),
-    ("x      = 1.02\n", "", "has an unreadable entry"),
+    ("x      = 1.025\n", "", "has an unreadable entry"),
     ("p = {", "q = {", "must give rows n and p"),
 ])
 def test_garbled_file_fails(tmp_path, old, new, message):
@@ -222,7 +222,7 @@ def test_cell_without_a_schematic_fails(tmp_path):
     ([("MN9" if name == "MN6" else name, x, source) for name, x, source in DEVICES],
      ["device MN9 is not in the schematic", "device MN6 is not placed"]),
     (DEVICES[:-1], ["device MP3 is not placed"]),
-    (DEVICES[:5] + [("MN6", 3.17, "up")] + DEVICES[6:],
+    (DEVICES[:5] + [("MN6", 3.175, "up")] + DEVICES[6:],
      ["device MN6 has source 'up', not left or right", "device MN6 is not placed"]),
 ])
 def test_device_entries_must_match_the_schematic(tmp_path, devices, found):
@@ -231,9 +231,9 @@ def test_device_entries_must_match_the_schematic(tmp_path, devices, found):
 
 def test_gate_off_the_grid_fails(tmp_path):
     # The strip is widened so the end contact still fits
-    strips = STRIPS[:1] + [("n", 1.945, 3.58)] + STRIPS[2:]
-    path = write(tmp_path, at("MN6", 3.172), strips)
-    assert faults(path) == ["device MN6 at x = 3.172 is off the grid"]
+    strips = STRIPS[:1] + [("n", 1.95, 3.585)] + STRIPS[2:]
+    path = write(tmp_path, at("MN6", 3.177), strips)
+    assert faults(path) == ["device MN6 at x = 3.177 is off the grid"]
 
 
 # ----------------------------------------------------------------------------
@@ -246,14 +246,14 @@ def fold_checker(path):
 
 
 def test_folded_cell_passes(tmp_path):
-    fingers = [("MN1", 0.51, "left"), ("MN1", 1.02, "right"), ("MP1", 0.51, "left"), ("MP1", 1.02, "right")]
-    path = write(tmp_path, fingers, [("n", 0.105, 1.425), ("p", 0.105, 1.425)], 4, "case_fold_1")
+    fingers = [("MN1", 0.515, "left"), ("MN1", 1.025, "right"), ("MP1", 0.515, "left"), ("MP1", 1.025, "right")]
+    path = write(tmp_path, fingers, [("n", 0.11, 1.43), ("p", 0.11, 1.43)], 4, "case_fold_1")
     checker = fold_checker(path)
     assert (checker.faults, checker.width) == ([], 4)
 
 
 def test_folded_cell_missing_a_finger_fails(tmp_path):
-    path = write(tmp_path, [("MN1", 0.51, "left"), ("MP1", 0.51, "left")],
-                 [("n", 0.105, 0.915), ("p", 0.105, 0.915)], 3, "case_fold_1")
+    path = write(tmp_path, [("MN1", 0.515, "left"), ("MP1", 0.515, "left")],
+                 [("n", 0.11, 0.92), ("p", 0.11, 0.92)], 3, "case_fold_1")
     assert fold_checker(path).faults != []
 

@@ -132,15 +132,16 @@ def changed(values):
 
 def test_spacing_in_grid_steps():
     assert (SPACING.contact_gap, SPACING.contact, SPACING.enclosure, SPACING.gate_space,
-            SPACING.activ_space, SPACING.edge, SPACING.site) == (22, 32, 14, 36, 42, 21, 96)
+            SPACING.activ_space, SPACING.edge, SPACING.site) == (22, 32, 14, 36, 42, 22, 96)
     assert SPACING.half(finger("MN1", "Y", "VSS")) == 13
     assert SPACING.half(finger("MP3", "Y", "VDD", "p", 0.22)) == 22
 
 
 @pytest.mark.parametrize("values, contacted, end, broken, edge", [
-    ({}, 76, 68, 178, 21),
-    ({"Cnt.f": 0.115}, 78, 69, 180, 21),
-    ({"Act.b": 0.215}, 76, 68, 179, 22),
+    ({}, 76, 68, 178, 22),
+    ({"Cnt.f": 0.115}, 78, 69, 180, 22),
+    ({"Act.b": 0.23}, 76, 68, 182, 23),
+    ({"pSD.c": 0.19}, 76, 68, 178, 24),
 ])
 def test_spacing_follows_the_rule_table(values, contacted, end, broken, edge):
     spacing = Spacing(changed(values))
@@ -196,9 +197,9 @@ def test_walk_of_the_committed_rows():
 
 def test_euler_places_the_committed_cell():
     baseline, _ = placements(CELL)
-    assert (baseline.sites, baseline.width, baseline.breaks) == (8, 736, 2)
-    assert baseline.strips == [("n", 21, 285), ("n", 327, 715), ("p", 21, 347), ("p", 389, 689)]
-    assert [(item.finger.name, item.x) for item in baseline.row("n")][:2] == [("MN6", 102), ("MN1", 204)]
+    assert (baseline.sites, baseline.width, baseline.breaks) == (8, 738, 2)
+    assert baseline.strips == [("n", 22, 286), ("n", 328, 716), ("p", 22, 348), ("p", 390, 690)]
+    assert [(item.finger.name, item.x) for item in baseline.row("n")][:2] == [("MN6", 103), ("MN1", 205)]
 
 
 def test_euler_shares_diffusion_between_folded_fingers():
@@ -206,8 +207,8 @@ def test_euler_shares_diffusion_between_folded_fingers():
     fingers = fold(found, GRID)
     placement = euler.place("case_fold_1", rows_for(fingers), fingers, SPACING, internal_nets(found))
     assert [(item.finger.name, item.x, item.source_right) for item in placement.row("n")] == [
-        ("MN1.1", 102, False), ("MN1.2", 204, True)]
-    assert (placement.sites, placement.width, placement.breaks) == (4, 306, 0)
+        ("MN1.1", 103, False), ("MN1.2", 205, True)]
+    assert (placement.sites, placement.width, placement.breaks) == (4, 308, 0)
 
 
 @pytest.mark.parametrize("internal, flipped, pitch, breaks", [
@@ -230,10 +231,10 @@ def test_pack_width_follows_the_longer_row(longer):
     sequences = {longer: [(finger("MA", "M", "VSS", longer), False), (finger("MB", "Y", "M", longer), False)],
                  shorter: [(finger("MC", "Y", "VSS", shorter), False)]}
     placement = pack("case", ROWS, sequences, SPACING, set(), "test")
-    assert (placement.width, placement.sites) == (306, 4)
+    assert (placement.width, placement.sites) == (308, 4)
 
 
-@pytest.mark.parametrize("length, width, sites", [(0.07, 192, 2), (0.08, 194, 3)])
+@pytest.mark.parametrize("length, width, sites", [(0.06, 192, 2), (0.07, 194, 3)])
 def test_pack_rounds_up_to_whole_sites(length, width, sites):
     sequences = {row: [(finger(f"M{row}", "Y", "VSS", row, length), False)] for row in ("n", "p")}
     placement = pack("case", ROWS, sequences, SPACING, set(), "test")
@@ -261,7 +262,7 @@ def test_placement_file_reads_back():
     text = to_toml(baseline, GRID, "euler placement")
     assert text.startswith("# euler placement\n\ncell  = \"pexdiv_tspc_div2_1\"\nsites = 8\n")
     back = from_description(tomllib.loads(text), prepared(CELL)[1], RULES)
-    assert (back.sites, back.width, back.breaks, back.strips) == (8, 736, 2, baseline.strips)
+    assert (back.sites, back.width, back.breaks, back.strips) == (8, 738, 2, baseline.strips)
     assert sorted((item.finger.name, item.x, item.source_right) for item in back.placed) == \
         sorted((item.finger.name, item.x, item.source_right) for item in baseline.placed)
 
@@ -269,7 +270,7 @@ def test_placement_file_reads_back():
 def test_committed_description_reads_as_a_placement():
     description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
     placement = from_description(description, prepared(CELL)[1], RULES)
-    assert (placement.sites, placement.width, placement.breaks, len(placement.placed)) == (10, 913, 2, 11)
+    assert (placement.sites, placement.width, placement.breaks, len(placement.placed)) == (10, 914, 2, 11)
 
 
 @pytest.mark.parametrize("name", ["MN9", "MN1"])
@@ -304,7 +305,7 @@ def test_cpsat_is_no_wider_than_euler_and_passes_the_check(cell, tmp_path):
 
 def test_cpsat_places_the_committed_cell():
     _, solved = placements(CELL)
-    assert (solved.sites, solved.width, solved.breaks) == (8, 736, 2)
+    assert (solved.sites, solved.width, solved.breaks) == (8, 738, 2)
     assert solved.method == "cpsat" and solved.work.endswith(" deterministic s")
 
 

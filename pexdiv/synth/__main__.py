@@ -1,26 +1,31 @@
 # ----------------------------------------------------------------------------
-# __main__.py: fold and place one cell with both placers
+# __main__.py: fold, place and route one cell
 # ----------------------------------------------------------------------------
 
 import argparse
 import json
 import sys
+from pathlib import Path
 
 from pexdiv.files import replace_text
 from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
-from pexdiv.synth import cpsat, euler
+from pexdiv.synth import cpsat, euler, route
 from pexdiv.synth.fingers import Spacing, SynthError, fold, internal_nets, rows_for
 from pexdiv.synth.placement import to_toml
 
 BUILD = ROOT / "build" / "synth"
 
 
-def place(cell, rules, limit=cpsat.WORK_LIMIT):
+def read(cell, folder=None):
     try:
-        schematic = read_schematic(cell, ROOT / "schematic" / f"{cell}.spice")
+        return read_schematic(cell, (folder or ROOT / "schematic") / f"{cell}.spice")
     except SchematicError as error:
         raise SynthError(str(error)) from None
+
+
+def place(cell, rules, limit=cpsat.WORK_LIMIT, folder=None):
+    schematic = read(cell, folder)
     fingers = fold(schematic, rules.grid)
     rows = rows_for(fingers)
     spacing, internal = Spacing(rules), internal_nets(schematic)
@@ -37,14 +42,19 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--limit", type=float, default=cpsat.WORK_LIMIT,
                         help="CP-SAT work limit in deterministic seconds")
+    parser.add_argument("--route", action="store_true",
+                        help="route the CP-SAT placement and write its layout description")
+    parser.add_argument("--schematics", type=Path, help="folder of the schematic, schematic/ by default")
     arguments = parser.parse_args(argv)
+    folder = BUILD / arguments.cell
     try:
         rules = load_rules()
-        baseline, solved = place(arguments.cell, rules, arguments.limit)
+        baseline, solved = place(arguments.cell, rules, arguments.limit, arguments.schematics)
     except (SynthError, RuleError) as error:
         print(f"synth: {error}", file=sys.stderr)
         return 1
-    folder = BUILD / arguments.cell
+    if arguments.route:
+        return routed(arguments.cell, solved, rules, folder, arguments.schematics)
     site_area = rules.template["site_width"] * rules.template["row_height"]
     report = {}
     for placement in (baseline, solved):
@@ -59,6 +69,22 @@ def main(argv=None):
               f"({placement.width * rules.grid:.3f} um raw), {placement.breaks} breaks"
               + (f", {placement.work}" if placement.work else ""))
     replace_text(folder / "report.json", json.dumps(report, indent=1) + "\n")
+    return 0
+
+
+def routed(cell, placement, rules, folder, schematics=None):
+    # A failed route leaves no layout behind, not even an older one
+    layout = folder / "layout.toml"
+    layout.unlink(missing_ok=True)
+    schematic = read(cell, schematics)
+    try:
+        _, routing = route.route(placement, schematic, rules, internal_nets(schematic))
+    except SynthError as error:
+        print(f"synth: {error}", file=sys.stderr)
+        return 1
+    title = f"{cell}: CP-SAT placement routed by pexdiv/synth/route.py; {routing.work}"
+    replace_text(layout, route.description(placement, routing, rules, title))
+    print(f"synth: {cell} routed, {routing.work}")
     return 0
 
 

@@ -74,7 +74,11 @@ class Spacing:
         self.enclosure = step(rules["Cnt.c"])            # Activ beyond a contact
         self.gate_space = step(rules["Gat.b"])
         self.activ_space = step(rules["Act.b"])
-        self.edge = math.ceil(rules["Act.b"] / 2 / rules.grid - 1e-9)
+        # Activ keeps half of Act.b from the cell side, and PMOS Activ also
+        # the pSD.c enclosure that the template's pSD overhang leaves short
+        half_space = rules["Act.b"] / 2
+        enclosure = rules["pSD.c"] - rules.template["psd_overhang"]
+        self.edge = math.ceil(max(half_space, enclosure) / rules.grid - 1e-9)
         self.site = step(rules.template["site_width"])
 
     def half(self, finger):

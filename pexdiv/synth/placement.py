@@ -122,6 +122,6 @@ def from_description(description, fingers, rules, method="description"):
     if not strips or "rows" not in description:
         raise SynthError(f"{description.get('cell', 'the description')} gives no [rows] or no [[strip]]")
     rows = {name: dict(bounds) for name, bounds in description["rows"].items()}
-    width = max(right for _, _, right in strips) + math.ceil(rules["Act.b"] / 2 / rules.grid - 1e-9)
+    width = max(right for _, _, right in strips) + Spacing(rules).edge
     breaks = len(strips) - len({row for row, _, _ in strips})
     return Placement(description["cell"], rows, placed, strips, int(description["sites"]), int(width), breaks, method)

@@ -1,0 +1,762 @@
+# ----------------------------------------------------------------------------
+# route.py: z3 router of Metal1 and GatPoly over a placed cell
+# ----------------------------------------------------------------------------
+# Routing resources lie on a grid of columns (gate centres, contact centres,
+# Metal2 tracks and the free stretches between strips) and levels (contact
+# rows, the channel track and a poly lane beside each tie). The rules of the
+# rule table become pairs of resources that may not carry two different
+# nets, or one net without filling the gap between them.
+
+import heapq
+import math
+from dataclasses import dataclass
+
+import z3
+
+from pexdiv.synth.fingers import SynthError
+
+SEED         = 1
+WORK_LIMIT   = 50_000_000      # z3 rlimit
+PIN_LENGTH   = 0.29            # Via1 landing along, with V1.c1 on both ends
+
+
+@dataclass(eq=False)
+class Resource:
+    name:   str
+    kind:   str                 # node, wire, cut, poly contact, pin
+    shapes: list                # (layer, (left, bottom, right, top)) in grid steps
+    ends:   tuple = ()          # the nodes an edge joins
+    fixed:  str = None          # the net of a fixed node
+    allowed: set = None         # nets it may carry (None: any)
+    place:  tuple = ()          # what the writer needs: layer, points or box
+
+
+@dataclass
+class Routing:
+    resources: list
+    nets:      dict             # resource -> net name
+    work:      str
+
+
+# ----------------------------------------------------------------------------
+# Geometry
+# ----------------------------------------------------------------------------
+
+def distance(a, b):
+    # Euclidean distance between two rectangles; 0 where they touch or overlap
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
+def overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+class Router:
+    def __init__(self, placement, schematic, rules, internal, limit=WORK_LIMIT):
+        self.placement, self.schematic, self.rules = placement, schematic, rules
+        self.internal, self.limit = internal, limit
+        self.step = rules.grid
+        self.width = placement.sites * rules.to_grid(rules.template["site_width"])
+        self.height = rules.to_grid(rules.template["row_height"])
+        self.resources, self.nodes = [], {}
+        self.fixed_shapes = []      # (layer, rect, net or None)
+        self.space = {"Metal1": self.grid("M1.b"), "GatPoly": self.grid("Gat.b"), "Cont": self.grid("Cnt.b")}
+        self.half_m1 = self.grid("M1.a") // 2
+        self.half_poly = self.grid("Gat.a") // 2
+        self.cut = self.grid("Cnt.a") // 2
+
+    def grid(self, name):
+        return self.rules.to_grid(self.rules[name])
+
+    def steps(self, um):
+        return self.rules.to_grid(um)
+
+    # ------------------------------------------------------------------
+    # Levels and columns
+    # ------------------------------------------------------------------
+
+    def levels(self):
+        rows = self.placement.rows
+        reach = self.rules.to_grid(self.rules.contact_to_activ_edge)
+        pitch = self.grid("Cnt.a") + self.grid("Cnt.b")
+        self.contact_levels = {}
+        for row in ("n", "p"):
+            low = self.steps(rows[row]["bottom"]) + reach
+            high = self.steps(rows[row]["top"]) - reach
+            count = max(1, (high - low) // pitch + 1)
+            self.contact_levels[row] = [low] if count == 1 else \
+                [low + round((high - low) * k / (count - 1)) for k in range(count)]
+        pad = self.cut + self.grid("M1.c1")
+        # the channel track keeps M1.b from the NMOS contact pads below it
+        self.channel = self.contact_levels["n"][-1] + pad + self.space["Metal1"] + self.half_m1
+        tie = self.steps(self.rules.template["tie_activ_half"])
+        clearance = self.grid("Gat.d")
+        self.lane_low = tie + clearance + self.half_poly
+        self.lane_high = self.height - tie - clearance - self.half_poly
+        self.m1_levels = self.contact_levels["n"] + [self.channel] + self.contact_levels["p"]
+
+    def regions(self):
+        # Diffusion between gates, and at strip ends, with its net
+        found = []
+        for row, left, right in self.placement.strips:
+            fingers = [item for item in self.placement.row(row) if left < item.x < right]
+            edges = [left]
+            nets = [fingers[0].nets[0]]
+            for item in fingers:
+                half = self.rules.to_grid(item.finger.length) / 2
+                edges += [item.x - half, item.x + half]
+                nets.append(item.nets[1])
+            edges.append(right)
+            for number, net in enumerate(nets):
+                start, end = edges[2 * number], edges[2 * number + 1]
+                found.append((row, net, start, end, number > 0, number < len(fingers)))
+        self.region_list = found
+        return found
+
+    def columns(self):
+        found = set()
+        shift = self.rules.to_grid(self.rules.poly_pad) // 2 - self.half_poly + 4
+        for item in self.placement.placed:
+            # a poly contact beside its gate keeps off the gate across the channel
+            found.update((item.x - shift, item.x, item.x + shift))
+        for region in self.regions():
+            if region[1] not in self.internal:
+                found.update(self.contact_columns(*region))
+            else:
+                # Metal1 may cross diffusion that needs no contact
+                found.add(self.snap_centre(region[2], region[3]))
+        pitch = self.steps(self.rules.template["metal2_pitch"])
+        edge = self.steps(PIN_LENGTH) // 2
+        for track in range(pitch, self.width, pitch):
+            if edge <= track <= self.width - edge:
+                found.add(track)
+        for row in ("n", "p"):
+            strips = sorted((left, right) for name, left, right in self.placement.strips if name == row)
+            gaps = [(0, strips[0][0])] + [(a[1], b[0]) for a, b in zip(strips, strips[1:])] + \
+                   [(strips[-1][1], self.width)]
+            for start, end in gaps:
+                if end - start >= 2 * (self.grid("Gat.d") + self.half_poly):
+                    found.add(self.snap_centre(start, end))
+        self.column_list = sorted(found)
+        return self.column_list
+
+    def snap_centre(self, start, end):
+        return int((start + end) // 2)
+
+    def contact_columns(self, row, net, start, end, gate_left, gate_right):
+        # Every place a contact fits in the diffusion: Cnt.f from a gate,
+        # Cnt.c inside a strip end, a few steps apart in between
+        gate = self.grid("Cnt.f") + self.cut
+        edge = self.grid("Cnt.c") + self.cut
+        low = int(start + (gate if gate_left else edge))
+        high = int(end - (gate if gate_right else edge))
+        if high < low:
+            return []
+        step = max(1, self.grid("Cnt.a") // 2)
+        found = sorted({low, high, self.snap_centre(low, high)} | set(range(low, high, step)))
+        return found
+
+    # ------------------------------------------------------------------
+    # Resources
+    # ------------------------------------------------------------------
+
+    def node(self, key, fixed=None):
+        if key not in self.nodes:
+            resource = Resource(f"node {key}", "node", [], fixed=fixed)
+            self.nodes[key] = resource
+            self.resources.append(resource)
+        return self.nodes[key]
+
+    def add(self, name, kind, shapes, ends, place=(), allowed=None):
+        resource = Resource(name, kind, shapes, tuple(ends), allowed=allowed, place=place)
+        self.resources.append(resource)
+        return resource
+
+    def m1_rect(self, a, b):
+        (x1, y1), (x2, y2) = sorted([a, b])
+        h = self.half_m1
+        return (x1 - h, y1 - h, x2 + h, y2 + h)
+
+    def poly_rect(self, a, b):
+        (x1, y1), (x2, y2) = sorted([a, b])
+        h = self.half_poly
+        return (x1 - h, y1 - h, x2 + h, y2 + h)
+
+    def build(self):
+        self.levels()
+        columns = self.columns()
+        rows = self.placement.rows
+        endcap = self.grid("Gat.c")
+
+        # fixed shapes: gates, diffusion, rails and ties
+        self.gates, self.fixed_nodes, self.fixed_drawn = {}, {}, []
+        for item in self.placement.placed:
+            row = rows[item.finger.row]
+            half = self.rules.to_grid(item.finger.length) / 2
+            rect = (item.x - half, self.steps(row["bottom"]) - endcap, item.x + half, self.steps(row["top"]) + endcap)
+            self.fixed_shapes.append(("GatPoly", rect, item.finger.gate))
+            self.gates[item.x, item.finger.row] = (item, rect)
+            key = ("gate", item.x, item.finger.row)
+            self.fixed_nodes[key] = self.node(key, item.finger.gate)
+            self.fixed_drawn.append(("GatPoly", rect, key))
+        for row, left, right in self.placement.strips:
+            self.fixed_shapes.append(("Activ", (left, self.steps(rows[row]["bottom"]), right,
+                                                self.steps(rows[row]["top"])), None))
+        rail = self.steps(self.rules.template["rail_width"]) // 2
+        tie = self.steps(self.rules.template["tie_activ_half"])
+        self.fixed_shapes += [("Metal1", (0, -rail, self.width, rail), "VSS"),
+                              ("Metal1", (0, self.height - rail, self.width, self.height + rail), "VDD"),
+                              ("Activ", (0, -tie, self.width, tie), None),
+                              ("Activ", (0, self.height - tie, self.width, self.height + tie), None)]
+
+        # Metal1 along each level and up each column
+        for level in self.m1_levels:
+            for a, b in zip(columns, columns[1:]):
+                self.add(f"M1 {a}-{b} at {level}", "wire", [("Metal1", self.m1_rect((a, level), (b, level)))],
+                         [self.node(("M1", a, level)), self.node(("M1", b, level))],
+                         ("Metal1", (a, level), (b, level)))
+        vss, vdd = self.node(("rail", "VSS"), "VSS"), self.node(("rail", "VDD"), "VDD")
+        self.fixed_nodes[("rail", "VSS")], self.fixed_nodes[("rail", "VDD")] = vss, vdd
+        self.fixed_drawn += [("Metal1", rect, ("rail", net)) for layer, rect, net in self.fixed_shapes
+                             if layer == "Metal1"]
+        for column in columns:
+            for a, b in zip(self.m1_levels, self.m1_levels[1:]):
+                self.add(f"M1 {column} {a}-{b}", "wire", [("Metal1", self.m1_rect((column, a), (column, b)))],
+                         [self.node(("M1", column, a)), self.node(("M1", column, b))],
+                         ("Metal1", (column, a), (column, b)))
+            low, high = self.m1_levels[0], self.m1_levels[-1]
+            self.add(f"M1 {column} to VSS", "wire", [("Metal1", self.m1_rect((column, 0), (column, low)))],
+                     [vss, self.node(("M1", column, low))], ("Metal1", (column, 0), (column, low)), {"VSS"})
+            self.add(f"M1 {column} to VDD", "wire", [("Metal1", self.m1_rect((column, high), (column, self.height)))],
+                     [vdd, self.node(("M1", column, high))], ("Metal1", (column, high), (column, self.height)), {"VDD"})
+
+        # GatPoly along the lanes and the channel
+        poly_levels = (self.lane_low, self.channel, self.lane_high)
+        for level in poly_levels:
+            for a, b in zip(columns, columns[1:]):
+                self.add(f"poly {a}-{b} at {level}", "wire", [("GatPoly", self.poly_rect((a, level), (b, level)))],
+                         [self.node(("poly", a, level)), self.node(("poly", b, level))],
+                         ("GatPoly", (a, level), (b, level)))
+
+        # GatPoly up each column: into a gate, or past a row with no Activ there
+        for column in columns:
+            self.poly_column(column, rows, endcap)
+
+        # Gates of one net a little apart across the channel join in one
+        # wide piece, which leaves no notch between them
+        near = self.grid("Gat.b")
+        for (x_n, row_n), (bottom, rect_n) in self.gates.items():
+            for (x_p, row_p), (top, rect_p) in self.gates.items():
+                if (row_n, row_p) != ("n", "p") or x_n == x_p or bottom.finger.gate != top.finger.gate:
+                    continue
+                if abs(x_n - x_p) > near:
+                    continue
+                rect = (min(rect_n[0], rect_p[0]), rect_n[3], max(rect_n[2], rect_p[2]), rect_p[1])
+                self.add(f"poly {x_n} to {x_p} gate to gate", "wire", [("GatPoly", rect)],
+                         [self.nodes[("gate", x_n, "n")], self.nodes[("gate", x_p, "p")], self.node(("poly", x_n, self.channel))],
+                         ("box", rect))
+
+        # diffusion contacts
+        for row, net, start, end, gate_left, gate_right in self.region_list:
+            if net in self.internal:
+                continue
+            region = self.node(("region", row, start), net)
+            for centre, level in ((c, l) for c in self.contact_columns(row, net, start, end, gate_left, gate_right)
+                                  for l in self.contact_levels[row]):
+                cut = (centre - self.cut, level - self.cut, centre + self.cut, level + self.cut)
+                pad = (centre - self.cut, level - self.cut - self.grid("M1.c1"),
+                       centre + self.cut, level + self.cut + self.grid("M1.c1"))
+                self.add(f"cut {net} {centre},{level}", "cut", [("Cont", cut), ("Metal1", pad), ("Cont-Activ", cut)],
+                         [region, self.node(("M1", centre, level))], ("Activ", centre, level), {net})
+
+        # poly contacts wherever poly meets a Metal1 level
+        pad = self.rules.to_grid(self.rules.poly_pad) // 2
+        for column in columns:
+            for y in self.m1_levels:
+                if ("poly", column, y) not in self.nodes:
+                    continue
+                shapes = [("GatPoly", (column - pad, y - pad, column + pad, y + pad)),
+                          ("Cont", (column - self.cut, y - self.cut, column + self.cut, y + self.cut)),
+                          ("Cont-poly", (column - self.cut, y - self.cut, column + self.cut, y + self.cut)),
+                          ("Metal1", (column - self.cut - self.grid("M1.c1"), y - self.cut,
+                                      column + self.cut + self.grid("M1.c1"), y + self.cut))]
+                self.add(f"poly contact {column},{y}", "poly contact", shapes,
+                         [self.node(("poly", column, y)), self.node(("M1", column, y))], ("GatPoly", column, y))
+
+        # pins where a Metal2 track crosses a Metal1 level
+        pitch = self.steps(self.rules.template["metal2_pitch"])
+        ports = [port for port in self.schematic.ports if port not in ("VDD", "VSS")]
+        # The Via1 landing lies either way; each box alone meets M1.d
+        short, long = (self.rules.to_grid(value) for value in self.rules.via1_landing)
+        area = self.rules.to_grid(self.rules["M1.d"] ** 0.5) ** 2
+        shapes = {"along": (long, max(short, -(-area // long))), "across": (short, max(long, -(-area // short)))}
+        for column in columns:
+            if column % pitch:
+                continue
+            for y in self.m1_levels:
+                for way, (wide, tall) in shapes.items():
+                    wide += wide % 2
+                    tall += tall % 2
+                    box = (column - wide // 2, y - tall // 2, column + wide // 2, y + tall // 2)
+                    self.add(f"pin {column},{y} {way}", "pin", [("Metal1", box)], [self.node(("M1", column, y))],
+                             ("pin", box), set(ports))
+        return self
+
+    def poly_column(self, column, rows, endcap):
+        gates = {row: self.gates.get((column, row)) for row in ("n", "p")}
+        low, mid, high = self.lane_low, self.channel, self.lane_high
+        nodes = {}
+        for row, lane in (("n", low), ("p", high)):
+            gate = gates[row]
+            if gate:
+                item, rect = gate
+                nodes[row] = self.node(("gate", column, row), item.finger.gate)
+                inner = rect[1] if row == "n" else rect[3]
+                self.add(f"poly {column} lane to {row} gate", "wire",
+                         [("GatPoly", self.poly_rect((column, lane), (column, inner)))],
+                         [self.node(("poly", column, lane)), nodes[row]], ("GatPoly", (column, lane), (column, inner)))
+            else:
+                # past a row with no Activ at this column, in steps at each
+                # contact level, where a poly contact may sit
+                stops = sorted([lane, mid] + self.contact_levels[row])
+                for a, b in zip(stops, stops[1:]):
+                    self.add(f"poly {column} across {row} {a}-{b}", "wire",
+                             [("GatPoly", self.poly_rect((column, a), (column, b)))],
+                             [self.node(("poly", column, a)), self.node(("poly", column, b))],
+                             ("GatPoly", (column, a), (column, b)))
+        both = gates["n"] and gates["p"]
+        if both and gates["n"][0].finger.gate == gates["p"][0].finger.gate:
+            # Two gates of one net join across the whole channel; a stub from
+            # each would leave a notch between them
+            bottom, top = gates["n"][1][3], gates["p"][1][1]
+            self.add(f"poly {column} gate to gate", "wire", [("GatPoly", self.poly_rect((column, bottom), (column, top)))],
+                     [nodes["n"], nodes["p"], self.node(("poly", column, mid))],
+                     ("GatPoly", (column, bottom), (column, top)))
+            return
+        for row in ("n", "p"):
+            if gates[row]:
+                edge = gates[row][1][3] if row == "n" else gates[row][1][1]
+                self.add(f"poly {column} {row} gate to channel", "wire",
+                         [("GatPoly", self.poly_rect((column, edge), (column, mid)))],
+                         [nodes[row], self.node(("poly", column, mid))], ("GatPoly", (column, edge), (column, mid)))
+
+    # ------------------------------------------------------------------
+    # Pairs of shapes under a spacing rule
+    # ------------------------------------------------------------------
+
+    def pairs(self):
+        shaped = [(r, layer, rect) for r in self.resources for layer, rect in r.shapes]
+        shaped += [(self.fixed_nodes[key], layer, rect) for layer, rect, key in self.fixed_drawn]
+        self.near = {}              # resource -> [(other, layer, gap)]
+        by_layer = {}
+        for item in shaped:
+            by_layer.setdefault(item[1], []).append(item)
+        for layer, items in by_layer.items():
+            if layer not in self.space:
+                continue
+            rule = self.space[layer]
+            items.sort(key=lambda item: item[2][0])
+            for i, (a, _, ra) in enumerate(items):
+                for b, _, rb in items[i + 1:]:
+                    if rb[0] - ra[2] >= rule:
+                        break
+                    if a is b or (a.fixed and b.fixed):
+                        continue
+                    gap = distance(ra, rb)
+                    if gap >= rule or (layer == "Cont" and ra == rb):
+                        continue
+                    self.near.setdefault(a, []).append((b, layer, gap))
+                    self.near.setdefault(b, []).append((a, layer, gap))
+        self.blocked = {}
+        for r, layer, rect in shaped:
+            if r.fixed:
+                continue
+            for fixed_layer, fixed, net in self.fixed_shapes:
+                gap = distance(rect, fixed)
+                if layer == "GatPoly" and fixed_layer == "Activ" and gap < self.grid("Gat.d"):
+                    self.blocked.setdefault(r, f"poly {gap} from Activ")
+                elif layer == "Cont-Activ" and fixed_layer == "GatPoly" and gap < self.grid("Cnt.f"):
+                    self.blocked.setdefault(r, f"contact {gap} from a gate")
+                elif layer == "Cont-poly" and fixed_layer == "Activ" and gap < self.grid("Cnt.e"):
+                    self.blocked.setdefault(r, f"poly contact {gap} from Activ")
+        self.incident = {r: [] for r in self.resources}
+        for r in self.resources:
+            for end in r.ends:
+                self.incident[end].append(r)
+        return self
+
+    # ------------------------------------------------------------------
+    # Candidate trees
+    # ------------------------------------------------------------------
+    # Each net grows as one tree, Prim's way: from its rail or first
+    # terminal, the cheapest path to the nearest terminal not yet joined,
+    # then to a pin. Rounds of negotiation raise the price of what the
+    # other nets hold and of what lies too near it, so the nets move apart.
+    # Every legal tree seen becomes a candidate, and z3 picks one tree a
+    # net so that no two picks break a rule between them.
+
+    ROUNDS   = 40               # negotiation rounds, counted
+    PRESENT  = 400
+    HISTORY  = 400
+    NOTCH    = 4000             # own shape too near the tree
+    REPAIRS  = 8                # tries of one path that breaks a rule
+
+    def terminals(self, net):
+        return [r for r in self.resources if r.fixed == net]
+
+    def usable(self, net):
+        found = set()
+        for r in self.resources:
+            if r.fixed or r in self.blocked:
+                continue
+            if r.allowed is not None and net not in r.allowed:
+                continue
+            if any(other.fixed and other.fixed != net for other, _, _ in self.near.get(r, ())):
+                continue
+            if any(end.fixed and end.fixed != net for end in r.ends):
+                continue
+            found.add(r)
+        return found | set(self.terminals(net))
+
+    def cost(self, r):
+        # Metal1 along a contact row is dear, because it closes that row
+        if r.kind == "wire":
+            layer, rect = r.shapes[0]
+            length = max(rect[2] - rect[0], rect[3] - rect[1])
+            weight = 1
+            if layer == "Metal1" and rect[3] - rect[1] == 2 * self.half_m1 \
+                    and (rect[1] + rect[3]) // 2 != self.channel:
+                weight = 3
+            return 10 + weight * length
+        return {"cut": 40, "poly contact": 120, "pin": 0, "node": 0}[r.kind]
+
+    def shortest(self, sources, targets, usable, penalty):
+        best, before, queue, order = {}, {}, [], 0
+        for r in sorted(sources, key=lambda r: r.name):
+            best[r] = 0
+            queue.append((0, order, r))
+            order += 1
+        heapq.heapify(queue)
+        while queue:
+            cost, _, r = heapq.heappop(queue)
+            if cost > best.get(r, math.inf):
+                continue
+            if r in targets:
+                path = [r]
+                while path[-1] in before:
+                    path.append(before[path[-1]])
+                return path
+            for n in self.incident[r] + list(r.ends):
+                if n not in usable or n in sources or (n.fixed and n not in targets):
+                    continue
+                step = cost + self.cost(n) + penalty.get(n, 0)
+                if step < best.get(n, math.inf):
+                    best[n], before[n] = step, r
+                    order += 1
+                    heapq.heappush(queue, (step, order, n))
+        return None
+
+    def grow(self, net, usable, penalty):
+        terminals = self.terminals(net)
+        rails = [r for r in terminals if r.name.startswith("node ('rail'")]
+        if rails:
+            tree = set(rails)
+        elif terminals:
+            tree = {min(terminals, key=lambda r: (self.where(r), r.name))}
+        else:
+            tree = set()
+        own = dict(penalty)
+        left = set(terminals) - tree
+        pins = {r for r in usable if r.kind == "pin"}
+        wanted = net in self.schematic.ports and net not in ("VDD", "VSS")
+        while left or wanted:
+            wanted = wanted and bool(left)
+            for _ in range(self.REPAIRS):
+                if left:
+                    path = self.shortest(tree, left, usable, own)
+                elif tree:
+                    path = self.shortest(tree, pins, usable, own)
+                else:
+                    path = self.lone_pin(pins, usable, own)
+                if path is None:
+                    return None
+                bad = self.breaking(tree | set(path), set(path) - tree)
+                if not bad:
+                    break
+                for r in bad:
+                    own[r] = own.get(r, 0) + self.NOTCH
+            tree.update(path)
+            left -= set(path)
+            for r in path:
+                for other, layer, gap in self.near.get(r, ()):
+                    if other not in tree and (gap > 0 or layer == "Cont"):
+                        own[other] = own.get(other, 0) + self.NOTCH
+        return frozenset(tree)
+
+    def lone_pin(self, pins, usable, penalty):
+        # A port with no device terminal: the cheapest pin with a wire beside it
+        found = []
+        for pin in sorted(pins, key=lambda r: r.name):
+            pad = pin.ends[0]
+            for wire in (w for w in self.incident[pad] if w.kind == "wire" and w in usable):
+                path = [pin, pad, wire] + [end for end in wire.ends if end is not pad]
+                found.append((sum(self.cost(r) + penalty.get(r, 0) for r in path), len(found), path))
+        return min(found)[2] if found else None
+
+    def candidates(self):
+        self.net_list = self.nets_in_order()
+        usable = {net: self.usable(net) for net in self.net_list}
+        self.trees = {net: [] for net in self.net_list}
+        history, holding = {}, {}
+        self.rounds = self.ROUNDS
+        for round_number in range(1, self.ROUNDS + 1):
+            for net in self.net_list:
+                penalty = dict(history)
+                for other, tree in holding.items():
+                    if other == net:
+                        continue
+                    for r in tree:
+                        if r.fixed:
+                            continue
+                        for hit in [r] + [n for n, _, _ in self.near.get(r, ())]:
+                            penalty[hit] = penalty.get(hit, 0) + self.PRESENT
+                tree = self.grow(net, usable[net], penalty)
+                if tree is None:
+                    raise SynthError(f"{self.placement.cell}: routing finds no way to join net {net} "
+                                     f"over {self.placement.sites} sites")
+                holding[net] = tree
+                if tree not in self.trees[net] and self.valid(tree):
+                    self.trees[net].append(tree)
+            crowded = self.crowded(holding)
+            if not crowded and all(self.valid(tree) for tree in holding.values()):
+                self.rounds = round_number
+                break
+            for r in crowded:
+                history[r] = history.get(r, 0) + self.HISTORY
+        for net in self.net_list:
+            if not self.trees[net]:
+                raise SynthError(f"{self.placement.cell}: routing finds no legal tree for net {net} within "
+                                 f"its limit of {self.ROUNDS} negotiation rounds over {self.placement.sites} sites")
+        return self
+
+    def crowded(self, holding):
+        found = set()
+        for net, tree in holding.items():
+            for r in tree:
+                if r.fixed:
+                    continue
+                if any(other != net and (r in held or any(n in held for n, _, _ in self.near.get(r, ())))
+                       for other, held in holding.items()):
+                    found.add(r)
+        return found
+
+    def breaking(self, chosen, fresh):
+        # What a new path puts too near the tree or itself
+        found = set()
+        for r in fresh:
+            for other, layer, gap in self.near.get(r, ()):
+                if other in chosen and self.breaks(layer, gap, (r, other), chosen):
+                    found.update({r, other} & fresh)
+            if r.kind in ("cut", "poly contact") and not self.padded(r, chosen):
+                found.add(r)
+        return found
+
+    def padded(self, contact, chosen):
+        pad = next(end for end in contact.ends if end.name.startswith("node ('M1'"))
+        return any(w in chosen for w in self.incident[pad] if w.kind in ("wire", "pin"))
+
+    def valid(self, chosen):
+        # No rule broken inside one tree, and every pad has a wire
+        for r in chosen:
+            for other, layer, gap in self.near.get(r, ()):
+                if other in chosen and self.breaks(layer, gap, (r, other), chosen):
+                    return False
+            if r.kind in ("cut", "poly contact") and not self.padded(r, chosen):
+                return False
+        return True
+
+    def breaks(self, layer, gap, pair, chosen):
+        # Contacts too close always break Cnt.b; two shapes of one net too
+        # close break a space or notch rule unless the net fills the gap
+        if layer == "Cont":
+            return True
+        if gap == 0:
+            return False
+        a, b = pair
+        rect_a = next(rect for name, rect in self.drawn(a) if name == layer)
+        rect_b = next(rect for name, rect in self.drawn(b) if name == layer)
+        hole = between(rect_a, rect_b)
+        cover = [rect for r in chosen for name, rect in self.drawn(r) if name == layer and overlap(rect, hole)]
+        return not covered(hole, cover)
+
+    def drawn(self, resource):
+        if resource.fixed:
+            return [(layer, rect) for layer, rect, key in self.fixed_drawn if self.fixed_nodes[key] is resource]
+        return resource.shapes
+
+    def where(self, resource):
+        key = next(key for key, node in self.nodes.items() if node is resource)
+        return key[2] if key[0] == "region" else key[1]
+
+    def nets_in_order(self):
+        counts = {}
+        for r in self.resources:
+            if r.fixed:
+                counts[r.fixed] = counts.get(r.fixed, 0) + 1
+        for port in self.schematic.ports:
+            counts.setdefault(port, 0)
+        return sorted(counts, key=lambda net: (-counts[net], net))
+
+    # ------------------------------------------------------------------
+    # Selection
+    # ------------------------------------------------------------------
+
+    def footprint(self, tree, index, near_bits):
+        used = near = 0
+        for r in tree:
+            if not r.fixed:
+                used |= 1 << index[r]
+                near |= near_bits[r]
+        return used, near
+
+    def solve(self):
+        index = {r: k for k, r in enumerate(self.resources)}
+        near_bits = {}
+        for r in self.resources:
+            bits = 0
+            for other, _, _ in self.near.get(r, ()):
+                bits |= 1 << index[other]
+            near_bits[r] = bits
+        solver = z3.Solver()
+        solver.set("random_seed", SEED)
+        solver.set("rlimit", self.limit)
+        flat = []
+        for net in self.net_list:
+            choice = [z3.Bool(f"{net} tree {k}") for k in range(len(self.trees[net]))]
+            solver.assert_and_track(z3.PbEq([(c, 1) for c in choice], 1), z3.Bool(f"net {net}"))
+            flat += [(net, tree, var, self.footprint(tree, index, near_bits))
+                     for tree, var in zip(self.trees[net], choice)]
+        for i, (net_a, _, var_a, (used_a, near_a)) in enumerate(flat):
+            for net_b, _, var_b, (used_b, near_b) in flat[i + 1:]:
+                if net_a != net_b and (used_a & (used_b | near_b) or used_b & near_a):
+                    solver.add(z3.Not(z3.And(var_a, var_b)))
+        result = solver.check()
+        count = sum(len(trees) for trees in self.trees.values())
+        if result == z3.unsat:
+            core = sorted(str(label)[4:] for label in solver.unsat_core())
+            raise SynthError(f"{self.placement.cell}: z3 routing is unsatisfiable over {self.placement.sites} sites "
+                             f"with {count} candidate trees (rlimit {self.limit}); these nets cannot all be "
+                             f"routed: {', '.join(core)}")
+        if result == z3.unknown:
+            raise SynthError(f"{self.placement.cell}: z3 routing is undecided after its work limit of "
+                             f"{self.limit} (rlimit): {solver.reason_unknown()}")
+        model = solver.model()
+        taken = {}
+        for net, tree, var, _ in flat:
+            if z3.is_true(model.eval(var)):
+                taken.update({r: net for r in tree if not r.fixed})
+        spent = solver.statistics()
+        work = next((spent.get_key_value(key) for key in spent.keys() if key == "rlimit count"), "?")
+        return Routing(self.resources, taken, f"{self.rounds} rounds, {count} candidate trees, {work} rlimit")
+
+def between(a, b):
+    # The rectangle that separates two rectangles
+    def span(low_a, high_a, low_b, high_b):
+        if high_a <= low_b:
+            return high_a, low_b
+        if high_b <= low_a:
+            return high_b, low_a
+        return max(low_a, low_b), min(high_a, high_b)
+    left, right = span(a[0], a[2], b[0], b[2])
+    bottom, top = span(a[1], a[3], b[1], b[3])
+    return (left, bottom, right, top)
+
+
+def covered(hole, rects):
+    pieces = [hole]
+    for rect in rects:
+        remaining = []
+        for piece in pieces:
+            remaining += subtract(piece, rect)
+        pieces = remaining
+        if not pieces:
+            return True
+    return not pieces
+
+
+def subtract(piece, rect):
+    if not overlap(piece, rect):
+        return [piece]
+    left, bottom, right, top = piece
+    found = []
+    if rect[0] > left:
+        found.append((left, bottom, rect[0], top))
+    if rect[2] < right:
+        found.append((rect[2], bottom, right, top))
+    middle = (max(left, rect[0]), min(right, rect[2]))
+    if rect[1] > bottom:
+        found.append((middle[0], bottom, middle[1], rect[1]))
+    if rect[3] < top:
+        found.append((middle[0], rect[3], middle[1], top))
+    return [item for item in found if item[0] < item[2] and item[1] < item[3]]
+
+
+def simple(path):
+    # A walk that comes back over itself loses the loop
+    found, seen = [], {}
+    for r in path:
+        if r in seen:
+            del found[seen[r] + 1:]
+            seen = {item: k for k, item in enumerate(found)}
+            continue
+        seen[r] = len(found)
+        found.append(r)
+    return found
+
+
+def route(placement, schematic, rules, internal, limit=WORK_LIMIT):
+    router = Router(placement, schematic, rules, internal, limit).build().pairs().candidates()
+    return router, router.solve()
+
+
+# ----------------------------------------------------------------------------
+# Description
+# ----------------------------------------------------------------------------
+# The routing joins the placement's tables as the layout writer reads them.
+# A wire runs past each end of its segment by half its width, so segments
+# that meet at a node overlap there.
+
+def description(placement, routing, rules, title):
+    from pexdiv.synth.placement import to_toml
+    step = rules.grid
+    half = {"Metal1": rules["M1.a"] / 2, "GatPoly": rules["Gat.a"] / 2}
+    text = to_toml(placement, step, title)
+    lines = []
+    cuts = {}
+    for r, net in sorted(routing.nets.items(), key=lambda item: (item[1], item[0].name)):
+        kind, place = r.kind, r.place
+        if kind == "wire" and place[0] in half:
+            (x1, y1), (x2, y2) = sorted([place[1], place[2]])
+            reach = half[place[0]]
+            a = [round(x1 * step - (reach if x1 != x2 else 0), 6), round(y1 * step - (reach if y1 != y2 else 0), 6)]
+            b = [round(x2 * step + (reach if x1 != x2 else 0), 6), round(y2 * step + (reach if y1 != y2 else 0), 6)]
+            lines += ["", "[[wire]]", f'net   = "{net}"', f'layer = "{place[0]}"', f"path  = [{a}, {b}]"]
+        elif kind == "wire":
+            left, bottom, right, top = (round(value * step, 6) for value in place[1])
+            centre = round((left + right) / 2, 6)
+            lines += ["", "[[wire]]", f'net   = "{net}"', 'layer = "GatPoly"',
+                      f"path  = [[{centre}, {bottom}], [{centre}, {top}]]", f"width = {round(right - left, 6)}"]
+        elif kind == "cut":
+            cuts.setdefault((net, place[1]), []).append(place[2])
+        elif kind == "poly contact":
+            lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "GatPoly"',
+                      f"x      = {round(place[1] * step, 6)}", f"y      = [{round(place[2] * step, 6)}]", 'endcap = "x"']
+        elif kind == "pin":
+            box = [round(value * step, 6) for value in place[1]]
+            lines += ["", "[[pin]]", f'net = "{net}"', f"box = {box}"]
+    for (net, x), ys in sorted(cuts.items()):
+        lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "Activ"', f"x      = {round(x * step, 6)}",
+                  f"y      = {[round(y * step, 6) for y in sorted(ys)]}"]
+    return text + "\n".join(lines) + "\n"

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_route.py: z3 router and the layout description it writes
+# ----------------------------------------------------------------------------
+
+import functools
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pexdiv.layout import write_layout
+from pexdiv.rules import load_rules
+from pexdiv.spice import read_schematic
+from pexdiv.synth import __main__ as synth
+from pexdiv.synth import cpsat, euler, route
+from pexdiv.synth.fingers import Spacing, SynthError, fold, internal_nets, rows_for
+from pexdiv.synth.placement import from_description
+
+ROOT     = Path(__file__).resolve().parent.parent
+CASES    = ROOT / "tests" / "cases" / "synth"
+INVERTER = "case_inv_1"
+CELL     = "pexdiv_tspc_div2_1"
+RULES    = load_rules()
+
+
+@functools.cache
+def prepared(cell, folder):
+    schematic = read_schematic(cell, folder / f"{cell}.spice")
+    fingers = fold(schematic, RULES.grid)
+    rows, internal = rows_for(fingers), internal_nets(schematic)
+    baseline = euler.place(cell, rows, fingers, Spacing(RULES), internal)
+    solved = cpsat.place(cell, rows, fingers, Spacing(RULES), internal, baseline.sites + cpsat.STRETCH)
+    return schematic, fingers, internal, solved
+
+
+def router(cell=INVERTER, folder=CASES, limit=route.WORK_LIMIT):
+    schematic, _, internal, solved = prepared(cell, folder)
+    return route.Router(solved, schematic, RULES, internal, limit).build().pairs().candidates()
+
+
+# ----------------------------------------------------------------------------
+# A routed cell
+# ----------------------------------------------------------------------------
+
+def test_inverter_routes_every_net_once():
+    routing = router().solve()
+    nets = set(routing.nets.values())
+    assert nets == {"A", "Y", "VDD", "VSS"}
+    pins = sorted(net for r, net in routing.nets.items() if r.kind == "pin")
+    assert pins == ["A", "Y"]
+
+
+def test_inverter_description_draws_and_reads_back(tmp_path):
+    schematic, fingers, _, solved = prepared(INVERTER, CASES)
+    found = router()
+    text = route.description(solved, found.solve(), RULES, "case_inv_1 routed")
+    assert text.startswith("# case_inv_1 routed\n")
+    path = tmp_path / "case_inv_1.toml"
+    path.write_text(text)
+    back = from_description(tomllib.loads(text), fingers, RULES)
+    assert (back.sites, back.width) == (solved.sites, solved.width)
+
+    # drawn by the layout writer
+    gds = tmp_path / "case_inv_1.gds"
+    write_layout(INVERTER, path, CASES / "case_inv_1.spice", gds, RULES)
+    layout = db.Layout()
+    layout.read(str(gds))
+    texts = db.Texts(layout.top_cell().begin_shapes_rec(layout.layer(*RULES.layer("Metal1_text"))))
+    assert sorted(text.string for text in texts.each()) == ["A", "VDD", "VSS", "Y"]
+
+
+def test_port_without_a_device_terminal_gets_a_pin_and_a_wire():
+    routing = router("case_inv_spare_1").solve()
+    kinds = sorted(r.kind for r, net in routing.nets.items() if net == "B" and not r.name.startswith("node"))
+    assert kinds == ["pin", "wire"]
+
+
+def test_no_metal2_inside_a_routed_cell():
+    routing = router().solve()
+    layers = {layer for r in routing.nets for layer, _ in r.shapes}
+    assert layers <= {"Metal1", "GatPoly", "Cont", "Cont-Activ", "Cont-poly"}
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_clashing_candidates_are_unsatisfiable():
+    # Net Y is offered only A's trees, so every pick of the two clashes
+    found = router()
+    found.trees["Y"] = list(found.trees["A"])
+    with pytest.raises(SynthError) as raised:
+        found.solve()
+    message = str(raised.value)
+    assert message.startswith("case_inv_1: z3 routing is unsatisfiable over")
+    assert f"(rlimit {route.WORK_LIMIT})" in message
+    assert message.endswith("these nets cannot all be routed: A, Y")
+
+
+def test_a_work_limit_too_small_is_undecided():
+    with pytest.raises(SynthError, match=r"^case_inv_1: z3 routing is undecided after its work limit of 1 \(rlimit\)"):
+        router(limit=1).solve()
+
+
+def test_too_few_rounds_fail_the_cell(monkeypatch):
+    monkeypatch.setattr(route.Router, "ROUNDS", 0)
+    with pytest.raises(SynthError, match="case_inv_1: routing finds no legal tree for net .* within its "
+                                         "limit of 0 negotiation rounds"):
+        router()
+
+
+@pytest.mark.parametrize("failure", ["unsatisfiable", "undecided"])
+def test_failed_route_writes_no_layout(monkeypatch, tmp_path, capsys, failure):
+    def refuse(self):
+        raise SynthError(f"case_inv_1: z3 routing is {failure}")
+    monkeypatch.setattr(synth, "BUILD", tmp_path)
+    monkeypatch.setattr(route.Router, "solve", refuse)
+    stale = tmp_path / INVERTER / "layout.toml"
+    stale.parent.mkdir()
+    stale.write_text("# an older layout\n")
+    assert synth.main([INVERTER, "--route", "--schematics", str(CASES)]) == 1
+    assert f"z3 routing is {failure}" in capsys.readouterr().err
+    assert not stale.exists()
+
+
+def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(synth, "BUILD", tmp_path)
+    assert synth.main([INVERTER, "--route", "--schematics", str(CASES)]) == 0
+    text = (tmp_path / INVERTER / "layout.toml").read_text()
+    assert text.startswith("# case_inv_1: CP-SAT placement routed by pexdiv/synth/route.py; ")
+    assert "synth: case_inv_1 routed" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# The first cell
+# ----------------------------------------------------------------------------
+
+@pytest.mark.xfail(strict=True, raises=SynthError,
+                   reason="listed miss: in the 8-site CP-SAT placement the Y gate of MN5 lies under the "
+                          "S gate of MP1, so no poly reaches a contact and net Y cannot be joined")
+def test_first_cell_routes_on_its_cpsat_placement():
+    router(CELL, ROOT / "schematic").solve()
+
+
+@pytest.mark.xfail(strict=True, raises=SynthError,
+                   reason="listed miss: on the hand placement of layout/pexdiv_tspc_div2_1.toml the "
+                          "negotiation does not settle in its 40 rounds, and z3 finds no legal pick "
+                          "among the trees it saw")
+def test_first_cell_routes_on_its_hand_placement():
+    schematic, fingers, internal, _ = prepared(CELL, ROOT / "schematic")
+    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    placement = from_description(description, fingers, RULES)
+    route.route(placement, schematic, RULES, internal)

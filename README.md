@@ -66,7 +66,7 @@ Two commands do all the set-up on a machine that has the tools of section 3.
 
 The Python packages of requirements.txt are installed into build/venv on the first run, without a cache. `.ci/run` installs the Debian packages it uses, then calls `make test`, prints signoff/pending and prints the wall time of each step.
 
-The plan names KLayout's Python module, OR-Tools and z3 as the project's Python packages. PyPI serves all three (klayout, ortools, z3-solver), so none is replaced. OR-Tools is in requirements.txt for the CP-SAT placer, and z3 joins it with the router.
+The plan names KLayout's Python module, OR-Tools and z3 as the project's Python packages. PyPI serves all three (klayout, ortools, z3-solver), so none is replaced. OR-Tools and z3-solver are in requirements.txt, for the CP-SAT placer and the router.
 
 ## 3. Tools
 
@@ -97,6 +97,7 @@ The make targets are listed below.
 | `gds`, `lef`, `library` | build/gds and build/lef for every cell in layout/ |
 | `check` | committed LEF against the built LEF, and every placement against the rules without a solver |
 | `synth` | build/synth/CELL/euler.toml and cpsat.toml, each cell folded and placed by the Euler baseline and by CP-SAT, with their widths in report.json |
+| `route` | build/synth/CELL/layout.toml, the CP-SAT placement routed by z3; it fails for pexdiv_tspc_div2_1, which does not route yet |
 | `prelayout` | each schematic clocked at 2 GHz at every corner, with its output periods checked |
 | `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
 | `width` | build/ring/period.txt from the ring at typ and code 31, and the coarse counter width from it |
@@ -121,7 +122,7 @@ A description (layout/CELL.toml) gives the cell width in sites, the NMOS and PMO
 | `[[wire]]` | net, layer, path, width | a GatPoly or Metal1 centre line |
 | `[[pin]]` | net, box | a Metal1 pin that a Metal2 track reaches with a Via1 |
 
-The writer checks the description before it draws. A device must lie on a strip of its row at the schematic's width, neighbours on one strip must touch on one net, gates keep the GatPoly spacing, every contact on Activ sits on its own net's diffusion, and every pin holds a Via1 landing on a Metal2 track. The placers of the cell synthesiser write the [rows], [[strip]] and [[device]] tables in the same format (doc/study.rst, section 9). The router that will add the contacts, wires and pins is not on main yet, so every cell is still drawn from a hand-written description.
+The writer checks the description before it draws. A device must lie on a strip of its row at the schematic's width, neighbours on one strip must touch on one net, gates keep the GatPoly spacing, every contact on Activ sits on its own net's diffusion, and every pin holds a Via1 landing on a Metal2 track. The placers of the cell synthesiser write the [rows], [[strip]] and [[device]] tables in the same format (doc/study.rst, section 9). The router adds the contacts, wires and pins (doc/study.rst, section 10). It does not route pexdiv_tspc_div2_1 yet, so every cell of the library is still drawn from a hand-written description.
 
 ## 6. Repository
 
@@ -135,7 +136,7 @@ The folders follow the views of a cell library.
 | bench/ | the ring source netlist that clocks every bench |
 | pexdiv/ | the Python package: layout, LEF, Liberty and Verilog writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations |
 | pexdiv/char/ | the characteriser, its clock-limit searches, the toggle-rate search and the clock-limit cross-checks |
-| pexdiv/synth/ | the cell synthesiser: folding, the Euler and CP-SAT placers |
+| pexdiv/synth/ | the cell synthesiser: folding, the Euler and CP-SAT placers, the z3 router |
 | lef/, lib/, verilog/ | committed views |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the study and its generated toggle-rate table |
