@@ -15,19 +15,21 @@ CHARACTER := $(wildcard pexdiv/char/*.py) pexdiv/ngspice.py pexdiv/waves.py
 STUDIED   := $(CELLS) sg13g2_dfrbp_1
 JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+TILE      := $(CURDIR)/build/block/tile
 export PDK_ROOT
 
 # Cell and corner jobs run side by side, each ngspice run on one thread
 MAKEFLAGS += --jobs=$(JOBS)
 
 .PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean \
-        characterisation liberty verilog views study synth route
+        characterisation liberty verilog views study synth route tile tile-timing
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: library width liberty verilog build/extracted/sg13g2_dfrbp_1.spice
+all: library width liberty verilog tile tile-timing build/extracted/sg13g2_dfrbp_1.spice
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
 	$(TIMED) crosscheck $(PYTHON) -m pexdiv.handcalc
 	$(TIMED) limits-check $(PYTHON) -m pexdiv.char.crosscheck $(CELLS)
@@ -128,6 +130,32 @@ route: $(CELLS:%=build/synth/%/layout.toml)
 
 build/synth/%/layout.toml: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
 	$(TIMED) route $(PYTHON) -m pexdiv.synth $* --route
+
+# ----------------------------------------------------------------------------
+# Routed tile
+# ----------------------------------------------------------------------------
+# ORFS places and routes block/tile with the committed LEF and Liberty and
+# the GDS of this build. Its work folders lie under build/block/tile/flow.
+# MAKEFLAGS is cleared so that the flow's make runs its steps one by one.
+
+block/tile/tile.v: signoff/pexdiv.toml pexdiv/tile.py | $(PYTHON)
+	$(PYTHON) -m pexdiv.tile
+
+tile: $(TILE)/6_final.gds
+
+$(TILE)/6_final.gds: block/tile/tile.v block/tile/config.mk block/tile/constraint.sdc block/tile/keep.tcl block/tile/supplies.tcl \
+                     $(GDS) $(wildcard lef/*.lef) $(wildcard lib/*.lib) | width
+	$(PYTHON) -m pexdiv.tile --check
+	rm -rf $(TILE)/flow
+	mkdir -p $(TILE)/flow
+	MAKEFLAGS= $(TIMED) tile $(MAKE) -C $(TILE)/flow -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/tile/config.mk WORK_HOME=$(TILE)/flow NUM_CORES=$(JOBS) \
+	  > $(TILE)/flow.log 2>&1 || { tail -40 $(TILE)/flow.log; exit 1; }
+	cp $(TILE)/flow/results/ihp-sg13g2/tile/base/6_final.odb $(TILE)/flow/results/ihp-sg13g2/tile/base/6_final.gds $(TILE)/
+
+# OpenSTA's figures at typ and slow, written to block/tile/timing.rst
+tile-timing: tile | $(PYTHON)
+	$(TIMED) tile-timing $(PYTHON) -m pexdiv.tile_timing --run "\`make tile-timing\` at commit $$(git rev-parse --short HEAD)"
 
 # The rule table is committed; this regenerates it from the kit
 rules: | $(PYTHON)

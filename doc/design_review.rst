@@ -100,7 +100,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A tile holding every cell from the start lets one unroutable rest-of-core cell fail the routed check for the central cells too.
      - medium
      - The configuration's cell list and the tile start with the central cells, and a cell joins both once it is drawn.
-     - signoff/pexdiv.toml, whose cell list holds only the drawn central cell pexdiv_tspc_div2_1. The routed tile is not built yet (issue 12).
+     - signoff/pexdiv.toml, whose cell list holds only the drawn central cell pexdiv_tspc_div2_1, and block/tile/tile.v, which pexdiv/tile.py generates from that list. tests/test_tile.py fails for a configured cell that the block does not use. The tile is placed and routed in every CI run, and the routed check of ``signoff run`` passes it (doc/study.rst, section 11).
 
 3. Cases from the second review
 -------------------------------

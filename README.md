@@ -61,7 +61,7 @@ Two commands do all the set-up on a machine that has the tools of section 3.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the library from source (GDS, LEF), measures the ring period for the counter width, characterises the cells and writes Liberty and Verilog, runs `signoff run signoff/pexdiv.toml`, the main job, and sets its figures against hand calculations and second simulations |
+| `make` | builds the library from source (GDS, LEF), measures the ring period for the counter width, characterises the cells and writes Liberty and Verilog, places and routes the tile, runs `signoff run signoff/pexdiv.toml`, the main job, and sets its figures against hand calculations and second simulations |
 | `make test` | runs the unit tests, then `make` |
 
 The Python packages of requirements.txt are installed into build/venv on the first run, without a cache. `.ci/run` installs the Debian packages it uses, then calls `make test`, prints signoff/pending and prints the wall time of each step.
@@ -79,6 +79,7 @@ The project needs the tools below. They are used where they are installed and no
 | ngspice, with its XSPICE bridges | pre-layout checks, benches and hand calculations |
 | KLayout (Python module `klayout`) | layout writer, LEF writer, kit measurement |
 | Magic, Netgen | extraction and LVS inside `signoff run` |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD and Yosys | the routed tile and its OpenSTA report |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and the list also names every cell, bench, study and fault of the plan that is not built yet. No release is cut while the list holds a row.
 
@@ -106,6 +107,9 @@ The make targets are listed below.
 | `views` | the built LEF, Liberty and Verilog copied over the committed views |
 | `study` | the maximum toggle rate of each cell and of the kit's sg13g2_dfrbp_1 at every corner, and doc/toggle_rates.rst from them |
 | `hold-probe` | retention of each stored state with the clock stopped high and low, at every corner with 0 fF and 20 fF on Q, on the schematic and the extracted netlist |
+| `tile` | build/block/tile/6_final.odb and 6_final.gds, the tile placed and routed by ORFS on the ihp-sg13g2 platform |
+| `tile-timing` | block/tile/timing.rst, OpenSTA's worst slack, minimum period and max_transition checks of the routed tile at typ and slow |
+| `block/tile/tile.v` | the tile's Verilog regenerated from the cell list of signoff/pexdiv.toml |
 | `rules` | the rule table regenerated from the kit |
 | `signoff` | `signoff run` on the built library |
 | `unit` | the unit tests |
@@ -134,10 +138,11 @@ The folders follow the views of a cell library.
 | layout/ | placement and routing descriptions |
 | tech/ | the rule table and its generator |
 | bench/ | the ring source netlist that clocks every bench |
-| pexdiv/ | the Python package: layout, LEF, Liberty and Verilog writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations |
+| pexdiv/ | the Python package: layout, LEF, Liberty and Verilog writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations, the tile generator and its timing report |
 | pexdiv/char/ | the characteriser, its clock-limit searches, the toggle-rate search and the clock-limit cross-checks |
 | pexdiv/synth/ | the cell synthesiser: folding, the Euler and CP-SAT placers, the z3 router |
 | lef/, lib/, verilog/ | committed views |
+| block/tile/ | the routed tile's generated Verilog, its ORFS configuration, SDC and timing report |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the study and its generated toggle-rate table |
-| tests/ | unit tests, with inputs in tests/cases/ and the patches of planted faults in tests/faults/ |
+| tests/ | unit tests, with inputs in tests/cases/, tool output in tests/fixtures/ and the patches of planted faults in tests/faults/ |
