@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import z3
 
-from pexdiv.synth.fingers import SynthError
+from pexdiv.synth.fingers import Spacing, SynthError
 
 SEED         = 1
 WORK_LIMIT   = 50_000_000      # z3 rlimit
@@ -117,9 +117,8 @@ class Router:
 
     def columns(self):
         found = set()
-        shift = self.rules.to_grid(self.rules.poly_pad) // 2 - self.half_poly + 4
+        shift = Spacing(self.rules).pad_shift
         for item in self.placement.placed:
-            # a poly contact beside its gate keeps off the gate across the channel
             found.update((item.x - shift, item.x, item.x + shift))
         for region in self.regions():
             if region[1] not in self.internal:
@@ -513,7 +512,7 @@ class Router:
         self.rounds = self.ROUNDS
         for round_number in range(1, self.ROUNDS + 1):
             for net in self.net_list:
-                penalty = dict(history)
+                penalty, taken = dict(history), set()
                 for other, tree in holding.items():
                     if other == net:
                         continue
@@ -521,8 +520,14 @@ class Router:
                         if r.fixed:
                             continue
                         for hit in [r] + [n for n, _, _ in self.near.get(r, ())]:
-                            penalty[hit] = penalty.get(hit, 0) + self.PRESENT
-                tree = self.grow(net, usable[net], penalty)
+                            penalty[hit] = penalty.get(hit, 0) + self.PRESENT * round_number
+                            taken.add(hit)
+
+                # A way around what the others hold comes first; only where
+                # there is none does the net crowd them at a price
+                tree = self.grow(net, usable[net] - taken, penalty) if taken else None
+                if tree is None or not self.valid(tree):
+                    tree = self.grow(net, usable[net], penalty)
                 if tree is None:
                     raise SynthError(f"{self.placement.cell}: routing finds no way to join net {net} "
                                      f"over {self.placement.sites} sites")
@@ -534,7 +539,7 @@ class Router:
                 self.rounds = round_number
                 break
             for r in crowded:
-                history[r] = history.get(r, 0) + self.HISTORY
+                history[r] = history.get(r, 0) + self.HISTORY * round_number
         for net in self.net_list:
             if not self.trees[net]:
                 raise SynthError(f"{self.placement.cell}: routing finds no legal tree for net {net} within "
@@ -744,10 +749,15 @@ def description(placement, routing, rules, title):
             b = [round(x2 * step + (reach if x1 != x2 else 0), 6), round(y2 * step + (reach if y1 != y2 else 0), 6)]
             lines += ["", "[[wire]]", f'net   = "{net}"', f'layer = "{place[0]}"', f"path  = [{a}, {b}]"]
         elif kind == "wire":
-            left, bottom, right, top = (round(value * step, 6) for value in place[1])
-            centre = round((left + right) / 2, 6)
-            lines += ["", "[[wire]]", f'net   = "{net}"', 'layer = "GatPoly"',
-                      f"path  = [[{centre}, {bottom}], [{centre}, {top}]]", f"width = {round(right - left, 6)}"]
+            # A piece an odd number of steps wide has its centre off the
+            # grid, so it is written as two pieces one step narrower
+            left, bottom, right, top = (round(value) for value in place[1])
+            pieces = [(left, right)] if (right - left) % 2 == 0 else [(left, right - 1), (left + 1, right)]
+            for low, high in pieces:
+                centre = round((low + high) // 2 * step, 6)
+                lines += ["", "[[wire]]", f'net   = "{net}"', 'layer = "GatPoly"',
+                          f"path  = [[{centre}, {round(bottom * step, 6)}], [{centre}, {round(top * step, 6)}]]",
+                          f"width = {round((high - low) * step, 6)}"]
         elif kind == "cut":
             cuts.setdefault((net, place[1]), []).append(place[2])
         elif kind == "poly contact":
