@@ -24,7 +24,7 @@ def read(cell, folder=None):
         raise SynthError(str(error)) from None
 
 
-def place(cell, rules, limit=cpsat.WORK_LIMIT, folder=None):
+def place(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, routable=False):
     schematic = read(cell, folder)
     fingers = fold(schematic, rules.grid)
     rows = rows_for(fingers)
@@ -34,7 +34,13 @@ def place(cell, rules, limit=cpsat.WORK_LIMIT, folder=None):
     if solved.sites > baseline.sites:
         raise SynthError(f"{cell}: CP-SAT needs {solved.sites} sites, more than the Euler baseline's "
                          f"{baseline.sites}")
-    return baseline, solved
+    if not routable:
+        return baseline, solved
+
+    # The router's placement may exceed the Euler width by ROUTE_STRETCH
+    gates = cpsat.contacted_gates(schematic)
+    return baseline, cpsat.place(cell, rows, fingers, spacing, internal, baseline.sites + cpsat.ROUTE_STRETCH,
+                                 limit, routable=gates)
 
 
 def main(argv=None):
@@ -49,7 +55,7 @@ def main(argv=None):
     folder = BUILD / arguments.cell
     try:
         rules = load_rules()
-        baseline, solved = place(arguments.cell, rules, arguments.limit, arguments.schematics)
+        baseline, solved = place(arguments.cell, rules, arguments.limit, arguments.schematics, arguments.route)
     except (SynthError, RuleError) as error:
         print(f"synth: {error}", file=sys.stderr)
         return 1
@@ -82,9 +88,10 @@ def routed(cell, placement, rules, folder, schematics=None):
     except SynthError as error:
         print(f"synth: {error}", file=sys.stderr)
         return 1
-    title = f"{cell}: CP-SAT placement routed by pexdiv/synth/route.py; {routing.work}"
+    title = (f"{cell}: routable CP-SAT placement ({placement.work}) routed by pexdiv/synth/route.py; "
+             f"{routing.work}")
     replace_text(layout, route.description(placement, routing, rules, title))
-    print(f"synth: {cell} routed, {routing.work}")
+    print(f"synth: {cell} routed in {placement.sites} sites, {placement.work}, {routing.work}")
     return 0
 
 

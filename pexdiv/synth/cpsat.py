@@ -13,6 +13,7 @@ SEED       = 1
 WORK_LIMIT = 20.0     # deterministic seconds of CP-SAT work
 CROSSING   = 4        # nets that may cross one gate column
 STRETCH    = 4        # sites past the Euler width the model may use
+ROUTE_STRETCH = 2     # sites past the Euler width a routable placement may take
 
 # Lexicographic weights: a site outweighs every break, a break every step
 SITE_WEIGHT  = 10 ** 8
@@ -20,9 +21,10 @@ BREAK_WEIGHT = 10 ** 5
 
 
 class Model:
-    def __init__(self, cell, rows, fingers, spacing, internal, limit_sites, crossing=CROSSING):
+    def __init__(self, cell, rows, fingers, spacing, internal, limit_sites, crossing=CROSSING, routable=None):
         self.cell, self.rows, self.fingers = cell, rows, fingers
         self.spacing, self.internal, self.crossing = spacing, internal, crossing
+        self.routable = routable
         self.model = cp_model.CpModel()
         self.span = limit_sites * spacing.site
         self.names = []
@@ -77,6 +79,9 @@ class Model:
             self.order(sorted((f for f in self.fingers if f.row == row), key=lambda f: f.name))
         self.align()
         self.bound_crossings()
+        if self.routable is not None:
+            self.facing()
+            self.contact_room()
         return self
 
     def order(self, fingers):
@@ -132,6 +137,57 @@ class Model:
             if len(pairs) > 1:
                 self.model.AddAtMostOne(pairs)
 
+    # ------------------------------------------------------------------
+    # Room for the router
+    # ------------------------------------------------------------------
+
+    def pad_reach(self, finger):
+        # Poly contact centre to the centre of a gate of another net
+        return self.spacing.pad // 2 + self.spacing.gate_space + self.spacing.half(finger)
+
+    def apart(self, a, b, centre, distance, condition=None):
+        # |x[b] - centre| >= distance, on one side or the other
+        side = self.model.NewBoolVar(f"side_{a.name}_{b.name}")
+        for sign, state in ((1, side), (-1, side.Not())):
+            constraint = self.model.Add(sign * (self.x[b] - centre) >= distance)
+            constraint.OnlyEnforceIf([state] + ([condition] if condition is not None else []))
+        self.names.append("facing" if condition is None else "contact room")
+
+    def facing(self):
+        # A gate faces across the channel a gate of its own net or none
+        # within a poly contact's reach, so each keeps the channel
+        for bottom in (f for f in self.fingers if f.row == "n"):
+            for top in (f for f in self.fingers if f.row == "p" and f.gate != bottom.gate):
+                self.apart(bottom, top, self.x[bottom], max(self.pad_reach(bottom), self.pad_reach(top)))
+
+    def contact_room(self):
+        # Each net that a gate carries to Metal1 keeps one gate with room
+        # for a poly contact in the channel, at the gate or a shift aside
+        shift, centres = self.spacing.pad_shift, {}
+        for net in sorted(self.routable):
+            centre = self.model.NewIntVar(-shift, self.span + shift, f"pad_{net}")
+            offset = self.model.NewIntVar(-shift, shift, f"offset_{net}")
+            self.model.AddAllowedAssignments([offset], [(-shift,), (0,), (shift,)])
+            chosen = []
+            for gate in (f for f in self.fingers if f.gate == net):
+                pick = self.model.NewBoolVar(f"contact_{net}_{gate.name}")
+                self.model.Add(centre == self.x[gate] + offset).OnlyEnforceIf(pick)
+                for other in self.fingers:
+                    if other.gate != net:
+                        self.apart(gate, other, centre, self.pad_reach(other), pick)
+                chosen.append(pick)
+            self.model.AddExactlyOne(chosen)
+            centres[net] = centre
+        self.pads = centres
+
+        # pads of two nets keep Gat.b between them
+        gap = self.spacing.pad + self.spacing.gate_space
+        for (a, first), (b, second) in itertools.combinations(sorted(centres.items()), 2):
+            side = self.model.NewBoolVar(f"pads_{a}_{b}")
+            self.model.Add(second - first >= gap).OnlyEnforceIf(side)
+            self.model.Add(first - second >= gap).OnlyEnforceIf(side.Not())
+            self.names.append("contact room")
+
     def bound_crossings(self):
         # Nets whose span covers a gate column, other than that gate's own,
         # may number no more than the tracks that can carry them
@@ -145,6 +201,7 @@ class Model:
             model.AddMinEquality(low, [self.x[f] for f in touching])
             model.AddMaxEquality(high, [self.x[f] for f in touching])
             spans[net] = (low, high)
+        self.spans = spans
         for finger in self.fingers:
             crossing = []
             for net, (low, high) in spans.items():
@@ -178,11 +235,26 @@ class Model:
         best = round(solver.ObjectiveValue())
         first = solver.deterministic_time
         self.model.Add(self.objective() == best)
-        self.model.Maximize(sum(self.pairs))
+        self.model.Maximize(self.second())
         for finger in self.fingers:
             self.model.AddHint(self.x[finger], solver.Value(self.x[finger]))
         self.run(solver, "alignment", limit)
         return solver, status, first + solver.deterministic_time
+
+    def second(self):
+        if self.routable is None:
+            return sum(self.pairs)
+        # Nets drawn short, pads among their own terminals
+        length = []
+        for net, (low, high) in sorted(self.spans.items()):
+            if net in self.pads:
+                low_pad = self.model.NewIntVar(-self.span, self.span * 2, f"low_pad_{net}")
+                high_pad = self.model.NewIntVar(-self.span, self.span * 2, f"high_pad_{net}")
+                self.model.AddMinEquality(low_pad, [low, self.pads[net]])
+                self.model.AddMaxEquality(high_pad, [high, self.pads[net]])
+                low, high = low_pad, high_pad
+            length.append(high - low)
+        return sum(self.pairs) * 10 * self.span - sum(length)
 
     def run(self, solver, stage, limit):
         status = solver.Solve(self.model)
@@ -217,7 +289,18 @@ class Model:
                          f"{work:.3f} deterministic s", [f"{aligned} aligned gate pairs"])
 
 
-def place(cell, rows, fingers, spacing, internal, limit_sites, limit=WORK_LIMIT, crossing=CROSSING):
-    model = Model(cell, rows, fingers, spacing, internal, limit_sites, crossing).build()
+def contacted_gates(schematic):
+    # Gate nets that reach Metal1: those with a diffusion terminal or a pin
+    found = set()
+    for device in schematic.devices.values():
+        others = {net for other in schematic.devices.values() for net in (other.source, other.drain)}
+        if device.gate in others or device.gate in schematic.ports:
+            found.add(device.gate)
+    return found - {"VDD", "VSS"}
+
+
+def place(cell, rows, fingers, spacing, internal, limit_sites, limit=WORK_LIMIT, crossing=CROSSING,
+          routable=None):
+    model = Model(cell, rows, fingers, spacing, internal, limit_sites, crossing, routable).build()
     solver, _, work = model.solve(limit)
     return check_complete(model.placement(solver, work), fingers)

@@ -80,6 +80,10 @@ class Spacing:
         enclosure = rules["pSD.c"] - rules.template["psd_overhang"]
         self.edge = math.ceil(max(half_space, enclosure) / rules.grid - 1e-9)
         self.site = step(rules.template["site_width"])
+        self.pad = step(rules.poly_pad)
+        # A poly contact beside its gate: the pad still covers the gate,
+        # and a few steps more keep it off the gate across the channel
+        self.pad_shift = self.pad // 2 - step(rules["Gat.a"]) // 2 + 4
 
     def half(self, finger):
         # A gate centred on the grid keeps its edges there only when its
