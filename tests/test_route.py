@@ -13,8 +13,8 @@ from pexdiv.layout import write_layout
 from pexdiv.rules import load_rules
 from pexdiv.spice import read_schematic
 from pexdiv.synth import __main__ as synth
-from pexdiv.synth import cpsat, euler, route
-from pexdiv.synth.fingers import Spacing, SynthError, fold, internal_nets, rows_for
+from pexdiv.synth import route
+from pexdiv.synth.fingers import SynthError, fold, internal_nets
 from pexdiv.synth.placement import from_description
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -26,12 +26,11 @@ RULES    = load_rules()
 
 @functools.cache
 def prepared(cell, folder):
+    # the routable CP-SAT placement, as --route makes it
     schematic = read_schematic(cell, folder / f"{cell}.spice")
     fingers = fold(schematic, RULES.grid)
-    rows, internal = rows_for(fingers), internal_nets(schematic)
-    baseline = euler.place(cell, rows, fingers, Spacing(RULES), internal)
-    solved = cpsat.place(cell, rows, fingers, Spacing(RULES), internal, baseline.sites + cpsat.STRETCH)
-    return schematic, fingers, internal, solved
+    _, solved = synth.place(cell, RULES, folder=folder, routable=True)
+    return schematic, fingers, internal_nets(schematic), solved
 
 
 def router(cell=INVERTER, folder=CASES, limit=route.WORK_LIMIT):
@@ -128,27 +127,56 @@ def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(synth, "BUILD", tmp_path)
     assert synth.main([INVERTER, "--route", "--schematics", str(CASES)]) == 0
     text = (tmp_path / INVERTER / "layout.toml").read_text()
-    assert text.startswith("# case_inv_1: CP-SAT placement routed by pexdiv/synth/route.py; ")
-    assert "synth: case_inv_1 routed" in capsys.readouterr().out
+    assert text.startswith("# case_inv_1: routable CP-SAT placement (")
+    assert " deterministic s) routed by pexdiv/synth/route.py; " in text.splitlines()[0]
+    assert "synth: case_inv_1 routed in 3 sites" in capsys.readouterr().out
 
 
 # ----------------------------------------------------------------------------
 # The first cell
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, raises=SynthError,
-                   reason="listed miss: in the 8-site CP-SAT placement the Y gate of MN5 lies under the "
-                          "S gate of MP1, so no poly reaches a contact and net Y cannot be joined")
-def test_first_cell_routes_on_its_cpsat_placement():
-    router(CELL, ROOT / "schematic").solve()
+def test_first_cell_routes_on_its_routable_placement(tmp_path):
+    schematic, fingers, _, solved = prepared(CELL, ROOT / "schematic")
+    assert solved.sites == 9
+    routing = router(CELL, ROOT / "schematic").solve()
+    assert set(routing.nets.values()) == {"CLK", "Q", "S", "X", "Y", "VDD", "VSS"}
+    pins = sorted(net for r, net in routing.nets.items() if r.kind == "pin")
+    assert pins == ["CLK", "Q"]
+
+    # drawn by the layout writer
+    path = tmp_path / f"{CELL}.toml"
+    path.write_text(route.description(solved, routing, RULES, f"{CELL} routed"))
+    write_layout(CELL, path, ROOT / "schematic" / f"{CELL}.spice", tmp_path / f"{CELL}.gds", RULES)
 
 
 @pytest.mark.xfail(strict=True, raises=SynthError,
                    reason="listed miss: on the hand placement of layout/pexdiv_tspc_div2_1.toml the "
                           "negotiation does not settle in its 40 rounds, and z3 finds no legal pick "
-                          "among the trees it saw")
+                          "among the trees it saw; its gates MP2 and MN1, of two nets, face each other "
+                          "0.31 um apart, closer than the routable placer allows")
 def test_first_cell_routes_on_its_hand_placement():
     schematic, fingers, internal, _ = prepared(CELL, ROOT / "schematic")
     description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
     placement = from_description(description, fingers, RULES)
     route.route(placement, schematic, RULES, internal)
+
+
+# ----------------------------------------------------------------------------
+# Description
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("right, widths", [(160, ["0.3"]), (161, ["0.3", "0.3"])])
+def test_poly_piece_of_odd_width_is_written_on_the_grid(right, widths):
+    _, _, _, solved = prepared(INVERTER, CASES)
+    piece = route.Resource("piece", "wire", [], place=("box", (100, 324, right, 376)))
+    text = route.description(solved, route.Routing([piece], {piece: "A"}, "test"), RULES, "piece")
+    wires = tomllib.loads(text)["wire"]
+    assert [str(wire["width"]) for wire in wires] == widths
+    for wire in wires:
+        for x, y in wire["path"]:
+            assert RULES.on_grid(x) and RULES.on_grid(y)
+    # together the pieces cover the whole box
+    edges = [(wire["path"][0][0] - wire["width"] / 2, wire["path"][0][0] + wire["width"] / 2) for wire in wires]
+    assert min(left for left, _ in edges) == pytest.approx(0.5)
+    assert max(high for _, high in edges) == pytest.approx(right * RULES.grid)

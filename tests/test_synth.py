@@ -371,3 +371,126 @@ def test_placer_spacing_fault_narrows_the_cell(tmp_path):
     assert report["euler"]["sites"] == 8
     faults = placement_check.check_file(folder / "cpsat.toml", RULES, exact=True).faults
     assert any("under the gate pitch's 0.380 um" in fault for fault in faults)
+
+
+# ----------------------------------------------------------------------------
+# Routable CP-SAT placement
+# ----------------------------------------------------------------------------
+
+FACE_CASE = case(device("MN1", 0.73), device("MP1", 0.73, "p", gate="B", source="VDD"),
+                 ports=("A", "B", "Y", "VDD", "VSS"))
+PADS_CASE = case(device("MN1", 0.73), device("MN2", 0.73, gate="B"), device("MP1", 0.73, "p", source="VDD"),
+                 ports=("A", "B", "Y", "VDD", "VSS"))
+REACH     = SPACING.pad // 2 + SPACING.gate_space + 13        # to a gate 0.13 um long
+
+
+@functools.cache
+def routable(cell=CELL):
+    return synth.place(cell, RULES, routable=True)
+
+
+def routable_model(found, *extra):
+    # extra: functions of the built model that add constraints
+    fingers = fold(found, GRID)
+    model = cpsat.Model("case", rows_for(fingers), fingers, SPACING, internal_nets(found), 6,
+                        routable=cpsat.contacted_gates(found)).build()
+    for add in extra:
+        add(model)
+    return model
+
+
+def by_name(model, name):
+    return next(item for item in model.fingers if item.name == name)
+
+
+def test_contacted_gates_of_the_committed_cell():
+    assert cpsat.contacted_gates(schematic()) == {"CLK", "S", "X", "Y"}
+
+
+@pytest.mark.parametrize("devices, ports, contacted", [
+    ([device("MN1", 0.73, gate="G")], (), set()),
+    ([device("MN1", 0.73, gate="G")], ("G",), {"G"}),
+    ([device("MN1", 0.73, gate="G"), device("MN2", 0.73, drain="G", gate="G")], (), {"G"}),
+    ([device("MN1", 0.73, gate="VSS")], (), set()),
+])
+def test_contacted_gates_are_those_with_diffusion_or_a_pin(devices, ports, contacted):
+    assert cpsat.contacted_gates(case(*devices, ports=("A", "Y", "VDD", "VSS") + ports)) == contacted
+
+
+def test_routable_placement_of_the_committed_cell(tmp_path):
+    baseline, solved = routable()
+    assert (solved.sites, solved.width, solved.breaks) == (9, 788, 2)
+    assert baseline.sites < solved.sites <= baseline.sites + cpsat.ROUTE_STRETCH
+    path = tmp_path / "routable.toml"
+    path.write_text(to_toml(solved, GRID, f"{CELL}: routable placement"))
+    checker = placement_check.check_file(path, RULES, exact=True)
+    assert (checker.faults, checker.width) == ([], 9)
+
+
+def test_routable_gates_of_two_nets_face_no_nearer_than_a_pad_reach():
+    _, solved = routable()
+    margins = []
+    for bottom in solved.row("n"):
+        for top in solved.row("p"):
+            if bottom.finger.gate != top.finger.gate:
+                reach = max(SPACING.pad // 2 + SPACING.gate_space + SPACING.half(item.finger)
+                            for item in (bottom, top))
+                margins.append(abs(top.x - bottom.x) - reach)
+    assert min(margins) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("apart, feasible", [(REACH - 1, False), (REACH, True)])
+def test_facing_gates_of_two_nets_keep_a_pad_reach(sign, apart, feasible):
+    def fix(model):
+        model.model.Add(sign * (model.x[by_name(model, "MP1")] - model.x[by_name(model, "MN1")]) == apart)
+    model = routable_model(FACE_CASE, fix)
+    if feasible:
+        assert model.solve()[1] == cpsat.cp_model.OPTIMAL
+    else:
+        with pytest.raises(SynthError, match=r"^case: CP-SAT placement \(width\) is infeasible$"):
+            model.solve()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("apart, feasible", [(REACH - 1, False), (REACH, True)])
+def test_pad_keeps_a_reach_from_a_gate_of_another_net(sign, apart, feasible):
+    def fix(model):
+        model.model.Add(sign * (model.x[by_name(model, "MP1")] - model.pads["A"]) == apart)
+    model = routable_model(FACE_CASE, fix)
+    if feasible:
+        assert model.solve()[1] == cpsat.cp_model.OPTIMAL
+    else:
+        with pytest.raises(SynthError, match=r"\(width\) is infeasible$"):
+            model.solve()
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("apart, feasible", [(SPACING.pad + SPACING.gate_space - 1, False),
+                                             (SPACING.pad + SPACING.gate_space, True)])
+def test_pads_of_two_nets_keep_gate_space(sign, apart, feasible):
+    def fix(model):
+        model.model.Add(sign * (model.pads["B"] - model.pads["A"]) == apart)
+    model = routable_model(PADS_CASE, fix)
+    if feasible:
+        assert model.solve()[1] == cpsat.cp_model.OPTIMAL
+    else:
+        with pytest.raises(SynthError, match=r"\(width\) is infeasible$"):
+            model.solve()
+
+
+def test_routable_model_names_its_rules():
+    model = routable_model(FACE_CASE)
+    # one facing rule for the one pair of nets; a reach from each pad to the
+    # other net's gate, and one spacing between the two pads
+    assert (model.names.count("facing"), model.names.count("contact room")) == (1, 3)
+
+
+@pytest.mark.parametrize("stretch, sites", [(0, None), (1, 9)])
+def test_routable_placement_keeps_within_its_stretch(monkeypatch, stretch, sites):
+    monkeypatch.setattr(cpsat, "ROUTE_STRETCH", stretch)
+    if sites is None:
+        with pytest.raises(SynthError, match=rf"^{CELL}: CP-SAT placement \(width\) is infeasible$"):
+            synth.place(CELL, RULES, routable=True)
+    else:
+        assert synth.place(CELL, RULES, routable=True)[1].sites == sites
