@@ -481,9 +481,10 @@ def test_pads_of_two_nets_keep_gate_space(sign, apart, feasible):
 
 def test_routable_model_names_its_rules():
     model = routable_model(FACE_CASE)
-    # one facing rule for the one pair of nets; a reach from each pad to the
-    # other net's gate, and one spacing between the two pads
-    assert (model.names.count("facing"), model.names.count("contact room")) == (1, 3)
+    # Each rule holds on one side or the other, so it counts twice: one
+    # facing pair, a reach from each pad to the other net's gate, and one
+    # space between the two pads
+    assert [model.names.count(name) for name in ("facing", "pad reach", "pad space")] == [2, 4, 2]
 
 
 @pytest.mark.parametrize("stretch, sites", [(0, None), (1, 9)])

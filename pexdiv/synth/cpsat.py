@@ -9,11 +9,11 @@ from ortools.sat.python import cp_model
 from pexdiv.synth.fingers import SynthError
 from pexdiv.synth.placement import Placed, Placement, check_complete
 
-SEED       = 1
-WORK_LIMIT = 20.0     # deterministic seconds of CP-SAT work
-CROSSING   = 4        # nets that may cross one gate column
-STRETCH    = 4        # sites past the Euler width the model may use
-ROUTE_STRETCH = 2     # sites past the Euler width a routable placement may take
+SEED          = 1
+WORK_LIMIT    = 20.0     # deterministic seconds of CP-SAT work
+CROSSING      = 4        # nets that may cross one gate column
+STRETCH       = 4        # sites past the Euler width the model may use
+ROUTE_STRETCH = 2        # sites past the Euler width a routable placement may take
 
 # Lexicographic weights: a site outweighs every break, a break every step
 SITE_WEIGHT  = 10 ** 8
@@ -145,20 +145,20 @@ class Model:
         # Poly contact centre to the centre of a gate of another net
         return self.spacing.pad // 2 + self.spacing.gate_space + self.spacing.half(finger)
 
-    def apart(self, a, b, centre, distance, condition=None):
-        # |x[b] - centre| >= distance, on one side or the other
-        side = self.model.NewBoolVar(f"side_{a.name}_{b.name}")
+    def apart(self, name, first, second, distance, condition=None):
+        # |second - first| >= distance, on one side or the other
+        side = self.model.NewBoolVar(f"side_{len(self.names)}")
         for sign, state in ((1, side), (-1, side.Not())):
-            constraint = self.model.Add(sign * (self.x[b] - centre) >= distance)
-            constraint.OnlyEnforceIf([state] + ([condition] if condition is not None else []))
-        self.names.append("facing" if condition is None else "contact room")
+            self.named(name, sign * (second - first) >= distance,
+                       [state] + ([condition] if condition is not None else []))
 
     def facing(self):
         # A gate faces across the channel a gate of its own net or none
         # within a poly contact's reach, so each keeps the channel
         for bottom in (f for f in self.fingers if f.row == "n"):
             for top in (f for f in self.fingers if f.row == "p" and f.gate != bottom.gate):
-                self.apart(bottom, top, self.x[bottom], max(self.pad_reach(bottom), self.pad_reach(top)))
+                reach = max(self.pad_reach(bottom), self.pad_reach(top))
+                self.apart("facing", self.x[bottom], self.x[top], reach)
 
     def contact_room(self):
         # Each net that a gate carries to Metal1 keeps one gate with room
@@ -174,7 +174,7 @@ class Model:
                 self.model.Add(centre == self.x[gate] + offset).OnlyEnforceIf(pick)
                 for other in self.fingers:
                     if other.gate != net:
-                        self.apart(gate, other, centre, self.pad_reach(other), pick)
+                        self.apart("pad reach", centre, self.x[other], self.pad_reach(other), pick)
                 chosen.append(pick)
             self.model.AddExactlyOne(chosen)
             centres[net] = centre
@@ -182,11 +182,8 @@ class Model:
 
         # pads of two nets keep Gat.b between them
         gap = self.spacing.pad + self.spacing.gate_space
-        for (a, first), (b, second) in itertools.combinations(sorted(centres.items()), 2):
-            side = self.model.NewBoolVar(f"pads_{a}_{b}")
-            self.model.Add(second - first >= gap).OnlyEnforceIf(side)
-            self.model.Add(first - second >= gap).OnlyEnforceIf(side.Not())
-            self.names.append("contact room")
+        for (_, first), (_, second) in itertools.combinations(sorted(centres.items()), 2):
+            self.apart("pad space", first, second, gap)
 
     def bound_crossings(self):
         # Nets whose span covers a gate column, other than that gate's own,
@@ -244,7 +241,8 @@ class Model:
     def second(self):
         if self.routable is None:
             return sum(self.pairs)
-        # Nets drawn short, pads among their own terminals
+        # Nets drawn short, pads among their own terminals; an aligned pair
+        # outweighs every length
         length = []
         for net, (low, high) in sorted(self.spans.items()):
             if net in self.pads:
@@ -254,7 +252,7 @@ class Model:
                 self.model.AddMaxEquality(high_pad, [high, self.pads[net]])
                 low, high = low_pad, high_pad
             length.append(high - low)
-        return sum(self.pairs) * 10 * self.span - sum(length)
+        return sum(self.pairs) * 3 * self.span * (len(length) + 1) - sum(length)
 
     def run(self, solver, stage, limit):
         status = solver.Solve(self.model)
@@ -291,12 +289,9 @@ class Model:
 
 def contacted_gates(schematic):
     # Gate nets that reach Metal1: those with a diffusion terminal or a pin
-    found = set()
-    for device in schematic.devices.values():
-        others = {net for other in schematic.devices.values() for net in (other.source, other.drain)}
-        if device.gate in others or device.gate in schematic.ports:
-            found.add(device.gate)
-    return found - {"VDD", "VSS"}
+    diffusion = {net for device in schematic.devices.values() for net in (device.source, device.drain)}
+    gates = {device.gate for device in schematic.devices.values()}
+    return {net for net in gates if net in diffusion or net in schematic.ports} - {"VDD", "VSS"}
 
 
 def place(cell, rows, fingers, spacing, internal, limit_sites, limit=WORK_LIMIT, crossing=CROSSING,
