@@ -5,6 +5,7 @@
 SHELL     := /bin/bash
 PYTHON    := build/venv/bin/python
 CELLS     := $(basename $(notdir $(wildcard layout/*.toml)))
+SYNTH     := $(wildcard pexdiv/synth/*.py)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 TIMED     := scripts/timed
@@ -55,7 +56,7 @@ $(PYTHON): requirements.txt
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.toml schematic/%.spice tech/sg13g2_rules.toml pexdiv/layout.py | $(PYTHON)
+build/gds/%.gds: build/synth/%/layout.toml schematic/%.spice tech/sg13g2_rules.toml pexdiv/layout.py | $(PYTHON)
 	$(TIMED) gds $(PYTHON) -m pexdiv.layout $*
 
 lef: $(LEF)
@@ -112,23 +113,24 @@ study: $(foreach cell,$(STUDIED),$(CORNERS:%=build/char/$(cell)/%/toggle.json))
 
 # Committed views against the ones built from source, and each placement
 # against the rules without a solver
-check: library synth
+check: library synth route
 	for cell in $(CELLS); do \
 	  $(PYTHON) -m pexdiv.lef $$cell --compare lef/$$cell.lef || exit 1; \
 	done
-	$(PYTHON) -m pexdiv.placement_check layout/*.toml
-	$(PYTHON) -m pexdiv.placement_check --exact build/synth/*/euler.toml build/synth/*/cpsat.toml
+	$(PYTHON) -m pexdiv.placement_check $(CELLS:%=build/synth/%/layout.toml)
+	$(PYTHON) -m pexdiv.placement_check --exact $(CELLS:%=build/synth/%/euler.toml) $(CELLS:%=build/synth/%/cpsat.toml)
 
 # Folded fingers placed by the Euler baseline and by CP-SAT, with their widths
 synth: $(CELLS:%=build/synth/%/report.json)
 
-build/synth/%/report.json: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
+build/synth/%/report.json: schematic/%.spice tech/sg13g2_rules.toml $(SYNTH) | $(PYTHON)
 	$(TIMED) synth $(PYTHON) -m pexdiv.synth $*
 
-# The CP-SAT placement routed by z3; a cell that does not route fails here
+# Each cell's layout description: the routable CP-SAT placement, routed by
+# z3 with the designer's hints in layout/
 route: $(CELLS:%=build/synth/%/layout.toml)
 
-build/synth/%/layout.toml: schematic/%.spice tech/sg13g2_rules.toml $(wildcard pexdiv/synth/*.py) | $(PYTHON)
+build/synth/%/layout.toml: layout/%.toml schematic/%.spice tech/sg13g2_rules.toml $(SYNTH) | $(PYTHON)
 	$(TIMED) route $(PYTHON) -m pexdiv.synth $* --route
 
 # ----------------------------------------------------------------------------

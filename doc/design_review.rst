@@ -46,7 +46,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
      - high
      - A fault build remakes only the touched cell's GDS and keeps the committed Liberty and Verilog. The synthesiser writes a pin for a port with no device terminal. placer_spacing deletes Cnt.f under an objective that ends with the raw width. A unit test shows each patch changing the design.
-     - Partly. tests/faults/placer_spacing.patch deletes the named Cnt.f constraint from the CP-SAT placer, whose objective ends with the raw width, and tests/test_synth.py shows on a copy that it places pexdiv_tspc_div2_1 in 7 sites against 8. Its [[fault]] entry needs GDS drawn from a routed placement, and the z3 router does not route the divider yet (doc/study.rst, section 10). pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet.
+     - Partly. tests/faults/placer_spacing.patch deletes the named Cnt.f constraint from the CP-SAT placer, whose objective ends with the raw width, and tests/test_synth.py shows on a copy that it places pexdiv_tspc_div2_1 in 7 sites against 8. Its [[fault]] entry is not in the configuration, because with the patch the routable placement does not route at 8 to 10 sites and the build would stop before DRC (doc/study.rst, section 9). pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet.
    * - R5
      - Adding a cell would turn CI red with no way to list it.
      - A locked list that accepts only new tool: rows cannot list a new cell's first misses, and a row written ahead of its cell fails the run.
@@ -64,7 +64,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - Each stage output strap closes the one free Metal1 track inside the span of CLK, so the router is unsatisfiable for every device order.
      - high
      - GatPoly runs in both directions, contact stacks cover only the part of a diffusion that a net needs, the placement bounds the nets crossing each column, and the router reports unsat apart from unknown.
-     - Partly. pexdiv_tspc_div2_1 carries CLK in a GatPoly lane between the NMOS row and the VSS tie and S in one between the PMOS row and the VDD tie, places contact stacks only where a net needs them, and passes the drc and lvs checks of ``signoff run``. The CP-SAT placer bounds the nets that cross each gate column at four. pexdiv/synth/route.py runs poly both ways, draws contacts only at the levels a net uses, and reports unsatisfiable, undecided and unsettled routing apart, as tests/test_route.py shows on the inverter case. It routes that case into a layout that passes drc and lvs, but it does not route pexdiv_tspc_div2_1 on either its CP-SAT or its hand placement (doc/study.rst, section 10).
+     - Partly. pexdiv_tspc_div2_1 carries CLK in a GatPoly lane between the NMOS row and the VSS tie and S in one between the PMOS row and the VDD tie, places contact stacks only where a net needs them, and passes the drc and lvs checks of ``signoff run``. The CP-SAT placer bounds the nets that cross each gate column at four. pexdiv/synth/route.py runs poly both ways, draws contacts only at the levels a net uses, and reports unsatisfiable, undecided and unsettled routing apart, as tests/test_route.py shows. The routable CP-SAT placement keeps gates of two nets apart across the channel and room for a poly contact on each gate net, and pexdiv_tspc_div2_1 is now drawn from its routed description in 9 sites, which ``signoff run`` passes in drc and lvs (doc/study.rst, sections 9 and 10).
    * - R8
      - The toggle search had no ceiling for its pulse source.
      - With the ring buffer's 25 ps edge no full-swing pulse exists above about 12 GHz at typ and 8 GHz at slow, so the fastest cells tie at the ceiling or get a clipped pulse.

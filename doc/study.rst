@@ -68,7 +68,7 @@ The toggle bench measures each point's frequency from the CLK edges of its own r
 
 The hold bench first runs the ring without a stop and reads from it, for each clock edge, the phase in which the divider holds after it. For every phase and both clock levels it then places a stop on such an edge. The control changes in the middle of the half period before the edge, code 0 follows 2 ns after the edge, the code returns 10 ns before the gate reopens, and START holds the ring from the stop until 1 ns after the code returns. A stop passes when Q stays within 10 % of its rail from 1 ns after the edge to the reopening, and when the output then rises after exactly the clock edges that complete the period it had begun, followed by three whole periods. The first stop lasts 100 µs. If it fails because Q left its band, a stop 2 % shorter than that time is tried next, and otherwise a bisection of six steps on a log scale from 0.1 µs follows. retention_us is the shortest of the longest passing stops.
 
-The fmin bench first holds the clock in each stop for 100 µs and takes the shortest time in which Q left its band as the retention r. It then calibrates the stage load against the rate, since the period grows linearly with it. A bisection of four steps on a log scale between 1/(6r) and 3/(2r) counts a short window of 3 settling cycles and 3 output periods, because each cycle of a ring slowed to these rates costs about two seconds of simulation. The lowest rate counted there is counted again over the full 60-cycle window and gives fmin_khz. The rate of 0.8·fmin is counted over the first 6 output periods of the full window, and over the whole window if those pass. below_fails is 1 when it miscounts.
+The fmin bench first holds the clock in each stop for 100 µs and takes the shortest time in which Q left its band as the retention r. It then calibrates the stage load against the rate, since the period grows linearly with it. A bisection of four steps on a log scale between 1/(6r) and 3/(2r) counts a short window of 3 settling cycles and 3 output periods, because each cycle of a ring slowed to these rates costs about two seconds of simulation. A cell that still counts at the low end of that bracket gets the bracket moved down by a factor of 9 and bisected again, at most twice, because Q may leave its band long before the count slips. tests/test_benches.py runs the search on a cell that counts above a given rate, set inside the first bracket, one and two moves down, and past the last move, where the search fails. The lowest rate counted there is counted again over the full 60-cycle window and gives fmin_khz. The rate of 0.8·fmin is counted over the first 6 output periods of the full window, and over the whole window if those pass. below_fails is 1 when it miscounts.
 
 Runs of the ring at GHz use a largest step of 10 ps. Runs through a stop or at a slowed ring let the step follow the waveform (trtol 3). In those runs every CLK edge after the ring's start must be within 20 % of the top-speed edge of its direction at that corner, and a run that fails this or fails to converge is run again with a largest step four times shorter, twice at most, before the bench fails.
 
@@ -98,9 +98,9 @@ The table below gives the ring at each corner. T and Td are taken at code 16 ove
      - 1.243 GHz
      - 1.302 GHz
      - 804.5 ps
-     - 44.68 ps
-     - 804.2 ps
-     - 21.0 ps
+     - 44.67 ps
+     - 804.1 ps
+     - 21.1 ps
    * - slow_1p08V_125C
      - 0.498 GHz
      - 0.792 GHz
@@ -110,7 +110,7 @@ The table below gives the ring at each corner. T and Td are taken at code 16 ove
      - 1262.6 ps
      - 31.7 ps
    * - fast_1p32V_m40C
-     - 1.201 GHz
+     - 1.200 GHz
      - 1.874 GHz
      - 1.955 GHz
      - 533.6 ps
@@ -120,18 +120,18 @@ The table below gives the ring at each corner. T and Td are taken at code 16 ove
    * - fast_1p32V_125C
      - 1.127 GHz
      - 1.696 GHz
-     - 1.752 GHz
+     - 1.758 GHz
      - 589.6 ps
      - 32.75 ps
      - 589.6 ps
-     - 18.4 ps
+     - 18.8 ps
 
 At typ the ring spans 0.778 GHz to 1.302 GHz over the codes, which covers the thesis's range of 0.85 GHz to 1.2 GHz (section 4.5.7). Its period at code 31, 0.768 ns, gives 260.4 cycles in the 200 ns conversion time, so the coarse counters need 9 bits (``make width``). The ring lies 1.7 % above the 1.28 GHz at which the width changes to 8 bits.
 
 3.2 pexdiv_tspc_div2_1
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The table below gives the toggle bench at each corner with 20 fF on Q. The cell counted exactly at every ring setting at every corner, so the margin is that of the 3-stage ring.
+The table below gives the toggle bench at each corner with 20 fF on Q. The cell counted exactly at every ring setting at three corners, so the margin there is that of the 3-stage ring. At fast_1p32V_125C it counted up to the 5-stage ring at 3.127 GHz, but at the 3-stage ring's 5.216 GHz Q fell only to 0.155 V between two rising edges, outside its 10 % band, so the margin is that of the 5-stage ring. The hand-drawn layout before it counted at 5.215 GHz at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -145,24 +145,24 @@ The table below gives the toggle bench at each corner with 20 fF on Q. The cell 
      - 1.303 GHz
      - 3.848 GHz
      - 2.95
-     - 31.6 fJ
+     - 31.4 fJ
    * - slow_1p08V_125C
      - 0.834 GHz
      - 2.457 GHz
      - 2.95
-     - 25.4 fJ
+     - 25.2 fJ
    * - fast_1p32V_m40C
      - 1.955 GHz
-     - 5.795 GHz
+     - 5.793 GHz
      - 2.96
-     - 38.6 fJ
+     - 38.4 fJ
    * - fast_1p32V_125C
      - 1.754 GHz
-     - 5.215 GHz
-     - 2.97
-     - 38.6 fJ
+     - 3.127 GHz
+     - 1.78
+     - 38.5 fJ
 
-The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4. The weakest stop at both corners is the clock held low with Q high, where S floats low: 14.08 µs at slow_1p08V_125C and 3.73 µs at fast_1p32V_125C without load. With the clock held high, Q low lasts 17.06 µs and 5.86 µs. At fast_1p32V_125C the clock held low with Q low also loses its state, after 4.06 µs. Every other stop held for the full 100 µs.
+The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4, and with it held high, Y floats between MP3 and MN3. At fast_1p32V_125C the weakest stop is the clock held low in phase 0, 3.53 µs with either load, then the clock held low in phase 1 after 3.91 µs and the clock held high in phase 1 after 5.2 µs to 5.3 µs. At slow_1p08V_125C the clock held low in phase 0 lasts 12.46 µs and the clock held high in phase 1 about 16.6 µs to 16.9 µs with either load. The clock held high in phase 0 behaves unlike the rest. Without load Q leaves its band after 2.87 µs, which sets the 2.81 µs retention, while with 20 fF the same stop holds for the full 100 µs. Which node drifts in that stop was not found. Every other stop held for the full 100 µs.
 
 .. list-table::
    :header-rows: 1
@@ -176,39 +176,39 @@ The table below gives the hold and minimum-rate benches at the two hot corners. 
      - Edge at top speed
    * - slow_1p08V_125C
      - 0 fF
-     - 14.08 µs
-     - 39.9 kHz
+     - 2.81 µs
+     - 44.2 kHz
      - miscounts
-     - 34.8 ps
-     - 31.8 ps
+     - 35.1 ps
+     - 31.9 ps
    * - slow_1p08V_125C
      - 20 fF
-     - 14.05 µs
-     - 40.0 kHz
+     - 12.46 µs
+     - 39.3 kHz
      - miscounts
-     - 34.8 ps
+     - 34.9 ps
      - 31.8 ps
    * - fast_1p32V_125C
      - 0 fF
-     - 3.73 µs
-     - 66.0 kHz
+     - 3.53 µs
+     - 159.3 kHz
      - miscounts
-     - 19.4 ps
-     - 18.4 ps
+     - 19.7 ps
+     - 18.8 ps
    * - fast_1p32V_125C
      - 20 fF
-     - 3.73 µs
-     - 87.0 kHz
+     - 3.54 µs
+     - 91.6 kHz
      - miscounts
-     - 19.5 ps
-     - 18.9 ps
+     - 19.6 ps
+     - 18.8 ps
 
 The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so the cell fails below fmin on leakage and not on a slow clock edge (design review R1).
 
 4. Cross-checks
 ---------------
 
-``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At fast_1p32V_125C it gives 3.72 µs from the low rail and 4.01 µs from the high rail, against 3.73 µs and 4.06 µs in the hold bench, and at slow_1p08V_125C 14.15 µs from the low rail, while the leakage holds S at the high rail. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The energy is also set against the typical Liberty file, whose tables give one rising CLK edge, moving Q up or down in turn, and one falling edge at the ring's CLK edge and 20 fF, with the load's C·VDD² on the rising Q. That comparison covers the energy of CLK's falling edge, which ``signoff run`` does not simulate again and which makes up nearly a third of the cycle, and fails on a factor of 2 in it. The table below gives the result of each comparison on this revision.
+``make crosscheck`` (the last step of ``make``) sets the figures of section 3 against hand calculations in pexdiv/handcalc.py. The retention is set against the time S takes, with the clock held low, to move from either rail to the level at which Q leaves its band, C·ΔV/I summed over eight steps of ΔV, the shorter of the two levels being taken. At fast_1p32V_125C it gives 3.63 µs from the low rail and 3.87 µs from the high rail, against 3.53 µs and 3.91 µs in the hold bench, and at slow_1p08V_125C 13.52 µs from the low rail, while the leakage holds S at the high rail. At each step, the extracted cell with that node held by a source gives I from its operating point and C from a small signal at 1 MHz. The energy is set against each switched node's extracted capacitance (its wiring and the capacitances of the device terminals on it) times VDD² times its charge cycles a clock cycle, without CLK, with the load on Q. Equation 4.24 takes C_L from the operating points of a stage's output devices and the next stage's gates, and I_bias as half the ring's measured stage current, since each stage charges both outputs once a period. The energy is also set against the typical Liberty file, whose tables give one rising CLK edge, moving Q up or down in turn, and one falling edge at the ring's CLK edge and 20 fF, with the load's C·VDD² on the rising Q. That comparison covers the energy of CLK's falling edge, which ``signoff run`` does not simulate again and which makes up nearly a third of the cycle, and fails on a factor of 2 in it. The table below gives the result of each comparison on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -232,45 +232,45 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
      - factor 1.5
      - miss
    * - retention and C·ΔV/I, slow_1p08V_125C, 0 fF
-     - 14.08 µs
-     - 14.15 µs
-     - 0.995
-     - factor 2
-     - pass
-   * - retention and C·ΔV/I, fast_1p32V_125C, 0 fF
-     - 3.73 µs
-     - 3.72 µs
-     - 1.003
-     - factor 2
-     - pass
-   * - fmin and 1/(2·retention), slow_1p08V_125C, 0 fF and 20 fF
-     - 39.9 kHz, 40.0 kHz
-     - 35.5 kHz, 35.6 kHz
-     - 1.12
-     - factor 2
-     - pass
-   * - fmin and 1/(2·retention), fast_1p32V_125C, 0 fF
-     - 66.0 kHz
-     - 133.9 kHz
-     - 0.49
+     - 2.81 µs
+     - 13.51 µs
+     - 0.208
      - factor 2
      - miss
-   * - fmin and 1/(2·retention), fast_1p32V_125C, 20 fF
-     - 87.0 kHz
-     - 134.1 kHz
-     - 0.65
+   * - retention and C·ΔV/I, fast_1p32V_125C, 0 fF
+     - 3.53 µs
+     - 3.63 µs
+     - 0.972
+     - factor 2
+     - pass
+   * - fmin and 1/(2·retention), slow_1p08V_125C, 0 fF
+     - 44.2 kHz
+     - 177.9 kHz
+     - 0.248
+     - factor 2
+     - miss
+   * - fmin and 1/(2·retention), slow_1p08V_125C, 20 fF
+     - 39.3 kHz
+     - 40.1 kHz
+     - 0.980
+     - factor 2
+     - pass
+   * - fmin and 1/(2·retention), fast_1p32V_125C, 0 fF and 20 fF
+     - 159.3 kHz, 91.6 kHz
+     - 141.6 kHz, 141.4 kHz
+     - 1.125, 0.648
      - factor 2
      - pass
    * - energy and switched C·VDD², typ, 20 fF
-     - 31.6 fJ
-     - 21.4 fJ
-     - 1.47
+     - 31.4 fJ
+     - 21.45 fJ
+     - 1.46
      - factor 1.3
      - miss
    * - energy a cycle from Liberty's tables and the toggle bench, typ, 20 fF
-     - 31.66 fJ
-     - 31.61 fJ
-     - 1.001
+     - 31.40 fJ
+     - 31.39 fJ
+     - 1.000
      - 10 %
      - pass
    * - counter width from the ring bench and from build/ring/period.txt
@@ -280,7 +280,7 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
      - equal
      - pass
 
-Three comparisons miss their bound and are kept, printed as misses with their reasons, without failing ``make``. The ring's stages draw about six times the current that charges C_L, because each stage's cross-coupled pair conducts against the rising output during a transition, and equation 4.24 has no term for it. At fast_1p32V_125C without load the divider keeps counting although Q rises from 0 V to 0.39 V within a low phase at 66 kHz, well out of the 10 % band that the hold bench holds it to, so fmin lies at 0.49 of 1/(2·retention). The energy drawn is 1.47 times the switched-capacitance sum, which has no short-circuit current and no charge that CLK couples into nodes held by the supply. How much of the difference each part makes was not measured.
+Four comparisons miss their bound and are kept, printed as misses with their reasons, without failing ``make``. The ring's stages draw about six times the current that charges C_L, because each stage's cross-coupled pair conducts against the rising output during a transition, and equation 4.24 has no term for it. At slow_1p08V_125C without load the hold bench's shortest stop is the clock held high in phase 0, where Q leaves its band after 2.87 µs, while the hand value follows S in the stops with the clock held low. The count goes on at 44 kHz, far below 1/(2·retention), because that stop's drift does not slip the count. The energy drawn is 1.46 times the switched-capacitance sum, which has no short-circuit current and no charge that CLK couples into nodes held by the supply. How much of the difference each part makes was not measured. The hand-drawn layout before this one missed fmin at fast_1p32V_125C without load, at 0.49 of 1/(2·retention), and that comparison now passes.
 
 5. Bench cost
 -------------
@@ -334,19 +334,19 @@ The table below gives the first step for pexdiv_tspc_div2_1, from ``make liberty
      - Largest working slew
      - First failing slew
    * - typ_1p20V_25C
-     - 1524.5 ps
-     - 1594.8 ps
+     - 1665.1 ps
+     - 1759.3 ps
    * - slow_1p08V_125C
-     - 2860.6 ps
      - 2986.7 ps
+     - 3155.6 ps
    * - fast_1p32V_m40C
-     - 693.1 ps
      - 732.3 ps
+     - 771.5 ps
    * - fast_1p32V_125C
-     - 337.5 ps
      - 353.8 ps
+     - 370.1 ps
 
-max_transition is therefore 270.0 ps at every corner. The tables start from a grid of 6 slews, geometric from 10 ps to max_transition, and 6 loads from 1 fF to 20 fF. A grid point is dropped where linear interpolation from the points kept beside it reproduces every delay and slew within 1 % or 0.5 ps and every energy within 2 % or 0.05 fJ. The files keep 4 or 5 slews and 5 loads.
+max_transition is therefore 283.0 ps at every corner. The tables start from a grid of 6 slews, geometric from 10 ps to max_transition, and 6 loads from 1 fF to 20 fF. A grid point is dropped where linear interpolation from the points kept beside it reproduces every delay and slew within 1 % or 0.5 ps and every energy within 2 % or 0.05 fJ. The files keep 4 or 5 slews and 5 loads at every corner.
 
 The Liberty cell is an ff group whose next state is IQN, clocked on the rising edge of CLK, and Q is IQ. Q has cell_rise, cell_fall, rise_transition and fall_transition tables against CLK slew and load, and internal_power tables for the energy of a rising edge of CLK that makes Q rise or fall. The energy of a rising Q excludes the load's C·VDD², which the supply delivers to the load, and the falling edge of CLK carries its energy on the CLK pin. max_capacitance on Q is the stated 20 fF, at which the load index ends. The cell is dont_use.
 
@@ -363,32 +363,32 @@ The table below gives the clock limits and a few entries at each corner. The pul
      - CLK capacitance
    * - typ_1p20V_25C
      - 83.4 ps
-     - 92.5 ps
-     - 129.7 ps
-     - 185.6 ps
-     - 5.3 fF
+     - 83.4 ps
+     - 123.7 ps
+     - 179.5 ps
+     - 5.4 fF
    * - slow_1p08V_125C
+     - 119.9 ps
      - 139.4 ps
-     - 139.4 ps
-     - 203.7 ps
-     - 289.6 ps
-     - 5.1 fF
+     - 193.4 ps
+     - 280.3 ps
+     - 5.3 fF
    * - fast_1p32V_m40C
-     - 52.2 ps
-     - 60.8 ps
-     - 87.8 ps
-     - 127.5 ps
-     - 5.5 fF
+     - 56.5 ps
+     - 56.5 ps
+     - 84.0 ps
+     - 123.4 ps
+     - 5.6 fF
    * - fast_1p32V_125C
      - 65.1 ps
      - 74.2 ps
-     - 98.3 ps
-     - 150.1 ps
-     - 5.5 fF
+     - 94.5 ps
+     - 145.0 ps
+     - 5.6 fF
 
-At max_transition the shortest pulse tried, one full ramp of 450 ps plus 5 ps, already divides at every corner, and so does the shortest period tried, two full ramps plus 5 ps. min_period is therefore 905.0 ps at every corner, and both pulse widths at that slew are 455.0 ps. These limits are set by the ramp that max_transition allows and not by the cell. A block that clocks the cell faster than 1.1 GHz must hold its clock slew well under max_transition, which OpenSTA cannot check against one min_period.
+At max_transition the shortest pulse tried, one full ramp of 471.7 ps plus 5 ps, already divides at every corner, and so does the shortest period tried, two full ramps plus 5 ps. min_period is therefore 948.5 ps at every corner, and both pulse widths at that slew are 476.7 ps. These limits are set by the ramp that max_transition allows and not by the cell. A block that clocks the cell faster than 1.05 GHz must hold its clock slew well under max_transition, which OpenSTA cannot check against one min_period.
 
-Leakage is taken from the DC operating point of each state, solved from the node voltages that a clocked run leaves in it, because the floating nodes of a TSPC stage still move a nanosecond after an edge. In DC a floating node settles where its leakage currents balance, near mid-rail, and the stage it drives then conducts from VDD to VSS. The states keep Q in DC only at one level a corner and clock level, and they draw between 1.9 nW (slow_1p08V_125C, clock low) and 120 µW (fast_1p32V_125C, clock low). That is what a cell draws once its clock has stopped for longer than its retention. A clocked cell draws far less between edges, but Liberty has no place for that figure. ``signoff run`` compares the states that DC keeps with its own operating points.
+Leakage is taken from the DC operating point of each state, solved from the node voltages that a clocked run leaves in it, because the floating nodes of a TSPC stage still move a nanosecond after an edge. In DC a floating node settles where its leakage currents balance, near mid-rail, and the stage it drives then conducts from VDD to VSS. The states keep Q in DC only at one level a corner and clock level, and they draw between 1.9 nW (slow_1p08V_125C) and 120 µW (fast_1p32V_125C). That is what a cell draws once its clock has stopped for longer than its retention. A clocked cell draws far less between edges, but Liberty has no place for that figure. ``signoff run`` compares the states that DC keeps with its own operating points.
 
 Verilog's specify block, written by pexdiv/verilog.py from the typical Liberty, gives the CLK to Q delays at the middle entry of each table, both pulse widths at 10 ps, and min_period.
 
@@ -406,9 +406,9 @@ The last step of ``make`` (pexdiv/char/crosscheck.py) reads max_transition, min_
    :header-rows: 1
 
    * - Corner
-     - At max_transition, 270.0 ps
-     - At 1.25 times the worst corner's limit, 421.9 ps
-     - At min_period, 905.0 ps
+     - At max_transition, 283.0 ps
+     - At 1.25 times the worst corner's limit, 442.3 ps
+     - At min_period, 948.5 ps
    * - typ_1p20V_25C
      - divides
      - divides
@@ -437,9 +437,9 @@ The table below is doc/toggle_rates.rst, which the search writes. The energy is 
 
 .. include:: toggle_rates.rst
 
-pexdiv_tspc_div2_1 toggles 1.55 to 1.93 times as fast as the kit's flip-flop wired as a toggle, on 0.34 of its area (18.14 µm² against 52.62 µm²). Both exceed 1.5 times the 9-stage ring's top at every corner, the kit's flip-flop by the least margin at slow_1p08V_125C, 1.456 GHz against 1.251 GHz. The TSPC cell's rate lies above the ring's reach at every corner, and that of the kit's flip-flop below it, so the two figures come from different sources.
+pexdiv_tspc_div2_1 toggles 1.49 to 1.92 times as fast as the kit's flip-flop wired as a toggle, on 0.31 of its area (16.33 µm² against 52.62 µm²). Both exceed 1.5 times the 9-stage ring's top at every corner, the kit's flip-flop by the least margin at slow_1p08V_125C, 1.456 GHz against 1.251 GHz. The TSPC cell's rate lies above the ring's reach at three corners and just under it at fast_1p32V_125C, 5.142 GHz against 5.214 GHz, where the ring itself found it. The hand-drawn layout before this one lay above the reach there, at 5.353 GHz. The kit's flip-flop lies below the reach at every corner.
 
-A search takes 9 or 10 runs at each corner. For the TSPC cell one of them is a ring run and the others are short pulse runs, and for the kit's flip-flop every run is a ring run. ``make study`` runs the searches, outside CI, and doc/toggle_rates.rst names the commit that it ran on. The cross-check of ``make`` counts each cell with the ring at its reach at typ_1p20V_25C once more and requires it to count where the written rate lies at or above the reach and to fail where it lies below. Above the reach that bounds the figure only from below, so a rate written twice too high would pass it. The ring cannot test such a rate, and the second simulation there is the pulse source itself.
+A search takes 6 to 10 runs at each corner. For the TSPC cell at three corners one of them is a ring run and the others are short pulse runs. At fast_1p32V_125C, and for the kit's flip-flop at every corner, every run is a ring run. ``make study`` runs the searches, outside CI, and doc/toggle_rates.rst names the commit that it ran on. The cross-check of ``make`` counts each cell with the ring at its reach at typ_1p20V_25C once more and requires it to count where the written rate lies at or above the reach and to fail where it lies below. Above the reach that bounds the figure only from below, so a rate written twice too high would pass it. The ring cannot test such a rate, and the second simulation there is the pulse source itself.
 
 8. CI time
 ----------
@@ -481,9 +481,11 @@ Every strip keeps 0.11 µm from the cell side. That is half of Act.b (0.105 µm)
 
 pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets joined by fingers, from a net of odd degree, and breaks the diffusion where the walk runs out. pexdiv/synth/cpsat.py models the same choices in CP-SAT. The successors in each row form a circuit, and each spacing rule is a named constraint (Cnt.f between a contact and its gates, Gat.b between gates on uncontacted diffusion, Act.b across a break, and the cell edge). A bound keeps at most four other nets across any gate column. The objective is the width in sites, then the breaks, then the raw width on the 5 nm grid. A second solve keeps that objective and aligns as many gates of one net across the channel as it can. Both solves run on one worker with seed 1 and a limit of 20 deterministic seconds each. A solve that ends at the limit, or an infeasible or invalid model, fails the cell with a message that names the cell, the step and the limit.
 
-pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the hand-written description in layout/ and, with the width required to match, on both placements.
+For routing, CP-SAT places the cell a second time with three more named rules. Gates of two nets that face each other across the channel keep a poly contact's reach apart (facing). Each gate net that reaches Metal1 keeps room for one poly contact in the channel, at one of its gates or 0.105 µm to either side, clear of every gate of another net (pad reach). Pads of two nets keep Gat.b between them (pad space). The second solve then keeps the aligned pairs and draws each net short. This routable placement may take up to the stretch that the designer's hints give, two sites by default, past the Euler width.
 
-The table below gives the placements of ``make synth`` on this revision, beside the hand-written layout. The raw width counts the 0.11 µm edge on both sides.
+pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. It does not check the three routing rules.
+
+The table below gives the placements of ``make synth`` and ``make route`` on this revision, beside the hand-drawn layout that the cell came from before, which tests/cases/layout/ keeps as a case. The raw width counts the 0.11 µm edge on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -510,25 +512,34 @@ The table below gives the placements of ``make synth`` on this revision, beside 
      - 2
      - 0.175 deterministic s
    * - pexdiv_tspc_div2_1
-     - hand-written layout
+     - CP-SAT, routable
+     - 9 sites
+     - 16.33 µm²
+     - 3.940 µm
+     - 2
+     - 0.657 deterministic s
+   * - pexdiv_tspc_div2_1
+     - hand-drawn, earlier
      - 10 sites
      - 18.14 µm²
      - 4.570 µm
      - 2
      - none
 
-Both placers reach 8 sites for the divider, whose rows each fall into two chains. CP-SAT aligns two pairs of gates of one net across the channel, and the Euler walk, which does not look for such pairs, happens to align two as well. The hand-written layout is two sites wider, because it leaves room for the poly contacts and the Metal1 routes beside the diffusion. The widths above are those of placement alone, and the GDS of the cell still comes from the hand-written description, because the router of section 10 does not route this cell yet.
+Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, which left room for the poly contacts and Metal1 routes by hand.
 
-tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, waits for a routed cell.
+tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, is not in the configuration. In a copy with the patch, ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route`` finds no legal tree for net Y at 8, 9 or 10 sites, and the router puts a contact only where Cnt.f holds, so the fault's build would stop before DRC, which ``signoff run`` counts as no catch.
 
 10. Routing
 -----------
 
 pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources lie on columns (gate centres, every place a diffusion contact fits, the Metal2 tracks and the gaps between strips) and on levels (the contact rows, one channel track, and a poly lane beside each tie). Poly runs both ways, a contact is drawn only at the levels its net uses, and a pin is a Metal1 box where a Metal2 track crosses a level. No Metal2 is drawn. The rule table turns into pairs of resources that may not carry two nets, or one net without filling the gap between them.
 
-Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. Forty rounds of negotiation raise the price of what other nets hold or crowd, and a path that breaks a rule within its own net is tried again up to eight times. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds. Each fails the cell, and ``python -m pexdiv.synth CELL --route`` then removes any older build/synth/CELL/layout.toml.
+Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. In each of at most forty rounds a net first looks for a way around what the other nets hold, and only where there is none crowds them at a price that grows with the round. A crowded resource also gains a history price. A path that breaks a rule within its own net is tried again up to eight times, and a pin out of the designer's order is priced like a crowded one. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash and the pins keep their order. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds.
 
-The table below gives the results of ``make route`` and of tests/test_route.py on this revision.
+``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. ``make`` draws every cell from the description that this writes.
+
+The table below gives the results of ``make route`` and of ``python -m pexdiv.synth CELL --route`` on this revision. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
 
 .. list-table::
    :header-rows: 1
@@ -537,21 +548,59 @@ The table below gives the results of ``make route`` and of tests/test_route.py o
      - Placement
      - Result
      - Work
+   * - pexdiv_tspc_div2_1
+     - routable CP-SAT, 9 sites
+     - routed, CLK left of Q
+     - 7 rounds, 17 candidate trees, 1418 rlimit
    * - case_inv_1 (tests/cases/synth)
-     - CP-SAT, 3 sites
+     - routable CP-SAT, 3 sites
      - routed
      - 2 rounds, 6 candidate trees, 323 rlimit
    * - case_inv_spare_1 (tests/cases/synth)
-     - CP-SAT, 3 sites
+     - routable CP-SAT, 3 sites
      - routed
-     - 16 rounds, 32 candidate trees, 5871 rlimit
+     - 11 rounds, 17 candidate trees, 1263 rlimit
    * - pexdiv_tspc_div2_1
-     - CP-SAT, 8 sites
-     - no way to join net Y
-     - stops before z3
-   * - pexdiv_tspc_div2_1
-     - hand-written, 10 sites
+     - hand-drawn, 10 sites
      - unsatisfiable
-     - 40 rounds, 152 candidate trees
+     - 40 rounds, 62 candidate trees
 
-case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. Both routed cases were drawn by pexdiv/layout.py, and ``signoff run`` on a configuration outside the repository that lists only these two cases passed drc, lvs, pex, lef, original and abutment. That configuration has no Verilog, Liberty or routed block, so its logic, liberty, arcs and routed checks failed there for want of those inputs. The divider does not route. In its CP-SAT placement the Y gate of MN5 lies under the S gate of MP1, so neither the channel nor a poly contact is left to join it. On the hand-written placement the negotiation does not settle, and z3 finds no legal pick among the trees it saw. Both stay in tests/test_route.py as expected failures and are listed misses. A placer that keeps room for a poly contact beside each gate is the likely remedy and is not built.
+pexdiv_tspc_div2_1 is now drawn from its routed description, and ``signoff run`` judges that layout (sections 2 and 11). case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. The two inverter cases were drawn by pexdiv/layout.py, and ``signoff run`` on a configuration outside the repository that lists only these two cases passed drc, lvs, pex, lef, original and abutment. That configuration has no Verilog, Liberty or routed block, so its logic, liberty, arcs and routed checks failed there for want of those inputs. The hand-drawn placement still does not route, and tests/test_route.py keeps it as an expected failure, a listed miss.
+
+11. Routed tile
+---------------
+
+block/tile/tile.v is the block that proves the cells in a real OpenROAD flow. pexdiv/tile.py generates it from the cell list of signoff/pexdiv.toml. A kit sg13g2_buf_4 drives a ripple chain of eight stages, each cell of the list at least once, and eight kit sg13g2_dfrbp_1 sample the stage outputs on the read-out clock. An input of a cell other than CLK becomes a port of the block, and an output other than Q stays open. tests/test_tile.py fails when a configured cell has no instance in the committed block, and when the committed block differs from what the generator writes.
+
+block/tile/config.mk runs the ORFS ihp-sg13g2 platform with the committed LEF and Liberty and the GDS of the build, timed at the typical and the slow corner. The die is 150 µm on a side with a core of 110 µm, because the kit's power ring needs at least 100 µm. Rows are filled with sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break M1.b. The counter clock buffer is kept dont_touch, except while the power grid connects its supply pins. The library's cells are dont_use and have no equivalents, so the resizer cannot swap them, and pexdiv/tile_timing.py fails when the routed block does not hold each of them as given. The flow's work lies under build/block/tile/flow and ``make tile`` copies 6_final.odb and 6_final.gds to build/block/tile, where the routed check of ``signoff run`` reads them.
+
+block/tile/constraint.sdc clocks the chain at 1.5 times the ring top that ``make width`` measures, 0.5119 ns from a ring period of 0.7679 ns. Each stage's Q is a generated clock of half the rate, and the read-out clock of 10 ns is asynchronous to all of them. ``make tile-timing`` runs OpenSTA on the routed block with its SPEF at typ and slow and writes block/tile/timing.rst. It sets the clock period of every stage, the Liberty min_period and the max_transition limit against a hand calculation from the ring period, and fails at a difference larger than the SDC's rounding.
+
+The table below gives the results of ``make`` on this revision with six cores (JOBS=6, pinned to six cores), whose timing report is block/tile/timing.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - Routed check of ``signoff run``
+     - uses, drc and lvs pass
+     - uses, drc and lvs pass
+   * - Worst setup slack
+     - 7.556 ns
+     - 7.295 ns
+   * - Worst hold slack
+     - 2.196 ns
+     - 2.314 ns
+   * - Minimum period at stage_0/CLK, 0.5119 ns against 0.9485 ns
+     - violated by 0.4366 ns, a listed miss
+     - violated by 0.4366 ns, a listed miss
+   * - Least max_transition slack on a library pin, stage_4/CLK
+     - 27.0 ps against 283.0 ps
+     - 42.3 ps against 283.0 ps
+   * - Flow time
+     - 109 s on six cores
+     -
+
+The first stage runs at 0.5119 ns against a Liberty min_period of 0.9485 ns at both corners. The characteriser finds min_period with clock edges at max_transition, where the clock's own ramps set it (section 6), while the routed clock reaches the library pins with edges under 45 ps. The toggle bench counts the cell with the 5-stage ring at 3.13 GHz or faster at every corner, so the miss lies in the single figure that Liberty has for min_period and not in the cell.

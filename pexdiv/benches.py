@@ -17,6 +17,7 @@ HOLD_STEPS     = 6
 SHORT_OF_LEFT  = 0.98      # first stop tried under the time Q left its band
 FMIN_STEPS     = 4
 BRACKET        = 3
+EXTENSIONS     = 2         # moves of the fmin bracket down by BRACKET squared
 BELOW          = 0.8
 SEARCH_SETTLE  = 3
 SEARCH_PERIODS = 3
@@ -382,6 +383,36 @@ def calibrate(setting, top):
     return lambda rate: max((1 / rate - 1 / fast) / per_farad, 0.0)
 
 
+def search_fmin(counts, centre):
+    # Bisection in a bracket of BRACKET either side of the centre; a bracket
+    # end is run only when the search closes on it. A cell that still counts
+    # at the low end gets the bracket moved down, at most EXTENSIONS times,
+    # because Q may drift out of its band long before the count slips.
+    # counts(rate, name) gives (counted, rate run); the least rate found to
+    # count is returned.
+    low, high = centre / BRACKET, centre * BRACKET
+    low_tried = high_tried = False
+    for extension in range(EXTENSIONS + 1):
+        for step in range(FMIN_STEPS):
+            counted, rate = counts(math.sqrt(low * high), f"step{extension}_{step}" if extension else f"step{step}")
+            if counted:
+                high, high_tried = rate, True
+            else:
+                low, low_tried = rate, True
+        if not high_tried:
+            counted, rate = counts(high, "high")
+            if not counted:
+                raise BenchError(f"the cell miscounts at {BRACKET} times 1/(2 retention)")
+            high_tried = True
+        if low_tried:
+            return high
+        counted, rate = counts(low, "low" if extension == 0 else f"low{extension}")
+        if not counted:
+            return high
+        high, low = rate, low / BRACKET ** 2
+    raise BenchError(f"the cell still counts at 1/{BRACKET ** (2 * EXTENSIONS + 1)} of 1/(2 retention)")
+
+
 def fmin(setting):
     found, below, edges, tops = {}, [], [], []
     for mode, level, modulus, tag in modes(setting):
@@ -410,19 +441,11 @@ def fmin(setting):
                   f"{'counts' if verdict.ok else verdict.message}")
             return data, verdict, rate
 
-        # bisection; a bracket end is run only when the search closes on it
-        low, high = centre / BRACKET, centre * BRACKET
-        low_tried = high_tried = False
-        for step in range(FMIN_STEPS):
-            _, verdict, rate = run_at(math.sqrt(low * high), f"step{step}", short=True)
-            if verdict.ok:
-                high, high_tried = rate, True
-            else:
-                low, low_tried = rate, True
-        if not high_tried and not run_at(high, "high", short=True)[1].ok:
-            raise BenchError(f"the cell miscounts at {BRACKET} times 1/(2 retention)")
-        if not low_tried and run_at(low, "low", short=True)[1].ok:
-            raise BenchError(f"the cell still counts at 1/{BRACKET} of 1/(2 retention)")
+        def counts(target, name):
+            _, verdict, rate = run_at(target, name, short=True)
+            return verdict.ok, rate
+
+        high = search_fmin(counts, centre)
 
         # the full count at the rate found and under it
         _, verdict, rate = run_at(high, "found", short=False)

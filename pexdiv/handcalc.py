@@ -383,9 +383,13 @@ MISSES = {
     "ring Td and equation 4.24, typ_1p20V_25C":
         "the stages draw about 6 times the current that charges C_L; equation 4.24 has no term "
         "for the current the cross-coupled pair takes during a transition",
-    "tspc_div2_1 fmin and 1 / (2 retention), fast_1p32V_125C, 0f":
-        "the count goes on after Q has left the hold bench's 10 % band, so fmin lies at 0.49 "
-        "of 1/(2 retention), just past a factor of 2",
+    "tspc_div2_1 retention and C dV / I, slow_1p08V_125C, 0 fF":
+        "the hold bench's shortest stop is the clock-high stop of phase 0, where Q leaves its band "
+        "after 2.87 us at 0 fF while the same stop holds 100 us at 20 fF; the hand value follows S "
+        "in the clock-low stops, and which node drifts in the clock-high stop was not found",
+    "tspc_div2_1 fmin and 1 / (2 retention), slow_1p08V_125C, 0f":
+        "the count goes on at 44 kHz, far below 1/(2 retention), because the retention is set by "
+        "the clock-high stop of phase 0 above, whose drift does not slip the count",
     "tspc_div2_1 energy and switched C VDD^2, typ_1p20V_25C":
         "the cell draws 1.47 times the switched-capacitance sum, which leaves out short-circuit "
         "current and the charge CLK couples into held nodes; their shares were not measured",

@@ -371,7 +371,7 @@ def main(argv=None):
     parser.add_argument("--schematic")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
-    description = args.description or ROOT / "layout" / f"{args.cell}.toml"
+    description = args.description or ROOT / "build" / "synth" / args.cell / "layout.toml"
     schematic = args.schematic or ROOT / "schematic" / f"{args.cell}.spice"
     out = args.out or ROOT / "build" / "gds" / f"{args.cell}.gds"
     try:

@@ -318,3 +318,40 @@ def test_phase_follows_the_output_of_the_stopping_edge_at_a_short_period():
     for case in benches.phase_cases(data, VDD, 2):
         settled = waves.value_at(times, output, case.edge + latency + 50e-12)
         assert (settled > VDD / 2) == (case.done == 0), case
+
+
+# ----------------------------------------------------------------------------
+# Minimum-rate search
+# ----------------------------------------------------------------------------
+
+def threshold(rate_found, tried):
+    # A cell that counts at and above one rate
+    def counts(rate, name):
+        tried.append(name)
+        return rate >= rate_found, rate
+    return counts
+
+
+@pytest.mark.parametrize("found, runs", [
+    (0.8, 4),        # inside the first bracket, neither end run
+    (0.2, 9),        # under the first bracket: the low end counts, one move down
+    (0.02, 14),      # two moves down
+])
+def test_fmin_search_moves_its_bracket_down_to_the_threshold(found, runs):
+    tried = []
+    high = benches.search_fmin(threshold(found, tried), 1.0)
+    # four halvings of a bracket of 9 in log leave a ratio of 9 ** (1 / 16)
+    assert found <= high < found * 9 ** (1 / 2 ** benches.FMIN_STEPS) * 1.001
+    assert len(tried) == runs and len(set(tried)) == len(tried)
+
+
+def test_fmin_search_fails_past_its_last_move():
+    limit = 1 / 3 ** (2 * benches.EXTENSIONS + 1)
+    with pytest.raises(benches.BenchError, match=f"still counts at 1/{3 ** (2 * benches.EXTENSIONS + 1)} "):
+        benches.search_fmin(threshold(limit * 0.99, []), 1.0)
+    assert benches.search_fmin(threshold(limit * 1.01, []), 1.0) >= limit
+
+
+def test_fmin_search_fails_when_the_high_end_miscounts():
+    with pytest.raises(benches.BenchError, match="miscounts at 3 times"):
+        benches.search_fmin(threshold(3.5, []), 1.0)

@@ -17,7 +17,7 @@ from pexdiv.rules import load_rules
 
 ROOT        = Path(__file__).resolve().parent.parent
 CELL        = "pexdiv_tspc_div2_1"
-DESCRIPTION = ROOT / "layout" / f"{CELL}.toml"
+DESCRIPTION = ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml"
 SCHEMATIC   = ROOT / "schematic" / f"{CELL}.spice"
 RULES       = load_rules()
 

@@ -57,7 +57,7 @@ def faults(path, exact=False):
 # ----------------------------------------------------------------------------
 
 def test_committed_layout_passes():
-    checker = check_file(ROOT / "layout" / f"{CELL}.toml", RULES)
+    checker = check_file(ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml", RULES)
     assert (checker.faults, checker.width) == ([], 10)
 
 

@@ -29,7 +29,7 @@ def prepared(cell, folder):
     # the routable CP-SAT placement, as --route makes it
     schematic = read_schematic(cell, folder / f"{cell}.spice")
     fingers = fold(schematic, RULES.grid)
-    _, solved = synth.place(cell, RULES, folder=folder, routable=True)
+    solved, _ = synth.place_routable(cell, RULES, folder=folder)
     return schematic, fingers, internal_nets(schematic), solved
 
 
@@ -157,7 +157,7 @@ def test_first_cell_routes_on_its_routable_placement(tmp_path):
                           "0.31 um apart, closer than the routable placer allows")
 def test_first_cell_routes_on_its_hand_placement():
     schematic, fingers, internal, _ = prepared(CELL, ROOT / "schematic")
-    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    description = tomllib.loads((ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml").read_text())
     placement = from_description(description, fingers, RULES)
     route.route(placement, schematic, RULES, internal)
 
@@ -180,3 +180,74 @@ def test_poly_piece_of_odd_width_is_written_on_the_grid(right, widths):
     edges = [(wire["path"][0][0] - wire["width"] / 2, wire["path"][0][0] + wire["width"] / 2) for wire in wires]
     assert min(left for left, _ in edges) == pytest.approx(0.5)
     assert max(high for _, high in edges) == pytest.approx(right * RULES.grid)
+
+
+# ----------------------------------------------------------------------------
+# Designer's hints and the width search
+# ----------------------------------------------------------------------------
+
+def hint_file(tmp_path, text, cell=INVERTER):
+    (tmp_path / f"{cell}.toml").write_text(text)
+    return tmp_path
+
+
+def test_a_cell_without_hints_takes_the_defaults(tmp_path):
+    schematic = read_schematic(INVERTER, CASES / f"{INVERTER}.spice")
+    assert synth.hints(INVERTER, schematic, tmp_path) == {"stretch": 2, "pins": []}
+
+
+@pytest.mark.parametrize("text, message", [
+    ('cell = "case_inv_1"\nsites = 4\n', "gives sites, which the synthesiser does not take"),
+    ('cell = "case_inv_2"\n', "names cell 'case_inv_2'"),
+    ('cell = "case_inv_1"\nstretch = -1\n', "stretch = -1, not a whole number"),
+    ('cell = "case_inv_1"\nstretch = true\n', "stretch = True, not a whole number"),
+    ('cell = "case_inv_1"\npins = ["A"]\n', "not an order of the ports A, Y"),
+    ('cell = "case_inv_1"\npins = ["A", "Y", "Y"]\n', "not an order of the ports A, Y"),
+    ('cell = "case_inv_1"\npins = \n', "cannot read"),
+])
+def test_garbled_hints_fail(tmp_path, text, message):
+    schematic = read_schematic(INVERTER, CASES / f"{INVERTER}.spice")
+    with pytest.raises(SynthError, match=message):
+        synth.hints(INVERTER, schematic, hint_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("order", [["A", "Y"], ["Y", "A"]])
+def test_pins_follow_the_given_order(tmp_path, order):
+    folder = hint_file(tmp_path, f'cell = "case_inv_1"\npins = {order}\n'.replace("'", '"'))
+    _, router, routing, _ = synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=folder)
+    where = {net: router.pin_x(frozenset([r])) for r, net in routing.nets.items() if r.kind == "pin"}
+    assert where[order[0]] < where[order[1]]
+
+
+def test_a_placement_that_does_not_route_is_tried_one_site_wider(monkeypatch, tmp_path):
+    tried, real = [], route.route
+
+    def first_fails(placement, *arguments, **keywords):
+        tried.append(placement.sites)
+        if len(tried) == 1:
+            raise SynthError("case_inv_1: routing finds no way to join net A")
+        return real(placement, *arguments, **keywords)
+    monkeypatch.setattr(route, "route", first_fails)
+    placement, _, _, failures = synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=tmp_path)
+    assert (tried, placement.sites) == ([3, 4], 4)
+    assert failures == ["case_inv_1: routing finds no way to join net A"]
+
+
+def test_no_route_within_the_stretch_fails_the_cell(monkeypatch, tmp_path):
+    def never(placement, *arguments, **keywords):
+        raise SynthError(f"case_inv_1: z3 routing is unsatisfiable over {placement.sites} sites")
+    monkeypatch.setattr(route, "route", never)
+    folder = hint_file(tmp_path, 'cell = "case_inv_1"\nstretch = 1\n')
+    with pytest.raises(SynthError, match="no routable placement within 1 sites past the Euler width of 3; "
+                                         ".* over 3 sites; .* over 4 sites$"):
+        synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=folder)
+
+
+def test_joined_gates_of_two_lengths_join_as_wide_as_the_longer():
+    found = router("case_inv_long_1")
+    joint = [r for r in found.resources if r.name.endswith("gate to gate")]
+    assert len(joint) == 1
+    layer, rect = joint[0].shapes[0]
+    assert (layer, rect[2] - rect[0]) == ("GatPoly", RULES.to_grid(0.22))
+    routing = found.solve()
+    assert routing.nets[joint[0]] == "A"

@@ -268,21 +268,21 @@ def test_placement_file_reads_back():
 
 
 def test_committed_description_reads_as_a_placement():
-    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    description = tomllib.loads((ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml").read_text())
     placement = from_description(description, prepared(CELL)[1], RULES)
     assert (placement.sites, placement.width, placement.breaks, len(placement.placed)) == (10, 914, 2, 11)
 
 
 @pytest.mark.parametrize("name", ["MN9", "MN1"])
 def test_description_with_a_device_beyond_the_schematic_fails(name):
-    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    description = tomllib.loads((ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml").read_text())
     description["device"].append({"name": name, "x": 5.0, "source": "left"})
     with pytest.raises(SynthError, match=f"device {name} of the description is not a finger of the schematic"):
         from_description(description, prepared(CELL)[1], RULES)
 
 
 def test_description_without_strips_fails():
-    description = tomllib.loads((ROOT / "layout" / f"{CELL}.toml").read_text())
+    description = tomllib.loads((ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml").read_text())
     del description["strip"]
     with pytest.raises(SynthError):
         from_description(description, prepared(CELL)[1], RULES)
@@ -386,7 +386,7 @@ REACH     = SPACING.pad // 2 + SPACING.gate_space + 13        # to a gate 0.13 u
 
 @functools.cache
 def routable(cell=CELL):
-    return synth.place(cell, RULES, routable=True)
+    return synth.place_routable(cell, RULES)
 
 
 def routable_model(found, *extra):
@@ -418,7 +418,7 @@ def test_contacted_gates_are_those_with_diffusion_or_a_pin(devices, ports, conta
 
 
 def test_routable_placement_of_the_committed_cell(tmp_path):
-    baseline, solved = routable()
+    solved, baseline = routable()
     assert (solved.sites, solved.width, solved.breaks) == (9, 788, 2)
     assert baseline.sites < solved.sites <= baseline.sites + cpsat.ROUTE_STRETCH
     path = tmp_path / "routable.toml"
@@ -428,7 +428,7 @@ def test_routable_placement_of_the_committed_cell(tmp_path):
 
 
 def test_routable_gates_of_two_nets_face_no_nearer_than_a_pad_reach():
-    _, solved = routable()
+    solved, _ = routable()
     margins = []
     for bottom in solved.row("n"):
         for top in solved.row("p"):
@@ -492,6 +492,6 @@ def test_routable_placement_keeps_within_its_stretch(monkeypatch, stretch, sites
     monkeypatch.setattr(cpsat, "ROUTE_STRETCH", stretch)
     if sites is None:
         with pytest.raises(SynthError, match=rf"^{CELL}: CP-SAT placement \(width\) is infeasible$"):
-            synth.place(CELL, RULES, routable=True)
+            synth.place_routable(CELL, RULES)
     else:
-        assert synth.place(CELL, RULES, routable=True)[1].sites == sites
+        assert synth.place_routable(CELL, RULES)[0].sites == sites

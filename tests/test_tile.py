@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from pexdiv import tile, tile_timing
-from pexdiv.char.crosscheck import written_limits
 from pexdiv.tile import TileError, chain, missing, row_cells, verilog
 from pexdiv.tile_timing import Check, TimingError, instances, judge, misses, parse, worst
 
@@ -99,8 +98,9 @@ def fixture(corner=TYP):
     return (FIXTURES / f"{corner}.log").read_text()
 
 
-def limits(corner=TYP, **changes):
-    found = written_limits(CELL, corner)
+def limits(**changes):
+    # the Liberty limits of the run behind the fixtures, in seconds
+    found = {"min_period": 0.904969e-9, "max_transition": 0.269991e-9, "max_capacitance": 20e-15}
     found.update(changes)
     return {CELL: found}
 

@@ -26,10 +26,10 @@ module pexdiv_tspc_div2_1 (CLK, Q);
 	// Path delays and clock limits: written by pexdiv/verilog.py
 	// from the typical Liberty; regenerate, do not edit
 	specify
-		(CLK => Q) = (0.139, 0.192);
+		(CLK => Q) = (0.108, 0.163);
 		$width(posedge CLK, 0.083);
-		$width(negedge CLK, 0.093);
-		$period(posedge CLK, 0.905);
+		$width(negedge CLK, 0.083);
+		$period(posedge CLK, 0.948);
 	endspecify
 
 endmodule

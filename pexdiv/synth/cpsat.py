@@ -21,10 +21,11 @@ BREAK_WEIGHT = 10 ** 5
 
 
 class Model:
-    def __init__(self, cell, rows, fingers, spacing, internal, limit_sites, crossing=CROSSING, routable=None):
+    def __init__(self, cell, rows, fingers, spacing, internal, limit_sites, crossing=CROSSING, routable=None,
+                 least_sites=1):
         self.cell, self.rows, self.fingers = cell, rows, fingers
         self.spacing, self.internal, self.crossing = spacing, internal, crossing
-        self.routable = routable
+        self.routable, self.least_sites = routable, least_sites
         self.model = cp_model.CpModel()
         self.span = limit_sites * spacing.site
         self.names = []
@@ -70,7 +71,7 @@ class Model:
     def build(self):
         model = self.model
         self.width = model.NewIntVar(0, self.span, "width")
-        self.sites = model.NewIntVar(1, self.span // self.spacing.site, "sites")
+        self.sites = model.NewIntVar(self.least_sites, self.span // self.spacing.site, "sites")
         model.Add(self.sites * self.spacing.site >= self.width)
         for finger in self.fingers:
             self.x[finger] = model.NewIntVar(0, self.span, f"x_{finger.name}")
@@ -295,7 +296,7 @@ def contacted_gates(schematic):
 
 
 def place(cell, rows, fingers, spacing, internal, limit_sites, limit=WORK_LIMIT, crossing=CROSSING,
-          routable=None):
-    model = Model(cell, rows, fingers, spacing, internal, limit_sites, crossing, routable).build()
+          routable=None, least_sites=1):
+    model = Model(cell, rows, fingers, spacing, internal, limit_sites, crossing, routable, least_sites).build()
     solver, _, work = model.solve(limit)
     return check_complete(model.placement(solver, work), fingers)

@@ -54,9 +54,9 @@ def overlap(a, b):
 
 
 class Router:
-    def __init__(self, placement, schematic, rules, internal, limit=WORK_LIMIT):
+    def __init__(self, placement, schematic, rules, internal, limit=WORK_LIMIT, pins=()):
         self.placement, self.schematic, self.rules = placement, schematic, rules
-        self.internal, self.limit = internal, limit
+        self.internal, self.limit, self.pin_order = internal, limit, list(pins)
         self.step = rules.grid
         self.width = placement.sites * rules.to_grid(rules.template["site_width"])
         self.height = rules.to_grid(rules.template["row_height"])
@@ -329,10 +329,12 @@ class Router:
         if both and gates["n"][0].finger.gate == gates["p"][0].finger.gate:
             # Two gates of one net join across the whole channel; a stub from
             # each would leave a notch between them
-            bottom, top = gates["n"][1][3], gates["p"][1][1]
-            self.add(f"poly {column} gate to gate", "wire", [("GatPoly", self.poly_rect((column, bottom), (column, top)))],
-                     [nodes["n"], nodes["p"], self.node(("poly", column, mid))],
-                     ("GatPoly", (column, bottom), (column, top)))
+            # The joint is as wide as the wider gate, because one as narrow
+            # as the shorter gate leaves a notch beside a poly contact
+            rect_n, rect_p = gates["n"][1], gates["p"][1]
+            rect = (min(rect_n[0], rect_p[0]), rect_n[3], max(rect_n[2], rect_p[2]), rect_p[1])
+            self.add(f"poly {column} gate to gate", "wire", [("GatPoly", rect)],
+                     [nodes["n"], nodes["p"], self.node(("poly", column, mid))], ("box", rect))
             return
         for row in ("n", "p"):
             if gates[row]:
@@ -522,6 +524,9 @@ class Router:
                         for hit in [r] + [n for n, _, _ in self.near.get(r, ())]:
                             penalty[hit] = penalty.get(hit, 0) + self.PRESENT * round_number
                             taken.add(hit)
+                for pin in self.out_of_order(net, holding, usable[net]):
+                    penalty[pin] = penalty.get(pin, 0) + self.PRESENT * round_number
+                    taken.add(pin)
 
                 # A way around what the others hold comes first; only where
                 # there is none does the net crowd them at a price
@@ -535,7 +540,9 @@ class Router:
                 if tree not in self.trees[net] and self.valid(tree):
                     self.trees[net].append(tree)
             crowded = self.crowded(holding)
-            if not crowded and all(self.valid(tree) for tree in holding.values()):
+            ordered = all(self.pin_x(holding[net]) not in self.out_of_order_x(net, holding)
+                          for net in self.pin_order)
+            if not crowded and ordered and all(self.valid(tree) for tree in holding.values()):
                 self.rounds = round_number
                 break
             for r in crowded:
@@ -545,6 +552,20 @@ class Router:
                 raise SynthError(f"{self.placement.cell}: routing finds no legal tree for net {net} within "
                                  f"its limit of {self.ROUNDS} negotiation rounds over {self.placement.sites} sites")
         return self
+
+    def out_of_order_x(self, net, holding):
+        # The pin columns that the held pins of the other ordered nets leave out
+        if net not in self.pin_order:
+            return Outside(-math.inf, math.inf)
+        place = self.pin_order.index(net)
+        before = [self.pin_x(holding[other]) for other in self.pin_order[:place] if other in holding]
+        after = [self.pin_x(holding[other]) for other in self.pin_order[place + 1:] if other in holding]
+        low, high = max(before, default=-math.inf), min(after, default=math.inf)
+        return Outside(low, high)
+
+    def out_of_order(self, net, holding, usable):
+        outside = self.out_of_order_x(net, holding)
+        return [r for r in usable if r.kind == "pin" and (r.place[1][0] + r.place[1][2]) / 2 in outside]
 
     def crowded(self, holding):
         found = set()
@@ -618,6 +639,10 @@ class Router:
     # Selection
     # ------------------------------------------------------------------
 
+    def pin_x(self, tree):
+        found = [(r.place[1][0] + r.place[1][2]) / 2 for r in tree if r.kind == "pin"]
+        return found[0] if found else None
+
     def footprint(self, tree, index, near_bits):
         used = near = 0
         for r in tree:
@@ -647,6 +672,16 @@ class Router:
             for net_b, _, var_b, (used_b, near_b) in flat[i + 1:]:
                 if net_a != net_b and (used_a & (used_b | near_b) or used_b & near_a):
                     solver.add(z3.Not(z3.And(var_a, var_b)))
+
+        # pins left to right in the order given, each on a track of its own
+        where = {id(tree): self.pin_x(tree) for _, tree, _, _ in flat}
+        for left, right in zip(self.pin_order, self.pin_order[1:]):
+            order = z3.Bool(f"pins {left} before {right}")
+            for _, tree_a, var_a, _ in (item for item in flat if item[0] == left):
+                for _, tree_b, var_b, _ in (item for item in flat if item[0] == right):
+                    if where[id(tree_a)] >= where[id(tree_b)]:
+                        solver.add(z3.Implies(order, z3.Not(z3.And(var_a, var_b))))
+            solver.assert_and_track(order, z3.Bool(f"net pin order {left} {right}"))
         result = solver.check()
         count = sum(len(trees) for trees in self.trees.values())
         if result == z3.unsat:
@@ -665,6 +700,16 @@ class Router:
         spent = solver.statistics()
         work = next((spent.get_key_value(key) for key in spent.keys() if key == "rlimit count"), "?")
         return Routing(self.resources, taken, f"{self.rounds} rounds, {count} candidate trees, {work} rlimit")
+
+@dataclass
+class Outside:
+    # Columns at or left of low, or at or right of high
+    low:  float
+    high: float
+
+    def __contains__(self, x):
+        return x is not None and (x <= self.low or x >= self.high)
+
 
 def between(a, b):
     # The rectangle that separates two rectangles
@@ -721,8 +766,8 @@ def simple(path):
     return found
 
 
-def route(placement, schematic, rules, internal, limit=WORK_LIMIT):
-    router = Router(placement, schematic, rules, internal, limit).build().pairs().candidates()
+def route(placement, schematic, rules, internal, limit=WORK_LIMIT, pins=()):
+    router = Router(placement, schematic, rules, internal, limit, pins).build().pairs().candidates()
     return router, router.solve()
 
 

@@ -4,11 +4,11 @@ Pexdiv is a small standard-cell library for the IHP SG13G2 process. It holds the
 
 ## 1. Cells
 
-The library holds one cell so far. It is drawn by the project's own layout writer, passes the kit's DRC and LVS in `signoff run`, and has LEF, Liberty at four corners and Verilog views.
+The library holds one cell so far. The project's cell synthesiser places and routes it from its schematic, the layout writer draws it, and it passes the kit's DRC and LVS in `signoff run` and routes in an OpenROAD block. It has LEF, Liberty at four corners and Verilog views.
 
 | Cell | Function | Ports | Width | Area |
 |---|---|---|---|---|
-| pexdiv_tspc_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | CLK, Q, VDD, VSS | 10 sites (4.80 um) | 18.14 um² |
+| pexdiv_tspc_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | CLK, Q, VDD, VSS | 9 sites (4.32 um) | 16.33 um² |
 
 The kit's sg13g2_dfrbp_1, which the library's counters replace, is 29 sites wide with 52.6 um². The area of the Pexdiv cell is the figure `pexdiv_tspc_div2_1.area_um2` of `make` on this revision.
 
@@ -16,18 +16,18 @@ pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with
 
 ### 1.1 Retention and its cost
 
-The previous layout (commit cd53091) had minimum-length gates throughout and was 9 sites wide. The table below compares it with this revision. Every figure comes from the netlist that `signoff extract` writes, with the checks of this revision: the hold probe (`make hold-probe`) for retention and `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist ...` for division.
+Two hand-drawn layouts came before the synthesised one. The first (commit cd53091) had minimum-length gates throughout and was 9 sites wide. The second (commit 78cf40f) had the schematic of this revision, with 0.22 um gates on MP3 and MP4, and was 10 sites wide. The table below compares the two. Every figure comes from the netlist that `signoff extract` writes, with the checks of this revision: the hold probe (`make hold-probe`) for retention and `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist ...` for division.
 
-| Figure | Previous layout | This revision |
+| Figure | Minimum-length gates, cd53091 | Long gates, 78cf40f |
 |---|---|---|
 | Width | 9 sites (4.32 um) | 10 sites (4.80 um) |
 | Area | 16.33 um² | 18.14 um² |
 | Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us |
 | Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us |
 
-Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 5, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop, and it gives this revision 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C (doc/study.rst, section 3.2).
+Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 5, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where one stop with the clock held high loses Q after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
 
-The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the previous layout first and this revision second in each cell.
+The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the minimum-length layout first and the long-gate hand-drawn layout second in each cell. It was not run on the synthesised layout.
 
 | Clock | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -38,7 +38,7 @@ The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q 
 | 6 GHz | divides, fails | fails, fails | divides, divides |
 | 8 GHz | fails, fails | fails, fails | divides, fails |
 
-The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting, up to 2.95 to 2.97 times that top depending on the corner, the fastest setting the ring reaches (doc/study.rst, section 3.2).
+The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting at three corners, up to 2.95 to 2.96 times that top, the fastest setting the ring reaches. At fast_1p32V_125C it counts up to 1.78 times the top and misses the 3-stage ring's 5.22 GHz, which the long-gate hand-drawn layout still counted (doc/study.rst, section 3.2).
 
 ### 1.2 Timing views
 
@@ -46,8 +46,8 @@ lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specific
 
 | Limit | Value | How it is found |
 |---|---|---|
-| max_transition on CLK | 270.0 ps | 0.8 times the largest working clock slew of the worst corner, 337.5 ps at fast_1p32V_125C |
-| min_period on CLK | 905.0 ps | the shortest period that divides with the slew at max_transition and 20 fF on Q, two full ramps and 5 ps, the shortest period tried |
+| max_transition on CLK | 283.0 ps | 0.8 times the largest working clock slew of the worst corner, 353.8 ps at fast_1p32V_125C |
+| min_period on CLK | 948.5 ps | the shortest period that divides with the slew at max_transition and 20 fF on Q, two full ramps and 5 ps, the shortest period tried |
 | max_capacitance on Q | 20 fF | the stated load of a drive of 1 |
 | dont_use | true | the cell is dynamic |
 
@@ -85,7 +85,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## 4. Build flow
 
-Each cell starts as a hand-written SPICE schematic in schematic/ and a placement and routing description in layout/. The layout writer draws build/gds/CELL.gds from the two and the rule table, and the LEF writer writes build/lef/CELL.lef from the GDS. The characteriser then runs on the extracted netlist at each corner, pexdiv/liberty.py writes build/lib/pexdiv_CORNER.lib, and pexdiv/verilog.py rewrites the specify block of each cell's Verilog from the typical file. The committed lef/, lib/ and verilog/ views must equal the built ones, which the rebuilt check of `signoff run` judges. Make runs each cell and corner of the characterisation as a job of its own, as many at once as the machine has cores.
+Each cell starts as a hand-written SPICE schematic in schematic/ and a few designer's hints in layout/ (the pin order and how many sites past the Euler width the placement may take). The cell synthesiser places and routes the schematic into build/synth/CELL/layout.toml (doc/study.rst, sections 9 and 10). The layout writer draws build/gds/CELL.gds from that description, the schematic and the rule table, and the LEF writer writes build/lef/CELL.lef from the GDS. The characteriser then runs on the extracted netlist at each corner, pexdiv/liberty.py writes build/lib/pexdiv_CORNER.lib, and pexdiv/verilog.py rewrites the specify block of each cell's Verilog from the typical file. The committed lef/, lib/ and verilog/ views must equal the built ones, which the rebuilt check of `signoff run` judges. Make runs each cell and corner of the characterisation as a job of its own, as many at once as the machine has cores.
 
 tech/sg13g2_rules.toml is generated by tech/measure_kit.py from the kit's sg13g2_stdcell GDS and LEF and the rule values of the kit's KLayout deck. It holds the row template that makes a cell abut the kit's cells, and the layout rules under their names in the SG13G2 layout rules.
 
@@ -98,7 +98,7 @@ The make targets are listed below.
 | `gds`, `lef`, `library` | build/gds and build/lef for every cell in layout/ |
 | `check` | committed LEF against the built LEF, and every placement against the rules without a solver |
 | `synth` | build/synth/CELL/euler.toml and cpsat.toml, each cell folded and placed by the Euler baseline and by CP-SAT, with their widths in report.json |
-| `route` | build/synth/CELL/layout.toml, the CP-SAT placement routed by z3; it fails for pexdiv_tspc_div2_1, which does not route yet |
+| `route` | build/synth/CELL/layout.toml, the routable CP-SAT placement routed by z3 with the hints in layout/, from which `gds` draws each cell |
 | `prelayout` | each schematic clocked at 2 GHz at every corner, with its output periods checked |
 | `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
 | `width` | build/ring/period.txt from the ring at typ and code 31, and the coarse counter width from it |
@@ -116,7 +116,7 @@ The make targets are listed below.
 
 ## 5. Placement and routing description
 
-A description (layout/CELL.toml) gives the cell width in sites, the NMOS and PMOS diffusion rows, and then the following entries, all in um on the 5 nm grid from the cell's lower left corner.
+A description (build/synth/CELL/layout.toml, written by the synthesiser) gives the cell width in sites, the NMOS and PMOS diffusion rows, and then the following entries, all in um on the 5 nm grid from the cell's lower left corner.
 
 | Entry | Fields | Meaning |
 |---|---|---|
@@ -126,7 +126,7 @@ A description (layout/CELL.toml) gives the cell width in sites, the NMOS and PMO
 | `[[wire]]` | net, layer, path, width | a GatPoly or Metal1 centre line |
 | `[[pin]]` | net, box | a Metal1 pin that a Metal2 track reaches with a Via1 |
 
-The writer checks the description before it draws. A device must lie on a strip of its row at the schematic's width, neighbours on one strip must touch on one net, gates keep the GatPoly spacing, every contact on Activ sits on its own net's diffusion, and every pin holds a Via1 landing on a Metal2 track. The placers of the cell synthesiser write the [rows], [[strip]] and [[device]] tables in the same format (doc/study.rst, section 9). The router adds the contacts, wires and pins (doc/study.rst, section 10). It does not route pexdiv_tspc_div2_1 yet, so every cell of the library is still drawn from a hand-written description.
+The writer checks the description before it draws. A device must lie on a strip of its row at the schematic's width, neighbours on one strip must touch on one net, gates keep the GatPoly spacing, every contact on Activ sits on its own net's diffusion, and every pin holds a Via1 landing on a Metal2 track. The placers of the cell synthesiser write the [rows], [[strip]] and [[device]] tables (doc/study.rst, section 9), and the router adds the contacts, wires and pins (doc/study.rst, section 10). The hand-drawn description that the first cell came from before stays in tests/cases/layout/ as a case for the writer.
 
 ## 6. Repository
 
@@ -135,7 +135,7 @@ The folders follow the views of a cell library.
 | Folder | Contents |
 |---|---|
 | schematic/ | hand-written SPICE, the source of LVS and layout |
-| layout/ | placement and routing descriptions |
+| layout/ | the designer's hints to the cell synthesiser, one file a cell |
 | tech/ | the rule table and its generator |
 | bench/ | the ring source netlist that clocks every bench |
 | pexdiv/ | the Python package: layout, LEF, Liberty and Verilog writers, rule table, schematic reader, ngspice helpers, benches, counting code, hand calculations, the tile generator and its timing report |
