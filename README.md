@@ -51,7 +51,7 @@ lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specific
 | max_capacitance on Q | 20 fF | the stated load of a drive of 1 |
 | dont_use | true | the cell is dynamic |
 
-At max_transition the clock's own ramp sets min_period, so the cell runs far faster with a sharp clock. The study's maximum toggle rate uses the ring buffer's edge and gives 4.428 GHz at typ_1p20V_25C and 2.815 GHz at slow_1p08V_125C (`make study` at commit 1a9d16b, doc/study.rst, section 7). The kit's sg13g2_dfrbp_1 wired as a toggle reaches 2.392 GHz and 1.456 GHz in the same search, on about three times the area.
+At max_transition the clock's own ramp sets min_period, so the cell runs far faster with a sharp clock. The study's maximum toggle rate uses the ring buffer's edge and gives 4.427 GHz at typ_1p20V_25C and 2.799 GHz at slow_1p08V_125C (`make study` at commit e2940c6, doc/study.rst, section 7). The kit's sg13g2_dfrbp_1 wired as a toggle reaches 2.392 GHz and 1.456 GHz in the same search, on about three times the area.
 
 Liberty's leakage is the DC operating point of each state. In DC a floating node of the cell settles near mid-rail and the stage behind it conducts, so the figures reach 120 µW at fast_1p32V_125C, which is what a cell draws once its clock has stopped for longer than its retention (doc/study.rst, section 6).
 
