@@ -46,7 +46,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
      - high
      - A fault build remakes only the touched cell's GDS and keeps the committed Liberty and Verilog. The synthesiser writes a pin for a port with no device terminal. placer_spacing deletes Cnt.f under an objective that ends with the raw width. A unit test shows each patch changing the design.
-     - Partly. tests/faults/placer_spacing.patch deletes the named Cnt.f constraint from the CP-SAT placer, whose objective ends with the raw width, and tests/test_synth.py shows on a copy that it places pexdiv_tspc_div2_1 in 7 sites against 8. Its [[fault]] entry is not in the configuration, because with the patch the routable placement does not route at 8 to 10 sites and the build would stop before DRC (doc/study.rst, section 9). pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet.
+     - Partly. tests/faults/placer_spacing.patch deletes the named Cnt.f constraint from the CP-SAT placer, whose objective ends with the raw width, and tests/test_synth.py shows on a copy that it places pexdiv_tspc_div2_1 in 7 sites against 8. Its [[fault]] entry is not in the configuration, because with the patch the router finds no room for a VDD contact at 8 to 10 sites and the build would stop before DRC (doc/study.rst, section 9). pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet.
    * - R5
      - Adding a cell would turn CI red with no way to list it.
      - A locked list that accepts only new tool: rows cannot list a new cell's first misses, and a row written ahead of its cell fails the run.

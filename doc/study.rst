@@ -528,7 +528,7 @@ The table below gives the placements of ``make synth`` and ``make route`` on thi
 
 Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, which left room for the poly contacts and Metal1 routes by hand.
 
-tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, is not in the configuration. In a copy with the patch, ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route`` finds no legal tree for net Y at 8, 9 or 10 sites, and the router puts a contact only where Cnt.f holds, so the fault's build would stop before DRC, which ``signoff run`` counts as no catch.
+tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, is not in the configuration. In a copy with the patch, ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route`` finds no way to join net VDD at 8, 9 or 10 sites, because the router puts a contact only where Cnt.f holds and the patched placement leaves the VDD and VSS diffusion between two gates too short for one. The fault's build would stop before DRC, which ``signoff run`` counts as no catch. A router that drew such a contact at the middle of its diffusion anyway was tried in a copy, and the patched placement still did not route at any of the three widths.
 
 10. Routing
 -----------
@@ -537,7 +537,7 @@ pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources li
 
 Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. In each of at most forty rounds a net first looks for a way around what the other nets hold, and only where there is none crowds them at a price that grows with the round. A crowded resource also gains a history price. A path that breaks a rule within its own net is tried again up to eight times, and a pin out of the designer's order is priced like a crowded one. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash and the pins keep their order. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds.
 
-``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. ``make`` draws every cell from the description that this writes.
+``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. The placement still packs to its least raw width, so a wider try adds room only at the cell's right side. In the placer_spacing copy of section 9 the placements at 8, 9 and 10 sites hold the devices at the same places. ``make`` draws every cell from the description that this writes.
 
 The table below gives the results of ``make route`` and of ``python -m pexdiv.synth CELL --route`` on this revision. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
 

@@ -95,7 +95,7 @@ def test_missing_schematic_fails():
 # ----------------------------------------------------------------------------
 
 def fixture(corner=TYP):
-    return (FIXTURES / f"{corner}.log").read_text()
+    return (FIXTURES / f"{corner}.openroad.txt").read_text()
 
 
 def limits(**changes):
