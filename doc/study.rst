@@ -444,7 +444,7 @@ A search takes 6 to 10 runs at each corner. For the TSPC cell at three corners o
 8. CI time
 ----------
 
-The table below gives the step times that ``.ci/run`` printed for commit 1a9d16b on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. Make ran the four characterisation jobs of each step two at a time, so their wall time is about half the sum of the jobs. The whole run took 36 minutes 22 seconds, against the 60 minutes that CI allows. The run of commit d0379f9, before the characterisation joined it, took 39 minutes 27 seconds, and its ``signoff run`` alone 2291.3 s.
+The table below gives the step times that ``.ci/run`` printed for commit 8692b76 on a clean clone, pinned with ``taskset -c 0,1`` to two cores and with an empty HOME. Make ran the characterisation jobs and the tile flow side by side on the two cores, so their wall times overlap. The whole run took 42 minutes 14 seconds, against the 60 minutes that CI allows. Of the steps new since commit 1a9d16b, the routed tile took 147.2 s and its timing report 0.7 s, and the synthesiser 6.7 s.
 
 .. list-table::
    :header-rows: 1
@@ -452,25 +452,29 @@ The table below gives the step times that ``.ci/run`` printed for commit 1a9d16b
    * - Step
      - Time
    * - Python packages
-     - 10.9 s
+     - 28.8 s
    * - unit tests
-     - 38.0 s
-   * - GDS and LEF
-     - 0.6 s
+     - 61.6 s
+   * - place and route, GDS and LEF
+     - 7.2 s
    * - ring period and counter width
-     - 8.2 s
+     - 10.2 s
    * - largest working clock slew, four jobs
-     - 10.3 s to 12.6 s each, 46.2 s in all
+     - 13.4 s to 18.2 s each, 61.4 s in all
    * - tables and clock limits, four jobs
-     - 45.9 s to 50.4 s each, 190.0 s in all
+     - 45.7 s to 58.4 s each, 208.5 s in all
+   * - routed tile, ORFS on two cores beside the tables jobs
+     - 147.2 s
+   * - tile timing report
+     - 0.7 s
    * - ``signoff run``
-     - 1941.0 s
+     - 2150.5 s
    * - hand calculations
-     - 8.3 s
+     - 9.7 s
    * - clock-limit and toggle-rate cross-checks
-     - 52.7 s
+     - 49.5 s
 
-The arcs check reported 671 s inside ``signoff run``, while its runs shared the two cores with the benches. The next run, of commit 3540076, which adds the placers and their tests, took 43 minutes 46 seconds with ``signoff run`` at 2341.5 s and the unit tests at 40.8 s. Router experiments were using other cores of the machine during that run, and how much they slowed the two pinned cores was not measured. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit 1a9d16b. Each search of pexdiv_tspc_div2_1 took 32 s to 36 s, and each of sg13g2_dfrbp_1, all of whose runs use the ring, 261 s to 342 s.
+The arcs check reported 670 s and the spec check 2149 s inside ``signoff run``, whose checks share the two cores. The fmin bench now moves its bracket down where the cell still counts at its low end, which it did at slow_1p08V_125C without load. The run of commit 1a9d16b, with the hand-drawn cell and without the tile, took 36 minutes 22 seconds with ``signoff run`` at 1941.0 s. The toggle-rate searches of ``make study`` ran outside CI, on six cores, at commit e2940c6, and took 6 minutes 37 seconds in all.
 
 9. Placement
 ------------
@@ -596,11 +600,10 @@ The table below gives the results of ``make`` on this revision with six cores (J
    * - Minimum period at stage_0/CLK, 0.5119 ns against 0.9485 ns
      - violated by 0.4366 ns, a listed miss
      - violated by 0.4366 ns, a listed miss
-   * - Least max_transition slack on a library pin, stage_4/CLK
-     - 27.0 ps against 283.0 ps
-     - 42.3 ps against 283.0 ps
-   * - Flow time
-     - 109 s on six cores
-     -
+   * - Largest slew on a library pin, at stage_4/CLK
+     - 27.0 ps against a max_transition of 283.0 ps
+     - 42.3 ps against a max_transition of 283.0 ps
 
-The first stage runs at 0.5119 ns against a Liberty min_period of 0.9485 ns at both corners. The characteriser finds min_period with clock edges at max_transition, where the clock's own ramps set it (section 6), while the routed clock reaches the library pins with edges under 45 ps. The toggle bench counts the cell with the 5-stage ring at 3.13 GHz or faster at every corner, so the miss lies in the single figure that Liberty has for min_period and not in the cell.
+The flow took 109 s in that run, and 147.2 s in the CI run of commit 8692b76 with two cores pinned, where it shared them with the characterisation jobs (section 8).
+
+The first stage runs at 0.5119 ns against a Liberty min_period of 0.9485 ns at both corners. The characteriser finds min_period with clock edges at max_transition, where the clock's own ramps set it (section 6), while the routed clock reaches the library pins with edges under 45 ps. At typ the toggle bench counts the cell up to 3.848 GHz, about twice the tile's counter clock of 1.953 GHz, so the miss lies in the single figure that Liberty has for min_period and not in the cell.
