@@ -162,7 +162,7 @@ The table below gives the toggle bench at each corner with 20 fF on Q. The cell 
      - 1.78
      - 38.5 fJ
 
-The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4, and with it held high, Y floats between MP3 and MN3. At fast_1p32V_125C the weakest stop is the clock held low in phase 0, 3.53 µs with either load, then the clock held low in phase 1 after 3.91 µs and the clock held high in phase 1 after 5.2 µs to 5.3 µs. At slow_1p08V_125C the clock held low in phase 0 lasts 12.46 µs and the clock held high in phase 1 about 16.6 µs to 16.9 µs with either load. The clock held high in phase 0 behaves unlike the rest. Without load Q leaves its band after 2.87 µs, which sets the 2.81 µs retention, while with 20 fF the same stop holds for the full 100 µs. Which node drifts in that stop was not found. Every other stop held for the full 100 µs.
+The table below gives the hold and minimum-rate benches at the two hot corners. With the clock held low, S floats between MP4 and MN4, and with it held high, Y floats between MP3 and MN3. At fast_1p32V_125C the weakest stop is the clock held low in phase 0, 3.53 µs with either load, then the clock held low in phase 1 after 3.91 µs and the clock held high in phase 1 after 5.2 µs to 5.3 µs. At slow_1p08V_125C the clock held low in phase 0 lasts 12.46 µs and the clock held high in phase 1 about 16.6 µs to 16.9 µs with either load. The clock held high in phase 0 behaves unlike the rest. Without load Q leaves its band after 2.87 µs, which sets the 2.81 µs retention, while with 20 fF the same stop holds for the full 100 µs. A rerun of the bench's 2.811 µs deck with the cell's nodes saved shows the chain. With the clock high and S low, X floats low and drifts up, to 0.18 V at 2.79 µs, so MN2 begins to conduct and Y, held high, discharges through MN3 and MN2 to 0.56 V. MP4 then turns on and S rises to 0.15 V, which moves Q. Why the same stop holds with 20 fF on Q was not found. Every other stop held for the full 100 µs.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ The edge at 0.8·fmin lies within 10 % of the top-speed edge at both corners, so
      - equal
      - pass
 
-Four comparisons miss their bound and are kept, printed as misses with their reasons, without failing ``make``. The ring's stages draw about six times the current that charges C_L, because each stage's cross-coupled pair conducts against the rising output during a transition, and equation 4.24 has no term for it. At slow_1p08V_125C without load the hold bench's shortest stop is the clock held high in phase 0, where Q leaves its band after 2.87 µs, while the hand value follows S in the stops with the clock held low. The count goes on at 44 kHz, far below 1/(2·retention), because that stop's drift does not slip the count. The energy drawn is 1.46 times the switched-capacitance sum, which has no short-circuit current and no charge that CLK couples into nodes held by the supply. How much of the difference each part makes was not measured. The hand-drawn layout before this one missed fmin at fast_1p32V_125C without load, at 0.49 of 1/(2·retention), and that comparison now passes.
+Four comparisons miss their bound and are kept, printed as misses with their reasons, without failing ``make``. The ring's stages draw about six times the current that charges C_L, because each stage's cross-coupled pair conducts against the rising output during a transition, and equation 4.24 has no term for it. At slow_1p08V_125C without load the hold bench's shortest stop is the clock held high in phase 0, where X drifts up and discharges Y through MN2 (section 3.2) and Q leaves its band after 2.87 µs, while the hand value follows S in the stops with the clock held low. A drift through two floating nodes needs both followed at once, which the hand calculation does not do. The count goes on at 44 kHz, far below 1/(2·retention), because that stop's drift does not slip the count. The energy drawn is 1.46 times the switched-capacitance sum, which has no short-circuit current and no charge that CLK couples into nodes held by the supply. How much of the difference each part makes was not measured. The hand-drawn layout before this one missed fmin at fast_1p32V_125C without load, at 0.49 of 1/(2·retention), and that comparison now passes.
 
 5. Bench cost
 -------------

@@ -384,9 +384,9 @@ MISSES = {
         "the stages draw about 6 times the current that charges C_L; equation 4.24 has no term "
         "for the current the cross-coupled pair takes during a transition",
     "tspc_div2_1 retention and C dV / I, slow_1p08V_125C, 0 fF":
-        "the hold bench's shortest stop is the clock-high stop of phase 0, where Q leaves its band "
-        "after 2.87 us at 0 fF while the same stop holds 100 us at 20 fF; the hand value follows S "
-        "in the clock-low stops, and which node drifts in the clock-high stop was not found",
+        "the hold bench's shortest stop is the clock-high stop of phase 0, where X drifts up, MN2 "
+        "discharges Y and Q leaves its band after 2.87 us at 0 fF; the hand value follows S in the "
+        "clock-low stops and cannot follow two floating nodes at once",
     "tspc_div2_1 fmin and 1 / (2 retention), slow_1p08V_125C, 0f":
         "the count goes on at 44 kHz, far below 1/(2 retention), because the retention is set by "
         "the clock-high stop of phase 0 above, whose drift does not slip the count",

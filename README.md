@@ -25,7 +25,7 @@ Two hand-drawn layouts came before the synthesised one. The first (commit cd5309
 | Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us |
 | Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us |
 
-Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 5, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where one stop with the clock held high loses Q after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
+Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 5, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where in one stop with the clock held high the floating node X drifts up until MN2 discharges Y and Q moves after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
 
 The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the minimum-length layout first and the long-gate hand-drawn layout second in each cell. It was not run on the synthesised layout.
 
