@@ -316,7 +316,7 @@ The table below gives the time of each bench for pexdiv_tspc_div2_1 at one corne
      - 4
      - 45.8
 
-One cell therefore costs about 76 core-minutes of benches and the ring 3.7 more, against 40 core-minutes that architecture section 11 plans for the benches of all nine cells. The minimum-rate bench takes most of it, because every clock cycle of a ring slowed to tens of kHz costs about two seconds of simulation and each full count holds about 100 cycles. The plan's budget cannot take a second cell with these benches as they stand.
+These times were taken on the hand-drawn layout of the cell and were not taken again on the synthesised one, whose fmin run at slow_1p08V_125C without load moved its bracket down (section 2). One cell therefore costs about 76 core-minutes of benches and the ring 3.7 more, against 40 core-minutes that architecture section 11 plans for the benches of all nine cells. The minimum-rate bench takes most of it, because every clock cycle of a ring slowed to tens of kHz costs about two seconds of simulation and each full count holds about 100 cycles. The plan's budget cannot take a second cell with these benches as they stand.
 
 6. Characterisation and Liberty
 -------------------------------
@@ -530,7 +530,7 @@ The table below gives the placements of ``make synth`` and ``make route`` on thi
      - 2
      - none
 
-Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, which left room for the poly contacts and Metal1 routes by hand.
+Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, whose description set room for the poly contacts and Metal1 routes apart itself.
 
 tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, is not in the configuration. In a copy with the patch, ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route`` finds no way to join net VDD at 8, 9 or 10 sites, because the router puts a contact only where Cnt.f holds and the patched placement leaves the VDD and VSS diffusion between two gates too short for one. The fault's build would stop before DRC, which ``signoff run`` counts as no catch. A router that drew such a contact at the middle of its diffusion anyway was tried in a copy, and the patched placement still did not route at any of the three widths.
 
