@@ -14,6 +14,7 @@ LIBS      := $(CORNERS:%=build/lib/pexdiv_%.lib)
 VERILOG   := $(CELLS:%=build/verilog/%.v)
 CHARACTER := $(wildcard pexdiv/char/*.py) pexdiv/ngspice.py pexdiv/waves.py
 STUDIED   := $(CELLS) sg13g2_dfrbp_1
+RING      := $(CORNERS:%=build/ring/%.toml)
 JOBS      ?= $(shell nproc)
 PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
@@ -24,14 +25,15 @@ export PDK_ROOT
 MAKEFLAGS += --jobs=$(JOBS)
 
 .PHONY: all library gds lef check extracted width crosscheck prelayout hold-probe rules signoff test unit clean \
-        characterisation liberty verilog views study synth route tile tile-timing
+        characterisation liberty verilog views study synth route tile tile-timing ring-tops fmin
 
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-all: library width liberty verilog tile tile-timing build/extracted/sg13g2_dfrbp_1.spice
+all: library ring-tops width liberty verilog tile tile-timing build/extracted/sg13g2_dfrbp_1.spice
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
+	$(TIMED) bench-cost $(PYTHON) -m pexdiv.benchcost
 	$(TIMED) crosscheck $(PYTHON) -m pexdiv.handcalc
 	$(TIMED) limits-check $(PYTHON) -m pexdiv.char.crosscheck $(CELLS)
 
@@ -169,10 +171,22 @@ extracted: $(CELLS:%=build/extracted/%.spice)
 build/extracted/%.spice: build/gds/%.gds schematic/%.spice
 	signoff extract signoff/pexdiv.toml $*
 
-# The ring's period at typ and code 31 fixes the counter width before any
-# block is built; the ring's CLK is loaded by the first cell
-width: extracted | $(PYTHON)
+# The ring's rates at each corner, which every toggle bench reads, and its
+# period at typ and code 31, which fixes the counter width before any block
+# is built
+ring-tops: $(RING)
+
+build/ring/%.toml: bench/ring_source.spice pexdiv/ring.py pexdiv/tops.py | $(PYTHON)
+	$(TIMED) ring-tops $(PYTHON) -m pexdiv.tops $*
+
+width: build/ring/typ_1p20V_25C.toml | $(PYTHON)
 	$(TIMED) width $(PYTHON) -m pexdiv.width --measure
+
+# Minimum rate of each dynamic cell at the rows' corners and loads, searched
+# outside the main job; the fmin bench of sign-off confirms what it writes
+fmin: extracted ring-tops | $(PYTHON)
+	$(TIMED) fmin $(PYTHON) -m pexdiv.fminrecord $(CELLS) --jobs $(JOBS) \
+	  --run "\`make fmin\` at commit $$(git rev-parse --short HEAD)"
 
 # Bench figures of the last sign-off run against hand calculations
 crosscheck: | $(PYTHON)

@@ -62,9 +62,11 @@ XMN3 y  c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 * while it starts or restarts. EN low stops CLK low, HI high
 * stops it high. Each control is taken through two latches clocked by the
 * squared phase, so it may change at any time and CLK never carries a runt.
+* With gated=0 the latches are left out and the gate stays open, which
+* takes 32 of 111 transistors out of the benches that never stop the clock.
 
 .subckt ring_source CLK CLK_N EN HI START TRIM0_N TRIM1_N TRIM2_N TRIM3_N TRIM4_N VDDR VSS
-+ stages=9 load=0 complement=0
++ stages=9 load=0 complement=0 gated=1
 
 * header: five binary-weighted PMOS in their linear region
 XMH0 VRING TRIM0_N VDDR VDDR sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
@@ -159,11 +161,16 @@ XSQ2 S1  SQ VDDR VSS ring_inv wn=1.0u wp=2.0u
 .model ring_level dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 
 * gate controls, each through two latches; ENL moves only while SQ is low
-* and HIL only while SQ is high
+* and HIL only while SQ is high; without them EN and HI are not read
+.if (gated == 1)
 XENA EN  ENA SQ S1 VDDR VSS ring_latch
 XENB ENA ENL S1 SQ VDDR VSS ring_latch
 XHIA HI  HIA S1 SQ VDDR VSS ring_latch
 XHIB HIA HIL SQ S1 VDDR VSS ring_latch
+.else
+RENL ENL VDDR 1m
+RHIL HIL VSS  1m
+.endif
 
 * Gated output. Three inverters grow the drive by two at a time; one
 * large inverter on the gate gave a falling edge 40 % slower at kHz rates

@@ -59,18 +59,22 @@ pexdiv/benches.py holds the benches, and pexdiv/waves.py reads ngspice's raw fil
      - N = 9 at code 31, stopped high and low in every phase of the divider
      - retention_us
    * - fmin_CELL
-     - N = 9 at code 31 with a load on every stage output
+     - N = 3 at code 31 with a load on every stage output, at the two stage loads written in bench/fmin/CELL.toml
      - fmin_khz, below_fails, edge_ps, top_edge_ps
 
 A count follows architecture section 7.2. The window holds 60 input cycles and starts at the first output rising edge after 12 settling cycles. Every output period in it must hold exactly M clock rising edges, and the output must reach within 10 % of each rail between its edges. Counting clock edges between output edges, rather than time, lets the clock-to-output latency exceed a clock period.
 
-The toggle bench measures each point's frequency from the CLK edges of its own run. margin is the highest frequency counted exactly below which every measured point was counted too, over the 9-stage top frequency. energy_fj is the charge drawn from the cell's own supply over the counted window, times VDD, over its 60 input cycles, with the stated load on Q.
+The ring's rate does not depend on the cell, which hangs behind the squaring chain's bridge. ``make ring-tops`` therefore measures each corner's rates once, before the benches and the characterisation, and writes build/ring/CORNER.toml with the ring source's digest: N = 9, 7, 5 and 3 at code 31, and the lowest code at which N = 5 runs at 1.5 times the 9-stage top, found by bisection over the codes. A bench refuses a record that is missing, garbled or made from another ring source. Every run at a known rate lasts the cycles that its count needs and four more, from the moment the ring's start clamp lets go. A ring slower than that gets one run twice as long.
 
-The hold bench first runs the ring without a stop and reads from it, for each clock edge, the phase in which the divider holds after it. For every phase and both clock levels it then places a stop on such an edge. The control changes in the middle of the half period before the edge, code 0 follows 2 ns after the edge, the code returns 10 ns before the gate reopens, and START holds the ring from the stop until 1 ns after the code returns. A stop passes when Q stays within 10 % of its rail from 1 ns after the edge to the reopening, and when the output then rises after exactly the clock edges that complete the period it had begun, followed by three whole periods. The first stop lasts 100 µs. If it fails because Q left its band, a stop 2 % shorter than that time is tried next, and otherwise a bisection of six steps on a log scale from 0.1 µs follows. retention_us is the shortest of the longest passing stops.
+The toggle bench runs the five points of its row and measures each point's frequency from the CLK edges of its own run. It fails when its 9-stage top lies more than 1 % from the record's, or when its N = 5 point runs under 1.5 times that top. margin is the highest frequency counted exactly below which every measured point was counted too, over the 9-stage top frequency. energy_fj is the charge drawn from the cell's own supply over the counted window, times VDD, over its 60 input cycles, with the stated load on Q.
 
-The fmin bench first holds the clock in each stop for 100 µs and takes the shortest time in which Q left its band as the retention r. It then calibrates the stage load against the rate, since the period grows linearly with it. A bisection of four steps on a log scale between 1/(6r) and 3/(2r) counts a short window of 3 settling cycles and 3 output periods, because each cycle of a ring slowed to these rates costs about two seconds of simulation. A cell that still counts at the low end of that bracket gets the bracket moved down by a factor of 9 and bisected again, at most twice, because Q may leave its band long before the count slips. tests/test_benches.py runs the search on a cell that counts above a given rate, set inside the first bracket, one and two moves down, and past the last move, where the search fails. The lowest rate counted there is counted again over the full 60-cycle window and gives fmin_khz. The rate of 0.8·fmin is counted over the first 6 output periods of the full window, and over the whole window if those pass. below_fails is 1 when it miscounts.
+The hold bench first runs the ring without a stop for 12 settling cycles and twice the modulus more, and reads from it, for each clock edge, the phase in which the divider holds after it. For every phase and both clock levels it then places a stop on such an edge. The control changes in the middle of the half period before the edge, code 0 follows 2 ns after the edge, the code returns 5 ns before the gate reopens, and START holds the ring from the stop until 1 ns after the code returns. A stop passes when Q stays within 10 % of its rail from 1 ns after the edge to the reopening, and when the output then rises after exactly the clock edges that complete the period it had begun, followed by three whole periods. The run ends four clock cycles after that. The first stop lasts 100 µs. If it fails because Q left its band, a stop 2 % shorter than that time is tried next, and otherwise a bisection of six steps on a log scale from 0.1 µs follows. retention_us is the shortest of the longest passing stops.
 
-Runs of the ring at GHz use a largest step of 10 ps. Runs through a stop or at a slowed ring let the step follow the waveform (trtol 3). In those runs every CLK edge after the ring's start must be within 20 % of the top-speed edge of its direction at that corner, and a run that fails this or fails to converge is run again with a largest step four times shorter, twice at most, before the bench fails.
+The minimum rate is searched outside ``signoff run``, by ``make fmin``, and written to bench/fmin/CELL.toml with the digests of the extracted netlist and of the ring source. The slow clock comes from the 3-stage ring with a load on every stage output, which has a third of the 9-stage ring's transitions in each cycle. Its period grows linearly with that load, so one slow run calibrates the load for any rate. The search first holds the clock in each stop for 100 µs and takes the shortest time in which Q left its band as the retention r. A bisection of four steps on a log scale between 1/(6r) and 3/(2r) counts a short window of 3 settling cycles and 3 output periods. A cell that still counts at the low end of that bracket gets the bracket moved down by a factor of 9 and bisected again, at most twice, because Q may leave its band long before the count slips. The lowest rate counted there is counted again over the full 60-cycle window. Where that full count slips, the rate moves up by one step of the bisection's resolution, a factor of 1.147, at most three times. The rate that counts over the full window is fmin. The stage load for 0.8·fmin comes from the calibration and is corrected, at most twice, until the measured rate lies within 0.5 % of 0.8·fmin. That rate is counted over the first 6 output periods of the full window, and over the whole window if those pass. The record holds fmin, 0.8·fmin and both stage loads for each corner and load of the rows.
+
+The fmin bench of ``signoff run`` confirms the record. It refuses a record that is missing or garbled, or that was written for another netlist or ring source, and then runs only the two full counts. At the first stage load the ring must run within 1 % of the written fmin and the cell must count, or the bench fails. At the second the ring must run within 1 % of the written 0.8·fmin, and below_fails is 1 when the cell miscounts there. A written fmin 25 % too high therefore gives below_fails 0, and one 25 % too low fails the bench, as tests/test_benches.py shows with a stubbed cell.
+
+Runs of the ring at GHz use a largest step of 10 ps. Runs through a stop let the step follow the waveform (trtol 3). Runs of a slowed ring also tighten reltol to 2e-4, because at the default 1e-3 the steps across a CLK edge were 20 ps to 30 ps and drew the falling edge 37 ps long at slow_1p08V_125C, 24 % over the top-speed edge. In every such run each CLK edge after the ring's start must be within 20 % of the top-speed edge of its direction at that corner, and a run that fails this or fails to converge is run again with a largest step four times shorter, twice at most, before the bench fails. The toggle and fmin benches run the ring without its gate latches, which only a stop needs and which hold 32 of the 9-stage ring source's 111 transistors.
 
 3. Results
 ----------

@@ -3,40 +3,53 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 
-from pexdiv import ring, waves
+from pexdiv import fminrecord, ring, tops, waves
+from pexdiv.fminrecord import BELOW, RATE_TOLERANCE, Written
 from pexdiv.ring import STAGES, TOP_CODE, BenchError, Clocking
+from pexdiv.tops import MARGIN_STAGES, MARGIN_TARGET
 
-MARGIN_TARGET  = 1.5
 HOLD_SHORTEST  = 0.1e-6
 HOLD_LONGEST   = 100e-6
 HOLD_STEPS     = 6
+HOLD_PERIODS   = 3         # whole output periods after a stop
 SHORT_OF_LEFT  = 0.98      # first stop tried under the time Q left its band
 FMIN_STEPS     = 4
 BRACKET        = 3
 EXTENSIONS     = 2         # moves of the fmin bracket down by BRACKET squared
-BELOW          = 0.8
 SEARCH_SETTLE  = 3
 SEARCH_PERIODS = 3
 PART_PERIODS   = 6         # output periods of the first part of a full window
 STOP_AFTER     = 1e-9      # from the last clock rise to the stop, past clock-to-Q
 RING_OFF       = 2e-9      # from the last clock rise to code 0
-RESTART        = 10e-9     # from code 31 back to the gate reopening
+RESTART        = 5e-9      # from code 31 back to the gate reopening
+SPARE_CYCLES   = 4         # past the cycles a run at a known rate needs
 STEPS_A_CYCLE  = 50        # least steps a clock cycle in slow runs
 STOP_STEP      = 0.5e-6    # largest step through a stopped clock
 EDGE_LIMIT     = 1.2       # slowest CLK edge a run may hold, over the top-speed edge
 REFINEMENTS    = 2
-CALIBRATION    = 0.3e-9    # stage load of the rate calibration run
-CALIBRATION_HZ = 100e3     # its rate, for the first run's length
+SLOW_STAGES    = 3         # ring of the slow clocks, a third of the transitions a cycle
+CALIBRATION    = 0.9e-9    # stage load of the rate calibration run
+CALIBRATION_HZ = 50e3      # its rate, for the first run's length
+RETUNES        = 2         # load corrections that bring 0.8 fmin within tolerance
+STEPS_UP       = 3         # moves up from the search's rate where the full count slips
+STEP_UP        = BRACKET ** (2 / 2 ** FMIN_STEPS)
+EDGE_CYCLES    = 12        # of the short run that gives the top-speed edges
 
 # Runs through a stop or a slowed ring let the step follow the waveform
 # (trtol 3); the running GHz ring and the squaring chain's ramps keep it
 # short where edges are. Every such run has its clock edges checked and is
 # refined with a shorter largest step until they are sharp.
 FOLLOW = ".options trtol=3"
+
+# At reltol 1e-3 the slowed ring's steps were 20 to 30 ps across the CLK
+# edge and drew its falling edge 24 % slower than at top speed. reltol 2e-4
+# resolves the edge.
+SLOW = ".options trtol=3 reltol=2e-4"
 
 # Moduli of each divider by the level of MC (None: the cell has no MC)
 MODULI = {"pexdiv_tspc_div2_1": {None: 2}}
@@ -95,28 +108,37 @@ def checked_run(setting, clocking, stop, names, title, folder, largest, numerics
     raise BenchError(f"{title}: {problem}, after {REFINEMENTS} refinements")
 
 
+def run_length(cycles, rate):
+    # the ring starts when its clamp lets go, and its first rise follows
+    return ring.START + (cycles + SPARE_CYCLES) / rate
+
+
 def count_run(setting, clocking, modulus, expected_hz, folder, title, slow=False, short=False,
-              reference=None):
-    # A ring slower than expected gets a second, longer run rather than a
-    # verdict on a waveform that ends early.
+              reference=None, known=False):
+    # A rate measured before (known) sizes the run to the cycles that the
+    # count needs. A ring slower than expected gets a second, longer run
+    # rather than a verdict on a waveform that ends early.
     if short == "part":
         settle, window = waves.SETTLE, PART_PERIODS * modulus
     elif short:
         settle, window = SEARCH_SETTLE, SEARCH_PERIODS * modulus
     else:
         settle, window = waves.SETTLE, waves.WINDOW
-    stop = (settle + window + 2 * modulus + 8) / expected_hz * 1.15
+    if known:
+        stop = run_length(settle + window + modulus, expected_hz)
+    else:
+        stop = (settle + window + 2 * modulus + 8) / expected_hz * 1.15
     for _ in range(2):
         if slow:
             data = checked_run(setting, clocking, stop, vectors(setting), title, folder,
-                               1 / (expected_hz * STEPS_A_CYCLE), FOLLOW, reference)
+                               1 / (expected_hz * STEPS_A_CYCLE), SLOW, reference)
         else:
             data = ring.simulate(ring.deck(setting, clocking, stop, vectors(setting), title), folder)
         try:
             return data, waves.count(data["time"], data["v(clk)"], data[OUTPUT], setting.vdd, modulus,
                                      settle=settle, window=window)
         except waves.WaveformError as error:
-            if "clk rises" not in str(error):
+            if "clk rises" not in str(error) and "waveform ends" not in str(error):
                 raise BenchError(f"{folder}: {error}") from None
             stop *= 2
     raise BenchError(f"{title}: the clock is too slow for the count window")
@@ -162,21 +184,6 @@ class Point:
     message: str
 
 
-def lowest_code(setting, stages, floor):
-    # Frequency rises with the code, so the lowest code at or above the
-    # floor is found by bisection over 1 to 31.
-    if ring.frequency(setting, stages, TOP_CODE) < floor:
-        raise BenchError(f"N={stages} at code {TOP_CODE} stays under {floor / 1e9:.3f} GHz")
-    low, high = 0, TOP_CODE
-    while high - low > 1:
-        middle = (low + high) // 2
-        if ring.frequency(setting, stages, middle, guess=floor / 1.3 * stages / STAGES) >= floor:
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 def margin(points, top):
     # The highest rate counted exactly, with every slower point counted too
     best = None
@@ -188,26 +195,33 @@ def margin(points, top):
 
 
 def toggle(setting):
+    rates = tops.read(setting.corner)
     counts, margins, energies, edges, figures = {}, {}, {}, {}, {}
     for mode, level, modulus, tag in modes(setting):
 
-        def point(stages, code, expected):
+        def point(stages, code):
             clocking = Clocking(stages=stages, codes=[(0.0, code)])
-            data, verdict = count_run(mode, clocking, modulus, expected,
+            data, verdict = count_run(mode, clocking, modulus, rates.hz(stages, code),
                                       setting.folder / f"toggle{tag}_n{stages}_code{code}",
-                                      f"{setting.cell} toggle, N={stages}, code {code}{tag}")
+                                      f"{setting.cell} toggle, N={stages}, code {code}{tag}", known=True)
             found = Point(stages, code, measured_rate(data, setting.vdd, verdict), verdict.ok,
                           verdict.message)
             print(f"# {setting.cell}{tag} N={stages} code {code}: {found.rate / 1e9:.4f} GHz, "
                   f"{'counts' if found.counted else found.message}")
             return data, verdict, found
 
-        data, verdict, first = point(STAGES, TOP_CODE, 1.0e9)
+        data, verdict, first = point(STAGES, TOP_CODE)
         top = first.rate
-        points = [first] + [point(stages, TOP_CODE, top * STAGES / stages * 0.85)[2] for stages in (7, 5, 3)]
-        code = lowest_code(mode, 5, MARGIN_TARGET * top)
-        if code != TOP_CODE:
-            points.append(point(5, code, MARGIN_TARGET * top)[2])
+        if not fminrecord.close(top, rates.top):
+            raise BenchError(f"the ring runs at {top / 1e9:.4f} GHz, and its record at "
+                             f"{rates.top / 1e9:.4f} GHz; run `make ring-tops` again")
+        points = [first] + [point(stages, TOP_CODE)[2] for stages in tops.REACH[1:]]
+        if rates.margin_code != TOP_CODE:
+            extra = point(MARGIN_STAGES, rates.margin_code)[2]
+            if extra.rate < MARGIN_TARGET * top:
+                raise BenchError(f"N={MARGIN_STAGES} at code {rates.margin_code} runs at "
+                                 f"{extra.rate / top:.4f} times the top, under {MARGIN_TARGET}")
+            points.append(extra)
 
         counts[level] = 1 if first.counted else 0
         margins[level] = margin(points, top)
@@ -270,9 +284,9 @@ def phase_cases(data, vdd, modulus):
     return [cases[key] for key in wanted]
 
 
-def first_run(setting, tag):
-    stop = (waves.SETTLE + 24) / 0.5e9
-    text = ring.deck(setting, Clocking(), stop, ["v(clk)", OUTPUT, "v(xring.sq)"],
+def first_run(setting, tag, modulus):
+    stop = run_length(waves.SETTLE + 2 * modulus, tops.read(setting.corner).top)
+    text = ring.deck(setting, Clocking(gated=True), stop, ["v(clk)", OUTPUT, "v(xring.sq)"],
                      f"{setting.cell} hold{tag}, first run")
     data = ring.simulate(text, setting.folder / f"hold{tag}_first")
     top = tuple(ring.edge(data["time"], data["v(clk)"], setting.vdd, 4e-9, rising) for rising in (True, False))
@@ -285,10 +299,10 @@ def hold_run(setting, case, length, modulus, rate, top, tag):
     restart = reopen - RESTART
     if restart <= case.edge + RING_OFF:
         raise BenchError(f"a stop of {length * 1e6:.3f} us is too short for the ring to stop and start")
-    end = reopen + (4 * modulus + 6) / rate
+    end = reopen + (modulus - case.done + HOLD_PERIODS * modulus + SPARE_CYCLES) / rate
     clocking = Clocking(codes=[(0.0, TOP_CODE), (case.edge + RING_OFF, 0), (restart, TOP_CODE)],
                         start=[(0.0, 1), (ring.START, 0), (case.edge + RING_OFF, 1),
-                               (restart + ring.START, 0)])
+                               (restart + ring.START, 0)], gated=True)
     if case.level == "low":
         clocking.enable = [(0.0, 1), (case.switch, 0), (reopen, 1)]
     else:
@@ -299,7 +313,7 @@ def hold_run(setting, case, length, modulus, rate, top, tag):
                        max(min(length / 50, STOP_STEP), ring.STEP), FOLLOW, top)
     try:
         verdict = waves.continues(data["time"], data["v(clk)"], data[OUTPUT], setting.vdd, modulus,
-                                  stop, reopen)
+                                  stop, reopen, periods=HOLD_PERIODS)
     except waves.WaveformError as error:
         raise BenchError(f"{folder}: {error}") from None
     return verdict, stop
@@ -346,7 +360,7 @@ def retention_of(setting, case, modulus, rate, top, tag):
 def hold(setting):
     found = {}
     for mode, level, modulus, tag in modes(setting):
-        data, rate, top = first_run(mode, tag)
+        data, rate, top = first_run(mode, tag, modulus)
         held = []
         for case in phase_cases(data, setting.vdd, modulus):
             length, notes = retention_of(mode, case, modulus, rate, top, tag)
@@ -358,21 +372,31 @@ def hold(setting):
 
 
 # ----------------------------------------------------------------------------
-# Minimum-rate bench
+# Minimum-rate search and bench
 # ----------------------------------------------------------------------------
-# The ring runs at code 31 with a load on every stage. Its period grows
+# A 3-stage ring with a load on every stage gives the slow clock, with a
+# third of the 9-stage ring's transitions a cycle. Its period grows
 # linearly with that load, so one slow run calibrates the load for any rate.
-# Each search step costs over a second of simulation a clock cycle, so the
-# bisection counts a short window; the rate it finds and the rate under it
-# are then counted over the full window.
+# The search runs outside sign-off (make fmin): a bisection on short windows,
+# then the full count at the rate found and under it, all written to
+# bench/fmin/CELL.toml. The bench that sign-off runs repeats only the two
+# full counts, at the stage loads written there.
 
-def calibrate(setting, top):
-    fast = ring.frequency(setting, STAGES, TOP_CODE)
-    clocking = Clocking(load=CALIBRATION)
+def top_edges(setting):
+    # rising and falling CLK edges of the ungated ring at code 31
+    stop = run_length(EDGE_CYCLES, tops.read(setting.corner).top)
+    data = ring.simulate(ring.deck(setting, Clocking(), stop, ["v(clk)"], f"{setting.cell} top-speed edges"),
+                         setting.folder / "fmin_top")
+    return tuple(ring.edge(data["time"], data["v(clk)"], setting.vdd, 4e-9, rising) for rising in (True, False))
+
+
+def calibrate(setting, reference):
+    fast = tops.read(setting.corner).hz(SLOW_STAGES, TOP_CODE)
+    clocking = Clocking(stages=SLOW_STAGES, load=CALIBRATION)
     stop = 10 / CALIBRATION_HZ
     for _ in range(4):
         data = checked_run(setting, clocking, stop, ["v(clk)"], f"ring calibration at {setting.corner}",
-                           setting.folder / "fmin_calibration", stop / 400, FOLLOW, top)
+                           setting.folder / "fmin_calibration", stop / 400, SLOW, reference)
         if len(waves.crossings(data["time"], data["v(clk)"], setting.vdd / 2)) >= 6:
             break
         stop *= 3
@@ -380,7 +404,7 @@ def calibrate(setting, top):
     per_farad = (slow - 1 / fast) / CALIBRATION
     if per_farad <= 0:
         raise BenchError("the stage load does not slow the ring")
-    return lambda rate: max((1 / rate - 1 / fast) / per_farad, 0.0)
+    return fast, per_farad
 
 
 def search_fmin(counts, centre):
@@ -413,13 +437,30 @@ def search_fmin(counts, centre):
     raise BenchError(f"the cell still counts at 1/{BRACKET ** (2 * EXTENSIONS + 1)} of 1/(2 retention)")
 
 
-def fmin(setting):
-    found, below, edges, tops = {}, [], [], []
+def retune(load, measured, wanted, per_farad):
+    # the period moves by per_farad for each farad of stage load
+    return max(load + (1 / wanted - 1 / measured) / per_farad, 0.0)
+
+
+def slow_count(setting, modulus, load, expected, name, short, reference, tag, known):
+    data, verdict = count_run(setting, Clocking(stages=SLOW_STAGES, load=load), modulus, expected,
+                              setting.folder / f"fmin{tag}_{name}",
+                              f"{setting.cell} at {expected / 1e3:.4g} kHz{tag}",
+                              slow=True, short=short, reference=reference, known=known)
+    rate = measured_rate(data, setting.vdd, verdict)
+    kind = {True: "search", "part": "first part of a full count", False: "full count"}[short]
+    print(f"# {setting.cell}{tag} {kind} at {rate / 1e3:.4g} kHz: "
+          f"{'counts' if verdict.ok else verdict.message}")
+    return data, verdict, rate
+
+
+def fmin_search(setting):
+    reference = top_edges(setting)
+    written, figures, below = [], {}, []
     for mode, level, modulus, tag in modes(setting):
-        data, rate, top = first_run(mode, tag)
-        tops.append(top[0])
 
         # bracket from the weakest stop's drift
+        data, rate, top = first_run(mode, tag, modulus)
         shortest = HOLD_LONGEST
         for case in phase_cases(data, setting.vdd, modulus):
             verdict, stop = hold_run(mode, case, HOLD_LONGEST, modulus, rate, top, tag)
@@ -427,50 +468,102 @@ def fmin(setting):
             if not verdict.ok and left is None:
                 raise BenchError(f"clock {case.level}, phase {case.done}: {verdict.message}")
             shortest = min(shortest, HOLD_LONGEST if left is None else left)
-        centre = 1 / (2 * shortest)
-        load_for = calibrate(mode, top)
+        fast, per_farad = calibrate(mode, reference)
 
-        def run_at(target, name, short):
-            data, verdict = count_run(mode, Clocking(load=load_for(target)), modulus, target,
-                                      setting.folder / f"fmin{tag}_{name}",
-                                      f"{setting.cell} at {target / 1e3:.4g} kHz{tag}",
-                                      slow=True, short=short, reference=top)
-            rate = measured_rate(data, setting.vdd, verdict)
-            kind = {True: "search", "part": "first part of a full count", False: "full count"}[short]
-            print(f"# {setting.cell}{tag} {kind} at {rate / 1e3:.4g} kHz: "
-                  f"{'counts' if verdict.ok else verdict.message}")
-            return data, verdict, rate
+        def load_for(target):
+            return max((1 / target - 1 / fast) / per_farad, 0.0)
 
         def counts(target, name):
-            _, verdict, rate = run_at(target, name, short=True)
+            _, verdict, rate = slow_count(mode, modulus, load_for(target), target, name, True, reference, tag,
+                                          known=False)
             return verdict.ok, rate
 
-        high = search_fmin(counts, centre)
+        high = search_fmin(counts, 1 / (2 * shortest))
 
-        # the full count at the rate found and under it
-        _, verdict, rate = run_at(high, "found", short=False)
+        # The full count can slip where the short window held, so a miss
+        # there moves the rate up by one step of the bisection's resolution.
+        target = high
+        for attempt in range(STEPS_UP + 1):
+            load = load_for(target)
+            _, verdict, found = slow_count(mode, modulus, load, target, f"found{attempt}", False, reference, tag,
+                                           known=False)
+            if verdict.ok:
+                break
+            target *= STEP_UP
+        else:
+            raise BenchError(f"the full count still fails {STEPS_UP} steps above the {high / 1e3:.4g} kHz "
+                             f"that the search found: {verdict.message}")
+
+        # under it, with the load corrected until the rate is 0.8 fmin
+        wanted, below_load = BELOW * found, load_for(BELOW * found)
+        for attempt in range(RETUNES + 1):
+            data, verdict, under = slow_count(mode, modulus, below_load, wanted, f"below_part{attempt}", "part",
+                                              reference, tag, known=False)
+            if fminrecord.close(under, wanted, RATE_TOLERANCE / 2):
+                break
+            below_load = retune(below_load, under, wanted, per_farad)
+        else:
+            raise BenchError(f"the ring runs at {under / found:.4f} times fmin after {RETUNES} load "
+                             f"corrections, not {BELOW}")
+        if verdict.ok:
+            data, verdict, _ = slow_count(mode, modulus, below_load, wanted, "below", False, reference, tag,
+                                          known=True)
+        below.append(0 if verdict.ok else 1)
+        written.append(Written(setting.corner, setting.cload, level, found, load, under, below_load))
+        figures[f"drift_us{tag}"] = shortest * 1e6
+        figures[f"fmin_khz{tag}"] = found / 1e3
+
+    path = fminrecord.search_file(setting.cell, setting.corner, setting.cload)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"netlist_sha256": fminrecord.netlist_digest(setting.netlist),
+                                "points": [asdict(point) for point in written]}, indent=1) + "\n")
+    figures["below_fails"] = min(below)
+    return figures
+
+
+def fmin(setting):
+    written = fminrecord.read(setting.cell, setting.corner, setting.cload, setting.netlist)
+    levels = [level for _, level, _, _ in modes(setting)]
+    if sorted(written, key=str) != sorted(levels, key=str):
+        raise BenchError(f"the written minimum rates are for MC levels {sorted(written, key=str)}, "
+                         f"the cell has {sorted(levels, key=str)}")
+    reference = top_edges(setting)
+    found, below, edges = {}, [], []
+    for mode, level, modulus, tag in modes(setting):
+        point = written[level]
+
+        # the full count at the written rate
+        _, verdict, rate = slow_count(mode, modulus, point.load_f, point.fmin_hz, "written", False, reference,
+                                      tag, known=True)
+        if not fminrecord.close(rate, point.fmin_hz):
+            raise BenchError(f"the ring runs at {rate / 1e3:.4g} kHz with the written stage load, and fmin is "
+                             f"written as {point.fmin_hz / 1e3:.4g} kHz")
         if not verdict.ok:
-            raise BenchError(f"the search found {high / 1e3:.4g} kHz, but the full count there fails: "
-                             f"{verdict.message}")
+            raise BenchError(f"the cell miscounts at the written fmin, {rate / 1e3:.4g} kHz: {verdict.message}")
         found[level] = rate
 
         # A miss in the first part of the window is a miss of the whole one
-        data, verdict, _ = run_at(BELOW * rate, "below_part", short="part")
+        data, verdict, under = slow_count(mode, modulus, point.below_load_f, point.below_hz, "below_part",
+                                          "part", reference, tag, known=True)
+        if not fminrecord.close(under, point.below_hz):
+            raise BenchError(f"the ring runs at {under / 1e3:.4g} kHz with the written stage load, and "
+                             f"0.8 fmin is written as {point.below_hz / 1e3:.4g} kHz")
         if verdict.ok:
-            data, verdict, _ = run_at(BELOW * rate, "below", short=False)
+            data, verdict, _ = slow_count(mode, modulus, point.below_load_f, point.below_hz, "below", False,
+                                          reference, tag, known=True)
         below.append(0 if verdict.ok else 1)
-        edges.append(ring.edge(data["time"], data["v(clk)"], setting.vdd, after=2 / (BELOW * rate)))
+        edges.append(ring.edge(data["time"], data["v(clk)"], setting.vdd, after=2 / under))
     return {"fmin_khz": over_levels(found, waves.min_rate) / 1e3,
             "below_fails": min(below),
             "edge_ps": max(edges) * 1e12,
-            "top_edge_ps": max(tops) * 1e12}
+            "top_edge_ps": reference[0] * 1e12}
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-BENCHES = {"ring": ring.ring_figures, "toggle": toggle, "hold": hold, "fmin": fmin}
+BENCHES = {"ring": ring.ring_figures, "toggle": toggle, "hold": hold, "fmin": fmin, "fmin-search": fmin_search}
 
 
 def main(argv=None):
@@ -482,6 +575,8 @@ def main(argv=None):
     parser.add_argument("--netlist", help="cell netlist outside signoff (default build/extracted/CELL.spice)")
     args = parser.parse_args(argv)
     try:
+        if args.bench == "fmin-search" and (not args.corner or args.cload is None):
+            raise BenchError("the search runs outside signoff, with --corner and --cload")
         if args.corner:
             setting = ring.standalone(args.bench, args.corner, args.cell, args.netlist, args.cload)
         else:

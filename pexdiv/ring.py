@@ -151,6 +151,7 @@ class Clocking:
     high:    list = field(default_factory=lambda: [(0.0, 0)])
     start:   list = field(default_factory=lambda: [(0.0, 1), (START, 0)])
     load:    float = 0.0
+    gated:   bool = False
 
 
 def check_stages(stages):
@@ -160,6 +161,8 @@ def check_stages(stages):
 
 def deck(setting, clocking, stop, vectors, title, largest=STEP, extra=()):
     check_stages(clocking.stages)
+    if not clocking.gated and (len(clocking.enable) > 1 or len(clocking.high) > 1):
+        raise BenchError(f"{title}: the clock is stopped, but the ring's gate is left out")
     vdd = setting.vdd
     lines = [f"* {title}", *setting.header,
              f".include {RING_SOURCE}",
@@ -169,7 +172,8 @@ def deck(setting, clocking, stop, vectors, title, largest=STEP, extra=()):
              pwl("VHI", "hi", clocking.high, vdd),
              pwl("VSTART", "start", clocking.start, vdd),
              f"XRING clk clk_n en hi start trim0_n trim1_n trim2_n trim3_n trim4_n vddr 0 ring_source "
-             f"stages={clocking.stages} load={clocking.load:.6e} complement=0"]
+             f"stages={clocking.stages} load={clocking.load:.6e} complement=0 "
+             f"gated={int(clocking.gated)}"]
     if setting.cell:
         nets = []
         for port in setting.ports:

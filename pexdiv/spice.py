@@ -2,6 +2,7 @@
 # spice.py: hand-written cell schematics read for layout and LEF
 # ----------------------------------------------------------------------------
 
+import hashlib
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,19 @@ SCALE      = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
 
 class SchematicError(Exception):
     pass
+
+
+def digest(path):
+    # Comment and blank lines are left out, so a changed comment or a header
+    # line that a tool adds keeps the digest
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SchematicError(f"cannot read {path}: {error.strerror}") from None
+    kept = [line.strip() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+    if not kept:
+        raise SchematicError(f"{path}: no netlist lines")
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 
 
 @dataclass

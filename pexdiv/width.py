@@ -7,13 +7,12 @@ import math
 import sys
 from pathlib import Path
 
-from pexdiv import ring
+from pexdiv import tops
 from pexdiv.ring import STAGES, TOP_CODE, BenchError
 from pexdiv.rules import ROOT
 
 CONVERSION_NS = 200.0     # longest conversion, thesis section 4.5
 CORNER        = "typ_1p20V_25C"
-LOAD_CELL     = "pexdiv_tspc_div2_1"
 PERIOD_FILE   = ROOT / "build" / "ring" / "period.txt"
 
 
@@ -48,19 +47,19 @@ def read_period(path=PERIOD_FILE):
     return figures["period_ns"]
 
 
-def write_period(path=PERIOD_FILE, netlist=None):
-    setting = ring.standalone("width", CORNER, LOAD_CELL, netlist)
-    period_ns = 1e9 / ring.frequency(setting, STAGES, TOP_CODE)
+def write_period(path=PERIOD_FILE):
+    record = tops.record_path(CORNER)
+    period_ns = 1e9 / tops.read(CORNER).top
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"# written by pexdiv/width.py: the {STAGES}-stage ring at code {TOP_CODE}, "
-                    f"{CORNER}\nperiod_ns = {period_ns:.6f}\n")
+    path.write_text(f"# written by pexdiv/width.py from {record.name}: the {STAGES}-stage ring at code "
+                    f"{TOP_CODE}, {CORNER}\nperiod_ns = {period_ns:.6f}\n")
     return period_ns
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pexdiv.width")
-    parser.add_argument("--measure", action="store_true", help="run the ring and write the period file")
+    parser.add_argument("--measure", action="store_true", help="write the period file from the ring record")
     parser.add_argument("--period-file", default=str(PERIOD_FILE))
     args = parser.parse_args(argv)
     try:

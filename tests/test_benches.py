@@ -2,9 +2,13 @@
 # test_benches.py: ring source decks, bench figures and counter width
 # ----------------------------------------------------------------------------
 
+import json
+from types import SimpleNamespace
+
 import pytest
 
-from pexdiv import benches, ring, waves, width
+from pexdiv import benches, fminrecord, ring, tops, waves, width
+from pexdiv.fminrecord import BELOW, RATE_TOLERANCE, Written
 from pexdiv.ring import BenchError
 
 VDD = 1.2
@@ -84,6 +88,18 @@ def test_unknown_port_and_stage_count_fail():
         ring.deck(setting(ports=("CLK", "SCE", "Q", "VDD", "VSS")), ring.Clocking(), 1e-9, [], "case")
     with pytest.raises(BenchError, match="3, 5, 7 or 9 stages, not 4"):
         ring.deck(setting(), ring.Clocking(stages=4), 1e-9, [], "case")
+
+
+@pytest.mark.parametrize("stop", [{"enable": [(0.0, 1), (5e-9, 0)]}, {"high": [(0.0, 0), (5e-9, 1)]}])
+def test_clock_stop_without_the_gate_fails(stop):
+    with pytest.raises(BenchError, match="the ring's gate is left out"):
+        ring.deck(setting(), ring.Clocking(**stop), 1e-9, [], "case")
+
+
+def test_gate_is_in_the_deck_only_when_asked_for():
+    stopped = ring.Clocking(enable=[(0.0, 1), (5e-9, 0)], gated=True)
+    assert "gated=1" in ring.deck(setting(), stopped, 1e-9, [], "case")
+    assert "gated=0" in ring.deck(setting(), ring.Clocking(), 1e-9, [], "case")
 
 
 def test_standalone_refuses_an_unknown_corner():
@@ -205,16 +221,6 @@ def test_energy_without_cycles_fails():
         benches.energy([0.0, 1e-9], [0.0, 0.0], VDD, 0.0, 1e-9, 0)
 
 
-def test_lowest_code_meets_the_floor_exactly(monkeypatch):
-    rates = {code: 1e9 + code * 20e6 for code in range(32)}
-    monkeypatch.setattr(ring, "frequency", lambda s, n, code, guess=None: rates[code])
-    assert benches.lowest_code(None, 5, rates[17]) == 17
-    assert benches.lowest_code(None, 5, rates[17] + 1) == 18
-    assert benches.lowest_code(None, 5, rates[1]) == 1
-    with pytest.raises(BenchError, match="stays under"):
-        benches.lowest_code(None, 5, rates[31] + 1)
-
-
 def test_prescaler_figures_take_the_worse_mode_level():
     assert benches.over_levels({None: 2.9}, waves.max_rate) == 2.9
     assert benches.over_levels({0: 2.1, 1: 1.7}, waves.max_rate) == 1.7
@@ -226,6 +232,92 @@ def test_prescaler_figures_take_the_worse_mode_level():
 def test_cell_without_moduli_fails():
     with pytest.raises(BenchError, match="no moduli known for nokit_cell"):
         benches.moduli("nokit_cell")
+
+
+# ----------------------------------------------------------------------------
+# Runs at a known rate
+# ----------------------------------------------------------------------------
+
+def stubbed_runs(monkeypatch, failures):
+    # each deck's stop, and a count that fails with the given messages first
+    stops = []
+
+    def count(*args, **options):
+        if failures:
+            raise waves.WaveformError(failures.pop(0))
+        return waves.Verdict(True, "", [2] * 30, 0.0, 1.0)
+
+    monkeypatch.setattr(ring, "deck", lambda setting, clocking, stop, *rest, **options: stops.append(stop))
+    monkeypatch.setattr(ring, "simulate", lambda text, folder: {"time": [], "v(clk)": [], "v(q)": []})
+    monkeypatch.setattr(waves, "count", count)
+    return stops
+
+
+def test_run_at_a_known_rate_holds_the_cycles_of_the_count(monkeypatch):
+    stops = stubbed_runs(monkeypatch, [])
+    benches.count_run(setting(), ring.Clocking(), 2, 1.3e9, None, "case", known=True)
+    cycles = waves.SETTLE + waves.WINDOW + 2 + benches.SPARE_CYCLES
+    assert stops == [pytest.approx(ring.START + cycles / 1.3e9)]
+
+
+def test_run_that_ends_before_the_count_runs_again_twice_as_long(monkeypatch):
+    stops = stubbed_runs(monkeypatch, ["waveform ends at 70.000 ns, before output period 31"])
+    benches.count_run(setting(), ring.Clocking(), 2, 1.3e9, None, "case", known=True)
+    assert len(stops) == 2 and stops[1] == pytest.approx(2 * stops[0])
+
+
+# ----------------------------------------------------------------------------
+# Toggle bench
+# ----------------------------------------------------------------------------
+
+TOPS = {(9, 31): 1.3e9,
+        (7, 31): 1.65e9,
+        (5, 31): 2.3e9,
+        (3, 31): 3.7e9,
+        (5, 20): 2.0e9}
+
+
+def ring_at(monkeypatch, measured, margin_code=20):
+    # The ring runs at the measured rates, the record holds TOPS, and the
+    # cell counts at every rate
+    rates = {key: rate for key, rate in TOPS.items() if key[1] in (31, margin_code)}
+    runs = []
+
+    def count_run(mode, clocking, modulus, expected_hz, folder, title, **options):
+        key = (clocking.stages, clocking.codes[0][1])
+        runs.append(key)
+        times, clock = square(1 / measured[key], 40)
+        data = {"time": times, "v(clk)": clock, "i(vcell)": [-10e-6] * len(times)}
+        return data, waves.Verdict(True, "", [modulus] * 15, times[1], times[-1])
+
+    monkeypatch.setattr(tops, "read", lambda corner: tops.Rates(corner, rates, margin_code))
+    monkeypatch.setattr(benches, "count_run", count_run)
+    return runs
+
+
+def toggle_setting(tmp_path):
+    return ring.Setting(**{**setting().__dict__, "folder": tmp_path})
+
+
+@pytest.mark.parametrize("off", [1.0101, 0.9899])
+def test_top_just_off_its_record_fails(monkeypatch, tmp_path, off):
+    ring_at(monkeypatch, {**TOPS, (9, 31): TOPS[(9, 31)] * off})
+    with pytest.raises(BenchError, match="run `make ring-tops` again"):
+        benches.toggle(toggle_setting(tmp_path))
+
+
+def test_margin_point_under_its_target_fails(monkeypatch, tmp_path):
+    ring_at(monkeypatch, {**TOPS, (5, 20): 1.49 * TOPS[(9, 31)]})
+    with pytest.raises(BenchError, match="N=5 at code 20 runs at 1.4900 times the top, under 1.5"):
+        benches.toggle(toggle_setting(tmp_path))
+
+
+@pytest.mark.parametrize("margin_code, extra", [(31, []), (20, [(5, 20)])])
+def test_margin_point_is_run_only_under_code_31(monkeypatch, tmp_path, margin_code, extra):
+    runs = ring_at(monkeypatch, TOPS, margin_code)
+    figures = benches.toggle(toggle_setting(tmp_path))
+    assert runs == [(9, 31), (7, 31), (5, 31), (3, 31)] + extra
+    assert figures["count_ok"] == 1 and figures["margin"] == pytest.approx(3.7 / 1.3)
 
 
 # ----------------------------------------------------------------------------
@@ -355,3 +447,176 @@ def test_fmin_search_fails_past_its_last_move():
 def test_fmin_search_fails_when_the_high_end_miscounts():
     with pytest.raises(benches.BenchError, match="miscounts at 3 times"):
         benches.search_fmin(threshold(3.5, []), 1.0)
+
+
+def test_retune_moves_the_load_by_the_period_error():
+    # 2.5 us of period at 2.5 ms a farad is 1 nF of stage load
+    assert benches.retune(1e-9, 100e3, 80e3, 2.5e3) == pytest.approx(2e-9)
+    assert benches.retune(1e-9, 80e3, 100e3, 2.5e3) == pytest.approx(0.0, abs=1e-24)
+    assert benches.retune(0.5e-9, 80e3, 100e3, 2.5e3) == 0.0
+
+
+# ----------------------------------------------------------------------------
+# Minimum-rate bench
+# ----------------------------------------------------------------------------
+
+CORNER     = "slow_1p08V_125C"
+TOP_PERIOD = 1 / 400e3     # 3-stage ring at code 31
+PER_FARAD  = 2.5e3         # seconds of period a farad of stage load
+
+
+def stage_load(rate):
+    return (1 / rate - TOP_PERIOD) / PER_FARAD
+
+
+class SlowBench:
+    # The cell counts at and above its threshold at each MC level. The ring
+    # runs, times off, at the rate that its stage load was written for; a
+    # lookup keeps the threshold exact where the load formula would round.
+    def __init__(self, thresholds, off=1.0):
+        self.thresholds, self.off, self.loads, self.runs = thresholds, off, {}, []
+
+    def point(self, level, fmin_hz):
+        below = BELOW * fmin_hz
+        for rate in (fmin_hz, below):
+            self.loads[stage_load(rate)] = rate
+        return Written(CORNER, 20e-15, level, fmin_hz, stage_load(fmin_hz), below, stage_load(below))
+
+    def slow_count(self, mode, modulus, load, expected, name, short, reference, tag, known):
+        rate = self.off * self.loads[load]
+        self.runs.append(name + tag)
+        counted = rate >= self.thresholds[mode.level]
+        verdict = waves.Verdict(counted, "" if counted else "q rises 3 input cycles apart, not 2",
+                                [2] * 30, 0.0, 1.0)
+        return {"time": [0.0], "v(clk)": [0.0]}, verdict, rate
+
+
+def run_fmin(monkeypatch, bench, record):
+    # the cell's MC levels are those of its thresholds
+    def modes(setting):
+        for level in bench.thresholds:
+            yield SimpleNamespace(level=level), level, 2, "" if level is None else f"_mc{level}"
+
+    monkeypatch.setattr(fminrecord, "read", lambda cell, corner, cload, netlist: record)
+    monkeypatch.setattr(benches, "modes", modes)
+    monkeypatch.setattr(benches, "top_edges", lambda setting: (25e-12, 28e-12))
+    monkeypatch.setattr(benches, "slow_count", bench.slow_count)
+    monkeypatch.setattr(ring, "edge", lambda *args, **options: 40e-12)
+    cell = SimpleNamespace(cell="pexdiv_tspc_div2_1", corner=CORNER, cload=20e-15, netlist=None, vdd=1.08)
+    return benches.fmin(cell)
+
+
+def test_fmin_written_at_the_threshold_fails_under_it(monkeypatch):
+    bench = SlowBench({None: 100e3})
+    figures = run_fmin(monkeypatch, bench, {None: bench.point(None, 100e3)})
+    assert figures["below_fails"] == 1 and figures["fmin_khz"] == pytest.approx(100.0)
+    assert bench.runs == ["written", "below_part"]
+
+
+def test_fmin_written_too_high_counts_under_it(monkeypatch):
+    bench = SlowBench({None: 100e3})
+    figures = run_fmin(monkeypatch, bench, {None: bench.point(None, 125e3)})
+    assert figures["below_fails"] == 0
+    assert bench.runs == ["written", "below_part", "below"]
+
+
+def test_fmin_written_too_low_fails_at_the_written_rate(monkeypatch):
+    bench = SlowBench({None: 100e3})
+    with pytest.raises(BenchError, match="the cell miscounts at the written fmin, 75 kHz"):
+        run_fmin(monkeypatch, bench, {None: bench.point(None, 75e3)})
+
+
+@pytest.mark.parametrize("off", [1 + RATE_TOLERANCE, 1 - RATE_TOLERANCE, 1.0099, 0.9901])
+def test_ring_within_the_tolerance_of_the_written_rate_passes(monkeypatch, off):
+    bench = SlowBench({None: 100e3}, off)
+    figures = run_fmin(monkeypatch, bench, {None: bench.point(None, 125e3)})
+    assert figures["fmin_khz"] == pytest.approx(125 * off)
+
+
+@pytest.mark.parametrize("off", [1.0101, 0.9899])
+def test_ring_just_past_the_tolerance_of_the_written_rate_fails(monkeypatch, off):
+    bench = SlowBench({None: 100e3}, off)
+    with pytest.raises(BenchError, match="fmin is written as 125 kHz"):
+        run_fmin(monkeypatch, bench, {None: bench.point(None, 125e3)})
+
+
+@pytest.mark.parametrize("thresholds, written", [({None: 100e3}, (0, 1)), ({0: 60e3, 1: 90e3}, (None,))])
+def test_record_of_other_mc_levels_fails(monkeypatch, thresholds, written):
+    bench = SlowBench(thresholds)
+    with pytest.raises(BenchError, match="the written minimum rates are for MC levels"):
+        run_fmin(monkeypatch, bench, {level: bench.point(level, 100e3) for level in written})
+
+
+@pytest.mark.parametrize("thresholds", [{0: 60e3, 1: 90e3}, {0: 90e3, 1: 60e3}])
+def test_prescaler_fmin_is_the_greater_level(monkeypatch, thresholds):
+    bench = SlowBench(thresholds)
+    figures = run_fmin(monkeypatch, bench, {level: bench.point(level, rate) for level, rate in thresholds.items()})
+    assert figures["fmin_khz"] == pytest.approx(90.0)
+    assert figures["below_fails"] == 1
+
+
+@pytest.mark.parametrize("raised", [0, 1])
+def test_prescaler_below_fails_is_the_least_level(monkeypatch, raised):
+    thresholds = {0: 60e3, 1: 90e3}
+    bench = SlowBench(thresholds)
+    record = {level: bench.point(level, rate * (1.25 if level == raised else 1.0))
+              for level, rate in thresholds.items()}
+    assert run_fmin(monkeypatch, bench, record)["below_fails"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Minimum-rate search
+# ----------------------------------------------------------------------------
+
+def run_search(monkeypatch, tmp_path, first_error):
+    # Each run under fmin lands first_error off 0.8 fmin, halved by every
+    # retune; the cell counts at fmin and misses under it
+    parts = []
+
+    def slow_count(mode, modulus, load, expected, name, short, reference, tag, known):
+        if name.startswith("below_part"):
+            parts.append(load)
+            rate = expected * (1 + first_error / 2 ** (len(parts) - 1))
+        else:
+            rate = expected
+        counted = not name.startswith("below")
+        return None, waves.Verdict(counted, "" if counted else "q rises 3 input cycles apart, not 2",
+                                   [2] * 30, 0.0, 1.0), rate
+
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("M0 q clk 0 0 sg13_lv_nmos w=0.3u l=0.13u\n")
+    monkeypatch.setattr(benches, "top_edges", lambda setting: (25e-12, 28e-12))
+    monkeypatch.setattr(benches, "modes", lambda setting: [(setting, None, 2, "")])
+    monkeypatch.setattr(benches, "first_run", lambda mode, tag, modulus: (None, 1.3e9, (25e-12, 28e-12)))
+    monkeypatch.setattr(benches, "phase_cases", lambda data, vdd, modulus: [])
+    monkeypatch.setattr(benches, "calibrate", lambda mode, reference: (1 / TOP_PERIOD, PER_FARAD))
+    monkeypatch.setattr(benches, "search_fmin", lambda counts, centre: 100e3)
+    monkeypatch.setattr(benches, "slow_count", slow_count)
+    monkeypatch.setattr(fminrecord, "search_file", lambda cell, corner, cload: tmp_path / "search.json")
+    cell = SimpleNamespace(cell="pexdiv_tspc_div2_1", corner=CORNER, cload=20e-15, netlist=netlist, vdd=1.08)
+    return benches.fmin_search(cell), parts
+
+
+def test_search_takes_retunes_that_close_on_the_last_run(monkeypatch, tmp_path):
+    # RETUNES halvings leave 0.4 %, inside half of RATE_TOLERANCE
+    figures, parts = run_search(monkeypatch, tmp_path, 0.004 * 2 ** benches.RETUNES)
+    assert len(parts) == benches.RETUNES + 1 and parts[1] > parts[0]
+    assert figures["below_fails"] == 1 and figures["fmin_khz"] == pytest.approx(100.0)
+    [point] = json.loads((tmp_path / "search.json").read_text())["points"]
+    assert point["below_hz"] == pytest.approx(BELOW * 100e3 * 1.004)
+    assert point["below_load_f"] == parts[-1]
+
+
+def test_search_fails_when_one_more_retune_is_needed(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match=f"after {benches.RETUNES} load corrections"):
+        run_search(monkeypatch, tmp_path, 0.004 * 2 ** (benches.RETUNES + 1))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("options", [[], ["--corner", CORNER], ["--cload", "20f"]])
+def test_search_without_corner_and_load_is_refused(capsys, options):
+    assert benches.main(["fmin-search", "pexdiv_tspc_div2_1", *options]) == 1
+    assert "fmin-search: the search runs outside signoff, with --corner and --cload" in capsys.readouterr().err
