@@ -6,7 +6,7 @@ Design review of the Pexdiv plan
 1. Scope
 --------
 
-This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. Issue 10 brought the ring bench source and the counting benches, and issue 11 the characteriser and Liberty. This edition of the table describes the project after issue 11. Issue 5 brings the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
+This table lists each finding against the library's plan with its failing case in one line, its severity, the fix taken into the design, and the test or run that covers it. A finding that nothing covers yet says "not covered yet" and names the issue that will cover it. Issues are numbered as in the project's tracker. Issue 2 was the first cell and the template, and issue 7 the second review of the plan. Issue 9 copies the changed lock, with four corners and the stated load, and redesigns the first cell for the fast hot corner. Issue 10 brought the ring bench source and the counting benches, and issue 11 the characteriser and Liberty. This edition of the table describes the project after issue 26. Issue 5 brings the cell synthesiser with the fault placer_spacing, and issue 12 the routed tile. Issues 13 to 15 bring the other three central cells. A finding that needs an issue not filed yet says "not covered yet; a later issue".
 
 2. Findings R1 to R13
 ---------------------
@@ -28,7 +28,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - At slow_1p08V_125C a ring slowed towards fmin has edges near 1 µs, so the cell fails on the slow edge near 1 MHz and fmin describes the buffer.
      - high
      - The ring drives every cell through a squaring chain that keeps the CLK edge within 20 % of the top-speed edge, and the fmin bench prints that edge. A hold bench measures retention with the clock stopped, and fmin is bracketed from it.
-     - The ring source drives every cell through a squaring chain, an XSPICE Schmitt bridge and inverters, and a three-inverter buffer. The fmin bench in ``signoff run`` prints the CLK edge at 0.8·fmin beside the top-speed edge, 34.8 ps against 31.8 ps at slow_1p08V_125C and 19.5 ps against 18.9 ps at fast_1p32V_125C (doc/study.rst, section 3.2). Every slow run is refined until its CLK edges lie within 20 % of the top-speed edge.
+     - The ring source drives every cell through a squaring chain, an XSPICE Schmitt bridge and inverters, and a three-inverter buffer. The fmin bench in ``signoff run`` prints the CLK edge at 0.8·fmin beside the top-speed edge, 32.0 ps against 31.8 ps at slow_1p08V_125C and 17.5 ps against 18.4 ps at fast_1p32V_125C without load, in the CI run of commit a4cfd31 (doc/study.rst, section 3.2). Every slow run is refined until its CLK edges lie within 20 % of the top-speed edge.
    * - R2
      - The low-rate bound was set against the wrong clock.
      - The old row accepted any fmin up to 360 MHz, although a stopped counter and the last ripple stage behind the slowest ring hold a level for 0.5 µs or more.
@@ -82,7 +82,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
      - high
      - The budget is kept in core-minutes against 2 cores. The 1 % searches run once, in characterisation, benches use four ring settings, fault builds remake one cell, the tile flow runs from the committed views, and every step is timed with two cores pinned.
-     - Partly. .ci/run prints the wall time of each step, and doc/study.rst, section 8, gives the runs of commits 1a9d16b and 3540076 with two cores pinned. The characterisation runs once, in ``make``, as one job for each cell and corner, and the 1 % toggle-rate searches run once, in ``make study``, outside CI. The fault builds and the tile flow come with issues 5 and 12.
+     - Partly. .ci/run prints the wall time of each step and of each bench run, and doc/study.rst, section 8, gives the run of commit a4cfd31 on eight cores and with two cores pinned, 5 minutes 39 seconds and 12 minutes 8 seconds. The characterisation runs once, in ``make``, as one job for each cell and corner, the 1 % toggle-rate searches run once, in ``make study``, and the minimum-rate search in ``make fmin``, both outside CI. The tile flow runs from the committed views (issue 12). The one-cell fault builds come with the faults' issues. R20 replaces the two-core budget with one kept against eight cores.
    * - R11
      - Clock-pin limits were taken under the wrong conditions.
      - A 50 % duty search gives both phases the worse limit, so a 30 % short pulse on the better phase disturbs nothing, and clocks repaired against the typical Liberty can exceed max_transition at slow by 1.5 times.
@@ -128,7 +128,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, where the retention and below-fmin rows are judged as well. pexdiv_tspc_div2_1 is redesigned with 0.22 µm gates on MP3 and MP4, which leak most at that corner.
-     - The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 5 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench in ``signoff run`` since issue 10 and are met at both hot corners.
+     - The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 6 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench in ``signoff run`` since issue 10 and are met at both hot corners.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
@@ -168,7 +168,7 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - With the ring oscillating behind a gated buffer, ngspice steps at 5 to 10 ps through the whole stop, about 3 to 5 core-minutes per microsecond, so the retention bisection needs thousands of core-minutes.
      - high
      - Trim code 0 turns the ring's header off, so the ring stops and the bench is static through the stop. The hold bench's step times are measured with two cores pinned before more cells join it.
-     - Trim code 0 turns every header off, and the hold and fmin benches stop the ring with it. doc/study.rst, section 5, gives the benches' cost with two cores pinned.
+     - Trim code 0 turns every header off, and the hold bench and the minimum-rate search stop the ring with it. A stop of 0.1 µs to 100 µs costs 10.2 s to 14.2 s, whatever its length, in the CI run of commit a4cfd31 (doc/study.rst, section 5), and that run's two-core time is in doc/study.rst, section 8.
    * - R15
      - Retention measured at the stated load was the most favourable case.
      - A TSPC output node that floats with the clock low held 0.32 µs unloaded and 2.74 µs with 20 fF at mos_ff, 1.32 V and 125 °C, so a bench at 20 fF passes a cell that loses its bit in a block.
@@ -194,7 +194,35 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - A prescaler's minimum rate is the higher of the two MC levels and its retention the lower, with tests in both orders, and fmin is compared with retention level by level.
      - Partly. pexdiv/waves.py takes a prescaler's maximum rate and retention from the lower MC level and its minimum rate from the higher, with tests in both orders, and the benches apply it to any cell with MC. The 2/3 prescaler itself is issue 15.
 
-5. Probe runs on the first cell
+5. Cases from the review after the first cell
+---------------------------------------------
+
+The plan changed after the first cell passed its benches, Liberty and the routed tile, and one more review found the cases below. R19 and R20 came in with issue 26 (bench cost). R21 to R23 are covered by the issues on the Liberty clock limits, the placer_spacing fault and the study's wiring, and join this table with them. The table lists them with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 24 7 27 22
+
+   * - Id
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The bench budget could not be met by the means it listed.
+     - The first cell's toggle and hold runs alone cost 16.1 core-minutes against 12, a confirming fmin run still counts 72 cycles at about 2 s each, and the slowest toggle run took 181 s against a 3-minute limit.
+     - high
+     - A budget from measured unit costs, 20 core-minutes for a divide-by-2 or flip-flop cell, 35 for a prescaler and 8 for the static cell, with at most 5 minutes a run. The cuts go into unit costs: a slow clock from a shorter ring with stage load, a retention bisection from the hand estimate, and an fmin searched outside ``signoff run`` with a bench that confirms it.
+     - In the CI run of commit a4cfd31 on eight cores the benches of pexdiv_tspc_div2_1 cost 14.0 core-minutes, the ring 2.3, and the longest run took 95.9 s, each bench run limited to 5 minutes by its ``minutes`` in signoff/pexdiv.toml (doc/study.rst, section 5). The slow clock comes from the 3-stage ring with stage load, at 0.43 s to 0.55 s a cycle. The search runs in ``make fmin`` and writes bench/fmin/CELL.toml, which the fmin bench confirms by counting at fmin and miscounting at 0.8·fmin, and refuses for another netlist or ring source. tests/test_benches.py shows a written fmin 25 % too high and 25 % too low both failing, and tests/test_fminrecord.py a missing, garbled or foreign record failing. The retention bisection still starts from the 100 µs stop, whose failing run gives the time Q left its band, so it needs no hand estimate.
+   * - R20
+     - The CI budget did not fit two cores.
+     - The bench budget alone comes to about 200 core-minutes for nine cells and the other steps to about 100, so a two-core machine needs about 150 minutes.
+     - high
+     - The budget is kept against this project's eight-core machine, the table is rebuilt with bench rows per cell, and each landing records its two-core time.
+     - doc/study.rst, section 5, projects the nine cells' benches at about 169 core-minutes from the unit costs of commit a4cfd31, and the whole run at about 35 minutes on eight cores and 142 on two. .ci/run prints every step's time and every bench run's time, and doc/study.rst, section 8, gives the landing's times on eight cores and with two cores pinned.
+
+6. Probe runs on the first cell
 -------------------------------
 
 Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 20 fF on Q unless another load is named, on the schematic and on the netlist that ``signoff extract`` writes. They are no part of sign-off. The benches of doc/study.rst, which ``signoff run`` calls, judge the same cases from a ring-driven clock.
@@ -263,7 +291,7 @@ With the clock stopped low the state node S floats between MP4 and MN4, and with
 
 The division check (``python -m pexdiv.prelayout CELL --frequency F``) clocks the cell with 25 ps edges and requires twelve output periods of two clock periods each. Its results for both layouts are in the README, section 1.1.
 
-6. How rows are closed
+7. How rows are closed
 ----------------------
 
 A row changes to covered only when the named test or ``signoff run`` check has passed on the landing that closes it. The change to the row names that run.

@@ -25,7 +25,7 @@ Two hand-drawn layouts came before the synthesised one. The first (commit cd5309
 | Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us |
 | Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us |
 
-Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 5, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where in one stop with the clock held high the floating node X drifts up until MN2 discharges Y and Q moves after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
+Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 6, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where in one stop with the clock held high the floating node X drifts up until MN2 discharges Y and Q moves after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
 
 The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the minimum-length layout first and the long-gate hand-drawn layout second in each cell. It was not run on the synthesised layout.
 
@@ -38,7 +38,7 @@ The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q 
 | 6 GHz | divides, fails | fails, fails | divides, divides |
 | 8 GHz | fails, fails | fails, fails | divides, fails |
 
-The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.302 GHz at typ, so 1.95 GHz. The toggle bench counts this revision exactly at every ring setting at three corners, up to 2.95 to 2.96 times that top, the fastest setting the ring reaches. At fast_1p32V_125C it counts up to 1.78 times the top and misses the 3-stage ring's 5.22 GHz, which the long-gate hand-drawn layout still counted (doc/study.rst, section 3.2).
+The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.303 GHz at typ in the CI run of commit a4cfd31, so 1.95 GHz. In the same run the toggle bench counts the cell exactly at every ring setting at three corners, up to 2.95 to 2.97 times that top, the fastest setting the ring reaches. At fast_1p32V_125C it counts up to 1.78 times the top and misses the 3-stage ring's 5.22 GHz, which the long-gate hand-drawn layout still counted (doc/study.rst, section 3.2).
 
 ### 1.2 Timing views
 
