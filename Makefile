@@ -31,7 +31,7 @@ MAKEFLAGS += --jobs=$(JOBS)
 # Main job
 # ----------------------------------------------------------------------------
 
-all: library ring-tops width liberty verilog tile tile-timing build/extracted/sg13g2_dfrbp_1.spice
+all: library synth ring-tops width liberty verilog tile tile-timing build/extracted/sg13g2_dfrbp_1.spice
 	$(TIMED) signoff signoff run signoff/pexdiv.toml
 	$(TIMED) bench-cost $(PYTHON) -m pexdiv.benchcost
 	$(TIMED) crosscheck $(PYTHON) -m pexdiv.handcalc

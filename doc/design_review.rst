@@ -34,7 +34,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - The old row accepted any fmin up to 360 MHz, although a stopped counter and the last ripple stage behind the slowest ring hold a level for 0.5 µs or more.
      - high
      - A retention row of at least 1 µs at the slow corner, with the clock stopped high and then low. fmin stays a reported figure with its below-fmin failure row.
-     - The hold bench hold_tspc_div2_1 and the row tspc_div2_1_retention, met in ``signoff run`` at both hot corners and both loads, 3.73 µs at fast_1p32V_125C and 14.05 µs at slow_1p08V_125C. fmin stays a reported figure, and its below-fmin row is met.
+     - The hold bench hold_tspc_div2_1 and the row tspc_div2_1_retention, met in ``signoff run`` at both hot corners and both loads. The shortest retentions are 3.53 µs at fast_1p32V_125C and 2.81 µs at slow_1p08V_125C, both without load, in the CI run of commit a4cfd31. fmin stays a reported figure, and its below-fmin row is met.
    * - R3
      - A 64-cycle window could not judge a prescaler.
      - 64 input cycles hold 21 or 22 periods of a divide-by-3, and a slip to divide-by-2 gives 22 edges as well.
@@ -64,7 +64,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - Each stage output strap closes the one free Metal1 track inside the span of CLK, so the router is unsatisfiable for every device order.
      - high
      - GatPoly runs in both directions, contact stacks cover only the part of a diffusion that a net needs, the placement bounds the nets crossing each column, and the router reports unsat apart from unknown.
-     - Partly. pexdiv_tspc_div2_1 carries CLK in a GatPoly lane between the NMOS row and the VSS tie and S in one between the PMOS row and the VDD tie, places contact stacks only where a net needs them, and passes the drc and lvs checks of ``signoff run``. The CP-SAT placer bounds the nets that cross each gate column at four. pexdiv/synth/route.py runs poly both ways, draws contacts only at the levels a net uses, and reports unsatisfiable, undecided and unsettled routing apart, as tests/test_route.py shows. The routable CP-SAT placement keeps gates of two nets apart across the channel and room for a poly contact on each gate net, and pexdiv_tspc_div2_1 is now drawn from its routed description in 9 sites, which ``signoff run`` passes in drc and lvs (doc/study.rst, sections 9 and 10).
+     - Partly. pexdiv_tspc_div2_1 is drawn from its routed description, and its layout passes drc and lvs in ``signoff run`` (CI run of commit a4cfd31). pexdiv/synth/route.py runs GatPoly both ways, so CLK runs in the lanes beside both ties and S in the lane beside the VSS tie, draws contacts only at the levels a net uses, and reports unsatisfiable, undecided and unsettled routing apart, as tests/test_route.py shows. The CP-SAT placer bounds the nets that cross each gate column at four, and its routable placement keeps gates of two nets apart across the channel and room for a poly contact on each gate net (doc/study.rst, sections 9 and 10). Cells larger than the first are issue 25.
    * - R8
      - The toggle search had no ceiling for its pulse source.
      - With the ring buffer's 25 ps edge no full-swing pulse exists above about 12 GHz at typ and 8 GHz at slow, so the fastest cells tie at the ceiling or get a clipped pulse.
@@ -76,7 +76,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - W changes at 256 cycles (1.28 GHz), which lies between the 1.2 GHz floor and the 1.55 GHz planning estimate, so the counters may need 8 or 9 bits.
      - medium
      - A make step runs the ring at typ before any block is built, and the counters' Verilog is generated from the W it gives, with a test against the ring bench and tests on each side of 256 cycles.
-     - Partly. ``make width`` runs the ring at typ and code 31 before any block and writes build/ring/period.txt, and pexdiv/width.py computes W, with tests on each side of 256 cycles and of a garbled period file. ``make crosscheck`` compares that W with the one from the ring row of report.json, 9 bits on this revision. Counter Verilog generated from W comes with the counter comparison (a later issue).
+     - Partly. ``make width`` runs the ring at typ and code 31 before any block and writes build/ring/period.txt, and pexdiv/width.py computes W, with tests on each side of 256 cycles and of a garbled period file. ``make crosscheck`` compares that W with the one from the ring row of report.json, 9 bits in the CI run of commit a4cfd31. Since issue 26 the period comes from the ring's record at typ, build/ring/typ_1p20V_25C.toml, which ``make ring-tops`` writes. Counter Verilog generated from W comes with the counter comparison (a later issue).
    * - R10
      - CI missed 60 minutes on 2 cores.
      - The plan's own 2-core total was 77 minutes before the repeated toggle searches, the ring-driven fmin search and whole-library fault builds were counted.
@@ -88,13 +88,13 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A 50 % duty search gives both phases the worse limit, so a 30 % short pulse on the better phase disturbs nothing, and clocks repaired against the typical Liberty can exceed max_transition at slow by 1.5 times.
      - medium
      - Each pulse width is searched on its own, and the tile and study flows are timed at the slow corner too.
-     - Partly. pexdiv/char/corner.py searches the high and the low pulse width each on its own, with one short pulse between long phases, and the arcs check of ``signoff run`` finds the cell working at each and disturbed 30 % short of it at every corner. Timing the tile at the slow corner comes with the tile (issue 12).
+     - Partly. pexdiv/char/corner.py searches the high and the low pulse width each on its own, with one short pulse between long phases, and the arcs check of ``signoff run`` finds the cell working at each and disturbed 30 % short of it at every corner. ``make tile-timing`` times the routed tile at typ and at slow with OpenSTA (block/tile/timing.rst). The routing flow itself repairs against both corners (CORNERS = typ slow in block/tile/config.mk).
    * - R12
      - The energy cross-check was off by two on a correct cell.
      - Summing C·VDD² over every node of a correct divide-by-2, CLK included, gives the factor of 2 that the check must catch.
      - medium
      - Each node is weighted by its transitions per input cycle, the CLK pin is left out, the tolerance is 1.3, and the check is tested with a doubled load and with halved activity.
-     - pexdiv/handcalc.py weights each node by its transitions per input cycle and leaves CLK out, and tests/test_handcalc.py shows the 1.3 bound failing with a doubled load and with halved activity. On this revision the cell draws 1.47 times the sum, which stays a listed miss (doc/study.rst, section 4).
+     - pexdiv/handcalc.py weights each node by its transitions per input cycle and leaves CLK out, and tests/test_handcalc.py shows the 1.3 bound failing with a doubled load and with halved activity. In the CI run of commit a4cfd31 the cell drew 1.463 times the sum, which stays a listed miss (doc/study.rst, section 4). The miss's reason gives only the cause, and the ratio is printed from the run.
    * - R13
      - The central cells were not kept first.
      - A tile holding every cell from the start lets one unroutable rest-of-core cell fail the routed check for the central cells too.
@@ -128,7 +128,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - Subthreshold leakage at 125 °C is larger at mos_ff and mos_tt, so a fast hot chip can lose a stopped count before the 1 µs dead time of the TDC's requirement list ends (Progress of TDC developments at IPNL, slides).
      - high
      - A fast hot corner (mos_ff, 1.32 V, 125 °C) in the specification's limits, where the retention and below-fmin rows are judged as well. pexdiv_tspc_div2_1 is redesigned with 0.22 µm gates on MP3 and MP4, which leak most at that corner.
-     - The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 6 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned cell at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the previous layout. The retention rows themselves are judged by the hold bench in ``signoff run`` since issue 10 and are met at both hot corners.
+     - The locked limits hold fast_1p32V_125C since issue 9, and the lock check of ``signoff run`` passes. The hold probe of section 6 (``make hold-probe`` on the netlist of ``signoff extract``) gives 3.83 µs for the redesigned long-gate layout of commit 78cf40f at that corner, the shortest over both stored levels, both clock levels and both loads, against 0.38 µs for the minimum-length layout before it, and 3.63 µs for the synthesised layout (``make hold-probe`` on commit 6d0d042). The retention rows themselves are judged by the hold bench in ``signoff run`` since issue 10 and are met at both hot corners.
    * - C3
      - No output load is defined for the counting, margin and minimum_period runs.
      - In a compact TSPC divider the output node is the feedback node, so an unstated load on Q changes the figures that the runs report.
@@ -146,7 +146,7 @@ The second review of the plan (issue 7) found five further cases. The table belo
      - A clock slew that still divides at slow can fail at a faster corner, and the limit leaves no margin at any corner.
      - medium
      - The largest working clock slew is found at every corner including a fast one, and the smallest of them, less a stated margin, is written as max_transition in every Liberty file.
-     - pexdiv/char/corner.py finds the largest working clock slew at each of the four corners, and every Liberty file gives CLK 0.8 times the smallest, 270.0 ps from 337.5 ps at fast_1p32V_125C (``make liberty`` on this revision). The cross-check of ``make`` divides at that slew at every corner and fails at 1.25 times the worst corner's limit (doc/study.rst, section 6.2).
+     - pexdiv/char/corner.py finds the largest working clock slew at each of the four corners, and every Liberty file gives CLK 0.8 times the smallest, 283.0 ps from 353.8 ps at fast_1p32V_125C, as committed in lib/ since commit e2940c6 and rebuilt equal in the CI run of commit a4cfd31. The cross-check of ``make`` divides at that slew at every corner and fails at 1.25 times the worst corner's limit (doc/study.rst, section 6.2).
 
 4. Cases from the review of the changed plan
 --------------------------------------------
@@ -174,19 +174,19 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
      - A TSPC output node that floats with the clock low held 0.32 µs unloaded and 2.74 µs with 20 fF at mos_ff, 1.32 V and 125 °C, so a bench at 20 fF passes a cell that loses its bit in a block.
      - high
      - The retention and below-fmin rows run at cload 0 and at the stated load, and both must hold.
-     - The retention and below-fmin rows run at cload 0 fF and 20 fF in ``signoff run`` and are met at both, 3.733 µs and 3.729 µs at fast_1p32V_125C.
+     - The retention and below-fmin rows run at cload 0 fF and 20 fF in ``signoff run`` and are met at both, 3.53 µs and 3.54 µs at fast_1p32V_125C in the CI run of commit a4cfd31.
    * - R16
      - max_transition and minimum_period could not hold together.
      - A minimum_period from a 25 ps edge and a max_transition of 200 ps let OpenSTA accept a 2.3 GHz clock whose full ramp is longer than its half period.
      - high
      - minimum_period is searched with the clock slew at max_transition and the load at max_capacitance, and a run at that point must divide at every corner.
-     - pexdiv/char/corner.py searches minimum_period with the clock slew at max_transition and 20 fF on Q, and the cross-check of ``make`` divides at that point at every corner (doc/study.rst, section 6.2). At max_transition the period is set by two full ramps, 905.0 ps (``make liberty`` on this revision).
+     - pexdiv/char/corner.py searches minimum_period with the clock slew at max_transition and 20 fF on Q, and the cross-check of ``make`` divides at that point at every corner (doc/study.rst, section 6.2). At max_transition the period is set by two full ramps and 5 ps, 948.5 ps, as committed in lib/ since commit e2940c6 and rebuilt equal in the CI run of commit a4cfd31.
    * - R17
      - The margin figure could take only four values.
      - The ring at code 31 gives margins of 1.00, 1.28, 1.76 or 2.92 for N = 9, 7, 5 and 3, so a cell that counts to 1.66 times the top reports 1.28 and fails a row that asks for 1.5.
      - medium
      - The toggle bench adds N = 5 at the lowest trim code whose frequency is at least 1.5 times the 9-stage top, and margin is the measured frequency over the top.
-     - The toggle bench adds N = 5 at the lowest code at or above 1.5 times the 9-stage top, code 3 or 4 on this revision, and margin is the measured frequency over the top. Tests cover a margin on each side of 1.5 and the code search at its bound.
+     - The toggle bench adds N = 5 at the lowest code at or above 1.5 times the 9-stage top, and margin is the measured frequency over the top. Since issue 26 ``make ring-tops`` finds that code once a corner, code 3 at fast_1p32V_125C and code 4 at the other corners in the CI run of commit a4cfd31, and the bench fails when its point runs under 1.5 times its own top. Tests cover a margin on each side of 1.5, the code search at its bound, and a point under 1.5 times the top.
    * - R18
      - A prescaler's minimum rate took the better MC level.
      - A 2/3 prescaler that counts down to 220 kHz with MC low and fails below 400 kHz with MC high is reported at 220 kHz and passes its below-fmin row.
@@ -227,7 +227,7 @@ The plan changed after the first cell passed its benches, Liberty and the routed
 
 Two probes ran on pexdiv_tspc_div2_1 with the kit's models and 20 fF on Q unless another load is named, on the schematic and on the netlist that ``signoff extract`` writes. They are no part of sign-off. The benches of doc/study.rst, which ``signoff run`` calls, judge the same cases from a ring-driven clock.
 
-The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs. It runs at all four corners, with 0 fF and with 20 fF on Q, and fails when both edge counts leave Q at the same level. Retention is the time until Q leaves the band within 10 % of its rail. The table below lists the hot corners, each figure being the shorter of the two loads. The loads gave equal times at fast_1p32V_125C and times within 0.25 µs of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state of both layouts held for the whole window. The previous layout is that of commit cd53091, probed with this revision's probe.
+The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising edges, so that each stored state is tried, then stops the clock high or low for 20 µs. It runs at all four corners, with 0 fF and with 20 fF on Q, and fails when both edge counts leave Q at the same level. Retention is the time until Q leaves the band within 10 % of its rail. The table below lists the hot corners, each figure being the shorter of the two loads, for three layouts and the schematic. The minimum-length layout is the hand-drawn one of commit cd53091 and the long-gate layout the hand-drawn one of commit 78cf40f, both probed with the probe of 78cf40f. The schematic and the synthesised layout columns come from ``make hold-probe`` on commit 6d0d042, whose schematic is that of 78cf40f. The loads gave times within 0.1 µs of each other on the synthesised layout. At typ_1p20V_25C and fast_1p32V_m40C every state of every layout held for the whole window.
 
 .. list-table::
    :header-rows: 1
@@ -235,12 +235,14 @@ The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising 
    * - Corner
      - Clock stopped
      - Stored Q
-     - Previous layout, extracted
-     - This revision, schematic
-     - This revision, extracted
+     - Minimum-length gates, cd53091, extracted
+     - Schematic
+     - Long gates, 78cf40f, extracted
+     - Synthesised, 6d0d042, extracted
    * - slow_1p08V_125C
      - low
      - low
+     - more than 19.9 µs
      - more than 19.9 µs
      - more than 19.9 µs
      - more than 19.9 µs
@@ -250,15 +252,18 @@ The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising 
      - 12.57 µs
      - 15.70 µs
      - 14.59 µs
+     - 13.00 µs
    * - slow_1p08V_125C
      - high
      - low
      - 13.33 µs
      - 18.42 µs
      - 16.71 µs
+     - 16.55 µs
    * - slow_1p08V_125C
      - high
      - high
+     - more than 19.9 µs
      - more than 19.9 µs
      - more than 19.9 µs
      - more than 19.9 µs
@@ -268,26 +273,32 @@ The hold probe (``make hold-probe``) clocks the cell at 1 GHz for 8 or 9 rising 
      - more than 19.9 µs
      - 4.57 µs
      - 4.15 µs
+     - 4.02 µs
    * - fast_1p32V_125C
      - low
      - high
      - 0.38 µs
      - 4.23 µs
      - 3.83 µs
+     - 3.63 µs
    * - fast_1p32V_125C
      - high
      - low
      - 0.45 µs
      - 6.30 µs
      - 6.15 µs
+     - 5.49 µs
    * - fast_1p32V_125C
      - high
      - high
      - more than 19.9 µs
      - more than 19.9 µs
      - more than 19.9 µs
+     - more than 19.9 µs
 
-With the clock stopped low the state node S floats between MP4 and MN4, and with the clock stopped high after a high S has been written, the precharge node Y floats low between MP3 and the MN3 and MN2 stack. In the previous layout the minimum-length PMOS on each node leaked about twice the current of the NMOS opposite it at mos_ff and 125 °C (15.1 nA against 7.1 nA for a 1 µm wide device, from an ngspice operating point with the gate at the source and 1.32 V across the device), so a low S or a low Y rose within half a microsecond. The hold probe run with ``--netlist`` on copies of the schematic with MP3 and MP4 at lengths from 0.13 µm to 0.24 µm gave, at that corner, a shortest retention of 0.42 µs at 0.13 µm, 2.59 µs at 0.20 µm, 4.23 µs at 0.22 µm and 2.47 µs at 0.24 µm, where the NMOS leakage takes over and the opposite states become the weak ones. 0.22 µm lies near the balance, so a shift of the leakage ratio either way costs little.
+The probe does not show the weakest stop of the hold bench at slow_1p08V_125C without load, the clock held high with Q high, where the bench's Q leaves its band after 2.87 µs and the probe's holds for the whole window. The probe clocks the cell from a 1 GHz pulse source and the bench from the ring, and why the two differ in this stop was not looked into.
+
+With the clock stopped low the state node S floats between MP4 and MN4, and with the clock stopped high after a high S has been written, the precharge node Y floats low between MP3 and the MN3 and MN2 stack. In the minimum-length layout the minimum-length PMOS on each node leaked about twice the current of the NMOS opposite it at mos_ff and 125 °C (15.1 nA against 7.1 nA for a 1 µm wide device, from an ngspice operating point with the gate at the source and 1.32 V across the device), so a low S or a low Y rose within half a microsecond. The hold probe run with ``--netlist`` on copies of the schematic with MP3 and MP4 at lengths from 0.13 µm to 0.24 µm gave, at that corner, a shortest retention of 0.42 µs at 0.13 µm, 2.59 µs at 0.20 µm, 4.23 µs at 0.22 µm and 2.47 µs at 0.24 µm, where the NMOS leakage takes over and the opposite states become the weak ones. 0.22 µm lies near the balance, so a shift of the leakage ratio either way costs little.
 
 The division check (``python -m pexdiv.prelayout CELL --frequency F``) clocks the cell with 25 ps edges and requires twelve output periods of two clock periods each. Its results for both layouts are in the README, section 1.1.
 

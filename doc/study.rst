@@ -435,7 +435,7 @@ pexdiv/char characterises each cell on the netlist that ``signoff extract`` writ
 
 The characterisation runs in two steps. The first finds, at each corner, the largest clock slew at which the cell still divides with 20 fF on Q, from 16 slews between 50 ps and 4 ns and 5 more inside the bracket. The smallest of the four, less 20 %, is max_transition on CLK in every file, and the slew index of every table ends there. The second step runs the tables, the pulse widths and the minimum period at each corner with that max_transition.
 
-The table below gives the first step for pexdiv_tspc_div2_1, from ``make liberty`` on this revision. The fast hot corner sets the limit. A slow edge there lets the clocked PMOS and NMOS of a stage conduct together long enough for the state to race through, so Q moves twice on one edge.
+The table below gives the first step for pexdiv_tspc_div2_1 from the CI run of commit a4cfd31, whose ``make liberty`` rebuilt the committed Liberty files equal. The fast hot corner sets the limit. A slow edge there lets the clocked PMOS and NMOS of a stage conduct together long enough for the state to race through, so Q moves twice on one edge.
 
 .. list-table::
    :header-rows: 1
@@ -510,7 +510,7 @@ Verilog's specify block, written by pexdiv/verilog.py from the typical Liberty, 
 6.2 Cross-checks of the clock limits
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The last step of ``make`` (pexdiv/char/crosscheck.py) reads max_transition, min_period and max_capacitance as written in lib/ and runs each once more for 16 clock cycles. It fails on a factor of 2 in either direction. A max_transition written too large fails to divide at the worst corner, and one written too small divides beyond 1.25 times the worst corner's limit. The table below gives its runs on this revision.
+The last step of ``make`` (pexdiv/char/crosscheck.py) reads max_transition, min_period and max_capacitance as written in lib/ and runs each once more for 16 clock cycles. It fails on a factor of 2 in either direction. A max_transition written too large fails to divide at the worst corner, and one written too small divides beyond 1.25 times the worst corner's limit. The table below gives its runs in the CI run of commit a4cfd31.
 
 .. list-table::
    :header-rows: 1
@@ -617,7 +617,7 @@ For routing, CP-SAT places the cell a second time with three more named rules. G
 
 pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. It does not check the three routing rules.
 
-The table below gives the placements of ``make synth`` and ``make route`` on this revision, beside the hand-drawn layout that the cell came from before, which tests/cases/layout/ keeps as a case. The raw width counts the 0.11 µm edge on both sides.
+The table below gives the placements that ``make synth`` and ``make route`` print, both of which ``make`` runs, beside the hand-drawn layout that the cell came from before, which tests/cases/layout/ keeps as a case. The figures are those of ``make synth route`` on commit 6d0d042, and the synthesiser places the cell the same way on every machine, because both solvers run on one worker with a fixed seed and a deterministic limit. The raw width counts the 0.11 µm edge on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -671,7 +671,7 @@ Each net grows as one tree from its rail or first terminal to the nearest termin
 
 ``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. The placement still packs to its least raw width, so a wider try adds room only at the cell's right side. In the placer_spacing copy of section 9 the placements at 8, 9 and 10 sites hold the devices at the same places. ``make`` draws every cell from the description that this writes.
 
-The table below gives the results of ``make route`` and of ``python -m pexdiv.synth CELL --route`` on this revision. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
+The table below gives the results of ``make route`` for pexdiv_tspc_div2_1 and of ``python -m pexdiv.synth CASE --route --schematics tests/cases/synth --hints tests/cases/synth`` for the two inverter cases, which ``make`` does not route, all on commit 6d0d042. The hand-drawn placement's row is the router's message in the expected failure of tests/test_route.py. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
 
 .. list-table::
    :header-rows: 1
@@ -683,7 +683,7 @@ The table below gives the results of ``make route`` and of ``python -m pexdiv.sy
    * - pexdiv_tspc_div2_1
      - routable CP-SAT, 9 sites
      - routed, CLK left of Q
-     - 7 rounds, 17 candidate trees, 1418 rlimit
+     - 8 rounds, 24 candidate trees, 2705 rlimit
    * - case_inv_1 (tests/cases/synth)
      - routable CP-SAT, 3 sites
      - routed
@@ -708,7 +708,7 @@ block/tile/config.mk runs the ORFS ihp-sg13g2 platform with the committed LEF an
 
 block/tile/constraint.sdc clocks the chain at 1.5 times the ring top that ``make width`` measures, 0.5119 ns from a ring period of 0.7679 ns. Each stage's Q is a generated clock of half the rate, and the read-out clock of 10 ns is asynchronous to all of them. ``make tile-timing`` runs OpenSTA on the routed block with its SPEF at typ and slow and writes block/tile/timing.rst. It sets the clock period of every stage, the Liberty min_period and the max_transition limit against a hand calculation from the ring period, and fails at a difference larger than the SDC's rounding.
 
-The table below gives the results of ``make`` on this revision with six cores (JOBS=6, pinned to six cores), whose timing report is block/tile/timing.rst.
+The table below gives the results of ``make`` at commit e2940c6 with six cores (JOBS=6, pinned to six cores), whose timing report is block/tile/timing.rst. The CI run of commit a4cfd31 gave the same figures to the report's last digit.
 
 .. list-table::
    :header-rows: 1

@@ -10,39 +10,39 @@ The library holds one cell so far. The project's cell synthesiser places and rou
 |---|---|---|---|---|
 | pexdiv_tspc_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | CLK, Q, VDD, VSS | 9 sites (4.32 um) | 16.33 um² |
 
-The kit's sg13g2_dfrbp_1, which the library's counters replace, is 29 sites wide with 52.6 um². The area of the Pexdiv cell is the figure `pexdiv_tspc_div2_1.area_um2` of `make` on this revision.
+The kit's sg13g2_dfrbp_1, which the library's counters replace, is 29 sites wide with 52.6 um². Both areas are those of the cell boundary (prBoundary), the sites times the 3.78 um row, on which cells abut in a row. The specification's area row judges the figure `pexdiv_tspc_div2_1.area_um2` of `signoff run`, which is the layout's bounding box, 21.07 um² (4.80 um by 4.39 um) in the CI run of commit a4cfd31. The bounding box is larger because the NWell reaches 0.24 um past each side of the cell and 0.39 um above its top, and the Metal1 rails 0.22 um past its top and bottom, as in the kit's cells, where neighbours share those shapes. Both figures meet the row's bound of 26.3 um², half of sg13g2_dfrbp_1's boundary area.
 
 pexdiv_tspc_div2_1 is a true single-phase-clock divider of nine transistors with an output inverter, so a load on Q stays out of its feedback loop. It has no reset and is dynamic. With the clock stopped high the precharge node Y floats, and with the clock stopped low the state node S floats. Each of them sits between an off PMOS (MP3 for Y, MP4 for S) and an off NMOS. MP3 and MP4 have a gate length of 0.22 um, which brings their leakage close to that of the NMOS opposite them at mos_ff and 125 °C, where a minimum-length PMOS leaks about twice as much. The schematic is schematic/pexdiv_tspc_div2_1.spice.
 
 ### 1.1 Retention and its cost
 
-Two hand-drawn layouts came before the synthesised one. The first (commit cd53091) had minimum-length gates throughout and was 9 sites wide. The second (commit 78cf40f) had the schematic of this revision, with 0.22 um gates on MP3 and MP4, and was 10 sites wide. The table below compares the two. Every figure comes from the netlist that `signoff extract` writes, with the checks of this revision: the hold probe (`make hold-probe`) for retention and `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist ...` for division.
+Two hand-drawn layouts came before the synthesised one. The first (commit cd53091) had minimum-length gates throughout and was 9 sites wide. The second (commit 78cf40f) had the schematic of this revision, with 0.22 um gates on MP3 and MP4, and was 10 sites wide. The synthesised layout has the same schematic in 9 sites. The table below compares the three. Every figure comes from the netlist that `signoff extract` writes, with the hold probe (`make hold-probe`) for retention. The hand-drawn layouts were probed at commit 78cf40f and the synthesised one at commit 6d0d042.
 
-| Figure | Minimum-length gates, cd53091 | Long gates, 78cf40f |
-|---|---|---|
-| Width | 9 sites (4.32 um) | 10 sites (4.80 um) |
-| Area | 16.33 um² | 18.14 um² |
-| Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us |
-| Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us |
+| Figure | Minimum-length gates, cd53091 | Long gates, 78cf40f | Synthesised, 6d0d042 |
+|---|---|---|---|
+| Width | 9 sites (4.32 um) | 10 sites (4.80 um) | 9 sites (4.32 um) |
+| Boundary area | 16.33 um² | 18.14 um² | 16.33 um² |
+| Shortest retention at slow_1p08V_125C, 0 fF and 20 fF on Q | 12.57 us | 14.59 us | 13.00 us |
+| Shortest retention at fast_1p32V_125C, 0 fF and 20 fF on Q | 0.38 us | 3.83 us | 3.63 us |
 
-Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave the same shortest time at fast_1p32V_125C and times within 0.25 us of each other at slow_1p08V_125C. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 6, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C. The synthesised layout of this revision, with the same schematic in 9 sites, gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where in one stop with the clock held high the floating node X drifts up until MN2 discharges Y and Q moves after 2.87 us (doc/study.rst, section 3.2). Both meet the 1 us of the specification.
+Retention is the time after the clock stops until Q leaves the band within 10 % of its rail, taken over both stored levels and both clock levels. Both loads gave times within 0.25 us of each other on every layout. At typ_1p20V_25C and fast_1p32V_m40C every state held for the whole 20 us window. doc/design_review.rst, section 6, lists every probe case. Sign-off judges retention with the ring-clocked hold bench instead, which also restarts the clock after each stop. It gave the long-gate hand-drawn layout 3.73 us at fast_1p32V_125C and 14.05 us at slow_1p08V_125C (commit 78cf40f). In the CI run of commit a4cfd31 the synthesised layout gets 3.53 us at fast_1p32V_125C, and at slow_1p08V_125C 12.46 us with 20 fF and 2.81 us without load, where in one stop with the clock held high the floating node X drifts up until MN2 discharges Y and Q moves after 2.87 us (doc/study.rst, section 3.2). The hold probe does not show that stop. Both meet the 1 us of the specification.
 
-The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the minimum-length layout first and the long-gate hand-drawn layout second in each cell. It was not run on the synthesised layout.
+The division check clocks the extracted netlist with 25 ps edges and 20 fF on Q and requires twelve output periods of two clock periods each. The table below gives its result at the three corners where speed matters, with the minimum-length layout first, the long-gate hand-drawn layout second and the synthesised layout third in each cell. The third entries come from `python -m pexdiv.prelayout pexdiv_tspc_div2_1 --frequency F --netlist build/extracted/pexdiv_tspc_div2_1.spice` on commit 6d0d042.
 
 | Clock | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| 2 GHz | divides, divides | divides, divides | divides, divides |
-| 3 GHz | divides, divides | divides, divides | divides, divides |
-| 4 GHz | divides, divides | divides, fails | divides, divides |
-| 5 GHz | divides, divides | fails, fails | divides, divides |
-| 6 GHz | divides, fails | fails, fails | divides, divides |
-| 8 GHz | fails, fails | fails, fails | divides, fails |
+| 2 GHz | divides, divides, divides | divides, divides, divides | divides, divides, divides |
+| 3 GHz | divides, divides, divides | divides, divides, divides | divides, divides, divides |
+| 4 GHz | divides, divides, divides | divides, fails, fails | divides, divides, divides |
+| 5 GHz | divides, divides, divides | fails, fails, fails | divides, divides, divides |
+| 6 GHz | divides, fails, fails | fails, fails, fails | divides, divides, divides |
+| 8 GHz | fails, fails, fails | fails, fails, fails | divides, fails, fails |
 
-The longer gates cost one site and about one step of the rate table at each corner. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.303 GHz at typ in the CI run of commit a4cfd31, so 1.95 GHz. In the same run the toggle bench counts the cell exactly at every ring setting at three corners, up to 2.95 to 2.97 times that top, the fastest setting the ring reaches. At fast_1p32V_125C it counts up to 1.78 times the top and misses the 3-stage ring's 5.22 GHz, which the long-gate hand-drawn layout still counted (doc/study.rst, section 3.2).
+The longer gates cost one site and about one step of the rate table at each corner. The synthesised layout has the long gates in 9 sites and divides where the long-gate hand-drawn layout divides. These are checks at fixed rates. The study's maximum toggle rate, searched to 1 % with 20 fF on Q, is in section 1.2. The specification asks for 1.5 times the ring's top frequency, which the ring bench measures at 1.303 GHz at typ in the CI run of commit a4cfd31, so 1.95 GHz. In the same run the toggle bench counts the cell exactly at every ring setting at three corners, up to 2.95 to 2.97 times that top, the fastest setting the ring reaches. At fast_1p32V_125C it counts up to 1.78 times the top and misses the 3-stage ring's 5.22 GHz, which the long-gate hand-drawn layout still counted (doc/study.rst, section 3.2).
 
 ### 1.2 Timing views
 
-lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specification, characterised by pexdiv/char on the netlist that `signoff extract` writes. verilog/pexdiv_tspc_div2_1.v carries a specify block taken from the typical file. `signoff run` passes its logic, liberty, arcs and rebuilt checks at every corner. The table below gives the clock limits written in every file, from `make liberty` on this revision.
+lib/pexdiv_CORNER.lib holds the cell at each of the four corners of the specification, characterised by pexdiv/char on the netlist that `signoff extract` writes. verilog/pexdiv_tspc_div2_1.v carries a specify block taken from the typical file. `signoff run` passes its logic, liberty, arcs and rebuilt checks at every corner. The table below gives the clock limits written in every file, as committed at commit e2940c6 and rebuilt equal by `make liberty` in the CI run of commit a4cfd31.
 
 | Limit | Value | How it is found |
 |---|---|---|
