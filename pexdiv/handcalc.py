@@ -376,24 +376,45 @@ def figure(runs, bench, name, corner, load=None):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-# Each comparison that is known to fail is kept and printed as a miss with
-# its reason, and does not fail the run; any other failure does.
+# A listed miss prints with its cause and lets the run pass. Any other
+# failure fails it, and so does a listed miss that passes or is not compared.
+# A cause carries no figure, since the table prints both values and their ratio.
 
 MISSES = {
     "ring Td and equation 4.24, typ_1p20V_25C":
-        "the stages draw about 6 times the current that charges C_L; equation 4.24 has no term "
-        "for the current the cross-coupled pair takes during a transition",
+        "each stage's cross-coupled pair conducts against the rising output during a transition, so the "
+        "stages draw more than the current that charges C_L, and equation 4.24 has no term for it",
     "tspc_div2_1 retention and C dV / I, slow_1p08V_125C, 0 fF":
-        "the hold bench's shortest stop is the clock-high stop of phase 0, where X drifts up, MN2 "
-        "discharges Y and Q leaves its band after 2.87 us at 0 fF; the hand value follows S in the "
-        "clock-low stops and cannot follow two floating nodes at once",
+        "the hold bench's shortest stop is the clock-high stop of phase 0, where X drifts up and MN2 "
+        "discharges Y, while the hand value follows S in the clock-low stops and cannot follow two "
+        "floating nodes at once",
     "tspc_div2_1 fmin and 1 / (2 retention), slow_1p08V_125C, 0f":
-        "the count goes on at 44 kHz, far below 1/(2 retention), because the retention is set by "
-        "the clock-high stop of phase 0 above, whose drift does not slip the count",
+        "the retention is set by the clock-high stop of phase 0 above, whose drift does not slip the "
+        "count, so the count goes on below 1 / (2 retention)",
     "tspc_div2_1 energy and switched C VDD^2, typ_1p20V_25C":
-        "the cell draws 1.47 times the switched-capacitance sum, which leaves out short-circuit "
-        "current and the charge CLK couples into held nodes; their shares were not measured",
+        "the switched-capacitance sum leaves out short-circuit current and the charge CLK couples into "
+        "held nodes, whose shares were not measured",
 }
+
+
+def verdicts(results, misses=MISSES):
+    # Each comparison's verdict, then the reasons the run fails
+    rows, failures = [], []
+    for result in results:
+        if result.ok and result.name in misses:
+            verdict = "STALE"
+            failures.append(f"{result.name} passes but is a listed miss")
+        elif result.ok:
+            verdict = "pass"
+        elif result.name in misses:
+            verdict = f"miss: {misses[result.name]}"
+        else:
+            verdict = "FAIL"
+            failures.append(f"{result.name} fails and is not a listed miss")
+        rows.append((result, verdict))
+    compared = {result.name for result in results}
+    failures += [f"{name} is a listed miss but is not compared" for name in misses if name not in compared]
+    return rows, failures
 
 
 def comparisons(items, cell, netlist, folder):
@@ -467,17 +488,13 @@ def main(argv=None):
     except CheckError as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 1
-    failed = False
+    rows, failures = verdicts(results)
     print(f"{'comparison':60} {'figure':>12} {'hand value':>12} {'ratio':>7}  result")
-    for result in results:
-        if result.ok:
-            verdict = "pass"
-        elif result.name in MISSES:
-            verdict = f"miss: {MISSES[result.name]}"
-        else:
-            verdict, failed = "FAIL", True
+    for result, verdict in rows:
         print(f"{result.name:60} {result.figure:12.4g} {result.by_hand:12.4g} {result.ratio:7.3f}  {verdict}")
-    return 1 if failed else 0
+    for text in failures:
+        print(f"handcalc: {text}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

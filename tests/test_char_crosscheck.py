@@ -132,6 +132,15 @@ def test_written_limits_refuse_a_binary_library(tmp_path):
         written_limits("case_div2_1", CORNER, tmp_path)
 
 
+@pytest.mark.parametrize("old, new, name", [('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
+                                            ("(1, pf)", "(1, ff)", "capacitive_load_unit")])
+def test_written_limits_refuse_other_units(tmp_path, old, new, name):
+    text = (GOOD / "pexdiv_typ_1p20V_25C.lib").read_text().replace(old, new)
+    (tmp_path / "pexdiv_typ_1p20V_25C.lib").write_text(text)
+    with pytest.raises(CharError, match=f"does not give {name} as the ns and pF"):
+        written_limits("case_div2_1", CORNER, tmp_path)
+
+
 def test_written_limits_refuse_nan(tmp_path):
     text = (GOOD / "pexdiv_typ_1p20V_25C.lib").read_text()
     text = text.replace("min_period : 0.890466;", "min_period : nan;")
@@ -220,6 +229,17 @@ def test_written_rates_refuse_nan(generated):
         written_rates(generated("     - 2.138\n", "     - nan\n"))
 
 
+@pytest.mark.parametrize("shown", ["0", "-2.138"])
+def test_written_rates_refuse_a_rate_not_above_zero(generated, shown):
+    with pytest.raises(CharError, match=f"rate '{shown}' of sg13g2_dfrbp_1 at typ_1p20V_25C is no rate"):
+        written_rates(generated("     - 2.138\n", f"     - {shown}\n"))
+
+
+def test_written_rates_refuse_a_row_given_twice(generated):
+    with pytest.raises(CharError, match="gives sg13g2_dfrbp_1 at typ_1p20V_25C twice"):
+        written_rates(generated(text=table(RATES + RATES[2:], "a `make study` run")))
+
+
 # ----------------------------------------------------------------------------
 # Clock limit verdicts
 # ----------------------------------------------------------------------------
@@ -303,6 +323,12 @@ def test_rate_under_a_failing_reach_passes(rate):
 def test_rate_above_a_failing_reach_fails(rate, shown):
     failure = f"the ring at 5.000 GHz fails to count, under the written {shown}"
     assert judge_rate(rate, False, 5.0e9) == [failure]
+
+
+@pytest.mark.parametrize("rate, above", [(4.9995e9, True), (4.9994999e9, False)])
+def test_rate_half_a_megahertz_under_the_reach_is_taken_as_at_it(rate, above):
+    assert (judge_rate(rate, True, 5.0e9) == []) == above
+    assert (judge_rate(rate, False, 5.0e9) == []) != above
 
 
 def test_rate_written_at_its_own_reach_passes(generated):
@@ -401,3 +427,27 @@ def test_toggle_rate_refuses_a_cell_without_a_row(ring, monkeypatch):
     monkeypatch.setattr(crosscheck, "study_cell", lambda name: pytest.fail("set up a ring for a missing row"))
     with pytest.raises(CharError, match="gives no rate for case_div2_1 at typ_1p20V_25C"):
         crosscheck.toggle_rate("case_div2_1")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("failures, code, summary", [([], 0, "pass"),
+                                                     (["the ring at 5.000 GHz counts"], 1, "FAIL")])
+def test_command_fails_on_any_failure(monkeypatch, capsys, failures, code, summary):
+    monkeypatch.setattr(crosscheck, "clock_limits", lambda name: [])
+    monkeypatch.setattr(crosscheck, "toggle_rate", lambda name: failures)
+    assert crosscheck.main(["case_div2_1", "--rates", "case_div2_1"]) == code
+    printed = capsys.readouterr()
+    assert f"crosscheck: {summary}, clock limits of 1 cells and toggle rates of 1" in printed.out
+    assert all(f"crosscheck: case_div2_1: {text}" in printed.err for text in failures)
+
+
+def test_command_refuses_on_an_error(monkeypatch, capsys):
+    def clock_limits(name):
+        raise CharError(f"{name}: max_transition differs between corners")
+
+    monkeypatch.setattr(crosscheck, "clock_limits", clock_limits)
+    assert crosscheck.main(["case_div2_1"]) == 1
+    assert "crosscheck: case_div2_1: max_transition differs between corners" in capsys.readouterr().err

@@ -26,10 +26,10 @@ HOLD    = 5e-9
 # Synthetic waveforms
 # ----------------------------------------------------------------------------
 
-def ramps(changes, high=VDD, low=0.0):
+def ramps(changes, high=VDD, low=0.0, edge=EDGE):
     corners = [(0.0, low)]
     for time, target in sorted(changes):
-        corners += [(time, corners[-1][1]), (time + EDGE, high if target else low)]
+        corners += [(time, corners[-1][1]), (time + edge, high if target else low)]
     return corners
 
 
@@ -52,14 +52,14 @@ def clock(rises, falls):
     return ramps([(time, 1) for time in rises] + [(time, 0) for time in falls])
 
 
-def divider(rises, states, modulus, latency=LATENCY, high=VDD, low=0.0):
+def divider(rises, states, modulus, latency=LATENCY, high=VDD, low=0.0, edge=EDGE):
     changes, level = [], 0
     for time, state in zip(rises, states):
         now = int(state % modulus < (modulus + 1) // 2)
         if now != level:
             changes.append((time + latency, now))
             level = now
-    return ramps(changes, high, low)
+    return ramps(changes, high, low, edge)
 
 
 def running(modulus, states=None, cycles=None, **options):
@@ -98,6 +98,12 @@ def held_run(modulus, before, held, states=None, droop=()):
 
 def ns(time):
     return f"{time * 1e9:.3f} ns"
+
+
+def cut(times, *signals, end):
+    # the run as if the simulation had stopped at end
+    last = bisect_right(times, end)
+    return [times[:last]] + [signal[:last] for signal in signals]
 
 
 # ----------------------------------------------------------------------------
@@ -150,6 +156,52 @@ def test_raw_file_without_values_section_fails(tmp_path):
         read_raw(path)
 
 
+# Each fault is an edit of the clean case: old text to new, with no old text
+# for a whole new file and no new text for a file that ends before the old.
+RAW_FAULTS = [
+    (None,                      "",                           "empty file"),
+    ("Plotname: Transient",     "Plotname Transient",         "line 4: unreadable header line"),
+    ("Values:\n",               "Binary:\n",                  "binary raw file"),
+    ("Plotname:",               "Plot:",                      "line 4: unknown header line 'Plot: "),
+    ("Flags: real\n",           "Flags: real\nFlags: real\n", "line 6: second Flags line"),
+    ("Flags: real\n",           "",                           "no 'Flags' line"),
+    ("Flags: real",             "Flags: complex",             "complex data"),
+    ("Flags: real",             "Flags: real forward",        "unexpected flags 'real forward'"),
+    ("Flags: real",             "Flags: padded",              "unexpected flags 'padded'"),
+    ("No. Points: 7",           "No. Points: 0",              "the header announces no points"),
+    ("No. Points: 7",           "No. Points: 6",              "more points than the 6 in the header"),
+    ("No. Points: 7",           "No. Points: seven",          "unreadable 'No. Points: seven'"),
+    ("No. Points: 7",           "No. Points: -7",             "negative 'No. Points: -7'"),
+    ("No. Variables: 3\n",      "",                           "no 'No. Variables' line"),
+    ("No. Variables: 3",        "No. Variables: 0",           "the header announces no variables"),
+    ("Variables:\n\t0\ttime\ttime\n\t1\tv(clk)\tvoltage\n\t2\tv(q)\tvoltage\n", "", "no Variables section"),
+    ("Variables:\n",            "Variables: 3\n",             "text after 'Variables:'"),
+    ("\t2\tv(q)",               None,                         "variable list ends after 2 of 3"),
+    ("\t1\tv(clk)",             "\t2\tv(clk)",                "expected variable 1"),
+    ("\t2\tv(q)",               "\t2\tv(clk)",                r"variable v\(clk\) appears twice"),
+    ("\t0\ttime\ttime",         "\t0\tt\ttime",               "first variable is t, not time"),
+    ("\t0.000000000000000e+00\n\n 2", "\n 2", "point 1 breaks off after 2 of 3 values"),
+    (" 3\t1.25",                " 4\t1.25",                   "expected point 3, found '4"),
+    ("\t4.000000000000000e-01", "\t4.0e-01 0.5",              r"expected one value of v\(q\)"),
+    ("\t4.000000000000000e-01", "\t4.0e-01,0.0",              "complex value '4.0e-01,0.0'"),
+    ("\t4.000000000000000e-01", "\tinf",                      r"value inf for v\(q\) is not finite"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", RAW_FAULTS)
+def test_faulty_raw_file_is_refused(tmp_path, old, new, message):
+    text = (CASES / "clean.raw.txt").read_text()
+    if old is None:
+        text = new
+    else:
+        assert text.count(old) == 1
+        text = text.split(old)[0] if new is None else text.replace(old, new)
+    path = tmp_path / "faulty.raw.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        read_raw(path)
+
+
 def test_missing_column_fails_naming_it_and_those_present():
     waves = read_raw(CASES / "clean.raw.txt")
     assert column(waves, "v(clk)") == waves["v(clk)"]
@@ -190,6 +242,14 @@ def test_wiggle_at_the_level_counts_one_crossing():
     assert crossings(times, values, 0.6, rising=False) == []
 
 
+@pytest.mark.parametrize("reach, rises", [(4.9e-3, 1), (5.1e-3, 2)])
+def test_wiggle_just_past_the_5_mv_noise_band_counts_as_a_pulse(reach, rises):
+    times = [0.0, 1e-9, 1.1e-9, 2e-9]
+    values = [0.0, 0.6 + reach, 0.6 - 4.9e-3, 1.2]
+    assert len(crossings(times, values, 0.6)) == rises
+    assert len(crossings(times, values, 0.6, rising=False)) == rises - 1
+
+
 # ----------------------------------------------------------------------------
 # Division count
 # ----------------------------------------------------------------------------
@@ -199,6 +259,8 @@ def test_clean_division_passes(modulus):
     verdict = count(*running(modulus), VDD, modulus)
     assert verdict.ok, verdict.message
     assert verdict.periods == [modulus] * (WINDOW // modulus)
+    first = FIRST + SETTLE * PERIOD + LATENCY + EDGE / 2
+    assert (verdict.start, verdict.end) == (pytest.approx(first), pytest.approx(first + WINDOW * PERIOD))
 
 
 def test_latency_past_one_clock_period_passes():
@@ -225,9 +287,10 @@ def test_output_that_stops_toggling_fails_with_the_time_it_stopped():
     assert verdict.message == f"out stays low from {ns(stopped_at)}"
 
 
-def test_high_level_just_under_the_valid_band_fails():
+@pytest.mark.parametrize("edge", [EDGE, 200e-12])
+def test_high_level_just_under_the_valid_band_fails(edge):
     high = (1 - VALID) * VDD - 0.002
-    verdict = count(*running(2, high=high), VDD, 2)
+    verdict = count(*running(2, high=high, edge=edge), VDD, 2)
     assert not verdict.ok
     assert verdict.message.startswith(f"out peaks at {high:.3f} V between edges at ")
 
@@ -237,9 +300,21 @@ def test_high_level_just_over_the_valid_band_passes():
     assert verdict.ok, verdict.message
 
 
-def test_low_level_just_over_the_valid_band_fails():
+def test_low_level_just_under_the_valid_band_passes():
+    verdict = count(*running(2, low=VALID * VDD - 0.002), VDD, 2)
+    assert verdict.ok, verdict.message
+
+
+def test_slow_output_edges_reaching_their_rails_pass():
+    # samples on a 200 ps ramp lie inside each stretch between crossings
+    verdict = count(*running(2, edge=200e-12), VDD, 2)
+    assert verdict.ok, verdict.message
+
+
+@pytest.mark.parametrize("edge", [EDGE, 200e-12])
+def test_low_level_just_over_the_valid_band_fails(edge):
     low = VALID * VDD + 0.002
-    verdict = count(*running(2, low=low), VDD, 2)
+    verdict = count(*running(2, low=low, edge=edge), VDD, 2)
     assert not verdict.ok
     assert verdict.message.startswith(f"out only falls to {low:.3f} V between edges at ")
 
@@ -250,12 +325,27 @@ def test_clock_that_ends_before_the_window_closes_raises():
         count(times, clk, out, VDD, 2)
 
 
+@pytest.mark.parametrize("settle, start", [(SETTLE, FIRST + (SETTLE - 1) * PERIOD + EDGE / 2), (0, 0.0)])
+def test_output_that_never_rises_fails_from_the_end_of_settling(settle, start):
+    times, clk, out = running(2)
+    verdict = count(times, clk, [0.0] * len(times), VDD, 2, settle=settle)
+    assert (verdict.ok, verdict.message) == (False, "out stays low throughout")
+    assert verdict.start == pytest.approx(start)
+
+
+def test_window_not_a_multiple_of_the_modulus_raises():
+    with pytest.raises(WaveformError, match="a window of 61 cycles is not a multiple of 2"):
+        count(*running(2), VDD, 2, window=61)
+
+
 def test_empty_or_unequal_inputs_raise():
     times, clk, out = running(2)
     with pytest.raises(WaveformError, match="no time points"):
         count([], [], [], VDD, 2)
     with pytest.raises(WaveformError, match="out holds"):
         count(times, clk, out[:-1], VDD, 2)
+    with pytest.raises(WaveformError, match="time falls from 3e-10 s to 2e-10 s at point 2"):
+        count([0.0, 3e-10, 2e-10], [0.0] * 3, [0.0] * 3, VDD, 2)
 
 
 # ----------------------------------------------------------------------------
@@ -298,6 +388,59 @@ def test_skipped_state_after_the_hold_fails():
     assert verdict.message == "out rises 2 input cycles after the stop, not 3"
 
 
+def test_slipped_output_period_before_the_stop_fails():
+    states = list(range(7)) + list(range(6, 30))
+    times, clk, out, stop, reopen = held_run(2, 10, "low", states)
+    verdict = continues(times, clk, out, VDD, 2, stop, reopen)
+    assert (verdict.ok, verdict.message) == (False, "output period ending at 10.325 ns, before the stop, "
+                                                    "holds 3 input cycles, not 2")
+
+
+def test_output_overdue_when_the_clock_stops_fails():
+    states = list(range(8)) + [7, 7] + list(range(8, 30))
+    times, clk, out, stop, reopen = held_run(2, 10, "low", states)
+    verdict = continues(times, clk, out, VDD, 2, stop, reopen)
+    assert (verdict.ok, verdict.message) == (False, "out has not risen for 3 input cycles when the clock stops")
+
+
+@pytest.mark.parametrize("before, rail, stored, holds", [(9, VDD, (1 - VALID) * VDD + 0.002, True),
+                                                         (9, VDD, (1 - VALID) * VDD - 0.002, False),
+                                                         (10, 0.0, VALID * VDD - 0.002, True),
+                                                         (10, 0.0, VALID * VDD + 0.002, False)])
+def test_output_just_either_side_of_its_band_when_the_clock_stops(before, rail, stored, holds):
+    times, clk, out, stop, reopen = held_run(2, before, "low", droop=[(-0.2e-9, rail), (0.0, stored)])
+    verdict = continues(times, clk, out, VDD, 2, stop, reopen)
+    assert verdict.ok == holds
+    if not holds:
+        assert verdict.message == f"out is at {stored:.3f} V when the clock stops"
+
+
+def test_clock_rising_while_it_should_be_held_raises():
+    times, clk, out = running(2)
+    with pytest.raises(WaveformError, match="clk rises at 21.025 ns, while it should be held"):
+        continues(times, clk, out, VDD, 2, 20.75e-9, 25.75e-9)
+
+
+def test_stop_and_reopen_out_of_order_or_past_the_end_raise():
+    times, clk, out, stop, reopen = held_run(2, 9, "low")
+    for early, late in [(reopen, stop), (stop, times[-1] + 1e-9), (times[0] - 1e-9, reopen)]:
+        with pytest.raises(WaveformError, match="do not lie in order within the waveform"):
+            continues(times, clk, out, VDD, 2, early, late)
+
+
+def test_clock_that_never_restarts_raises():
+    times, clk, out, stop, reopen = held_run(2, 9, "high")
+    with pytest.raises(WaveformError, match="clk shows no rising edge after reopen"):
+        continues(*cut(times, clk, out, end=reopen + 0.1e-9), VDD, 2, stop, reopen)
+
+
+def test_run_that_ends_before_the_last_output_rise_raises():
+    # out rises 0.3 ns after its clock edge, and the run ends 0.1 ns after that edge
+    times, clk, out, stop, reopen = held_run(2, 9, "low")
+    with pytest.raises(WaveformError, match="before output period 4 of 4 closes"):
+        continues(*cut(times, clk, out, end=reopen + 7.1e-9), VDD, 2, stop, reopen)
+
+
 def test_too_few_output_rises_before_the_stop_raise():
     times, clk, out, stop, reopen = held_run(2, 3, "low")
     with pytest.raises(WaveformError, match="out rises 2 times before the stop"):
@@ -329,3 +472,14 @@ def test_worst_over_levels_and_named_figures_pick_in_either_order(figures):
 def test_worst_over_levels_refuses_missing_levels(figures, message):
     with pytest.raises(WaveformError, match=message):
         worst_over_levels(figures, "least")
+
+
+@pytest.mark.parametrize("extra", [2, None])
+def test_worst_over_levels_refuses_an_unknown_level(extra):
+    with pytest.raises(WaveformError, match=f"figure at unknown MC level {extra!r}"):
+        worst_over_levels({0: 2.5, 1: 3.0, extra: 1.0}, "least")
+
+
+def test_worst_over_levels_refuses_an_unknown_pick():
+    with pytest.raises(ValueError, match="pick is least or greatest, not 'worst'"):
+        worst_over_levels({0: 2.5, 1: 3.0}, "worst")
