@@ -706,7 +706,7 @@ block/tile/tile.v is the block that proves the cells in a real OpenROAD flow. pe
 
 block/tile/config.mk runs the ORFS ihp-sg13g2 platform with the committed LEF and Liberty and the GDS of the build, timed at the typical and the slow corner. The die is 150 µm on a side with a core of 110 µm, because the kit's power ring needs at least 100 µm. Rows are filled with sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decap cells break M1.b. The counter clock buffer is kept dont_touch, except while the power grid connects its supply pins. The library's cells are dont_use and have no equivalents, so the resizer cannot swap them, and pexdiv/tile_timing.py fails when the routed block does not hold each of them as given. The flow's work lies under build/block/tile/flow and ``make tile`` copies 6_final.odb and 6_final.gds to build/block/tile, where the routed check of ``signoff run`` reads them.
 
-block/tile/constraint.sdc clocks the chain at 1.5 times the ring top that ``make width`` measures, 0.5119 ns from a ring period of 0.7679 ns. Each stage's Q is a generated clock of half the rate, and the read-out clock of 10 ns is asynchronous to all of them. ``make tile-timing`` runs OpenSTA on the routed block with its SPEF at typ and slow and writes block/tile/timing.rst. It sets the clock period of every stage, the Liberty min_period and the max_transition limit against a hand calculation from the ring period, and fails at a difference larger than the SDC's rounding.
+block/tile/constraint.sdc clocks the chain at 1.5 times the ring top that ``make width`` measures, 0.5119 ns from a ring period of 0.7679 ns. Each stage's Q is a generated clock of half the rate, and the read-out clock of 10 ns is asynchronous to all of them. ``make tile-timing`` runs OpenSTA on the routed block with its SPEF at typ and slow and writes block/tile/timing.rst. It sets the clock period of every stage, the Liberty min_period and the max_transition limit against a hand calculation from the ring period, and fails at a difference larger than the SDC's rounding. Every minimum period and slew check of the block that fails must be listed, with its reason, in block/tile/misses.toml, or ``make tile-timing`` fails, and so it does on a listed check that passes and on a negative setup or hold slack. The report prints the list's misses with their reasons.
 
 The table below gives the results of ``make`` at commit e2940c6 with six cores (JOBS=6, pinned to six cores), whose timing report is block/tile/timing.rst. The CI run of commit a4cfd31 gave the same figures to the report's last digit.
 

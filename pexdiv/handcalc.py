@@ -418,6 +418,10 @@ def verdicts(results, misses=MISSES):
 
 
 def comparisons(items, cell, netlist, folder):
+    missing = [name for name, table in (("WEAK", WEAK), ("ACTIVITY", ACTIVITY), ("LOADED", LOADED))
+               if cell not in table]
+    if missing:
+        raise CheckError(f"no hand model of {cell} ({', '.join(missing)})")
     found = []
     for corner in CORNERS:
         period = figure(items, "ring", "period_ns", corner)

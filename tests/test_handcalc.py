@@ -454,3 +454,8 @@ def test_a_stale_miss_fails_the_command(monkeypatch, tmp_path, capsys):
 def test_a_missing_report_fails_the_command(tmp_path, capsys):
     assert handcalc.main(["--report", str(tmp_path / "report.json")]) == 1
     assert "handcalc: cannot read" in capsys.readouterr().err
+
+
+def test_cell_without_a_hand_model_fails():
+    with pytest.raises(handcalc.CheckError, match="no hand model of nokit_cell"):
+        handcalc.comparisons(None, "nokit_cell", None, None)

@@ -110,7 +110,7 @@ The make targets are listed below.
 | `study` | the maximum toggle rate of each cell and of the kit's sg13g2_dfrbp_1 at every corner, and doc/toggle_rates.rst from them |
 | `hold-probe` | retention of each stored state with the clock stopped high and low, at every corner with 0 fF and 20 fF on Q, on the schematic and the extracted netlist |
 | `tile` | build/block/tile/6_final.odb and 6_final.gds, the tile placed and routed by ORFS on the ihp-sg13g2 platform |
-| `tile-timing` | block/tile/timing.rst, OpenSTA's worst slack, minimum period and max_transition checks of the routed tile at typ and slow |
+| `tile-timing` | block/tile/timing.rst, OpenSTA's worst slack, minimum period and max_transition checks of the routed tile at typ and slow; fails on a violation that block/tile/misses.toml does not list, on a listed one that passes, and on negative setup or hold slack |
 | `block/tile/tile.v` | the tile's Verilog regenerated from the cell list of signoff/pexdiv.toml |
 | `rules` | the rule table regenerated from the kit |
 | `signoff` | `signoff run` on the built library |
