@@ -46,7 +46,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
      - high
      - A fault build remakes only the touched cell's GDS and keeps the committed Liberty and Verilog. The synthesiser writes a pin for a port with no device terminal. placer_spacing deletes Cnt.f under an objective that ends with the raw width. A unit test shows each patch changing the design.
-     - Partly. tests/faults/placer_spacing.patch deletes the named Cnt.f constraint from the CP-SAT placer, whose objective ends with the raw width, and tests/test_synth.py shows on a copy that it places pexdiv_tspc_div2_1 in 7 sites against 8. Its [[fault]] entry is not in the configuration, because with the patch the router finds no room for a VDD contact at 8 to 10 sites and the build would stop before DRC (doc/study.rst, section 9). pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The one-cell fault build that keeps the committed Liberty and Verilog is not covered yet.
+     - Partly. tests/faults/placer_spacing.patch deletes the cell-edge spacing constraint at the left end of each strip from the CP-SAT placer, and tests/test_synth.py shows on a copy that the patched cell routes, at 10 sites, and draws with a pSD enclosure of 0.07 µm at its left side against 0.18 µm unpatched and pSD.c of 0.18 µm. Its [[fault]] entry remakes only pexdiv_tspc_div2_1's layout description and GDS through the patched synthesiser, keeps the committed LEF, Liberty and Verilog, and is caught by drc:pexdiv_tspc_div2_1/pSD.c in the faults check of ``signoff run`` (issue 20, doc/study.rst, section 9). The Cnt.f deletion of the plan left no room for a contact, so its build stopped before DRC. pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The other three faults come with their cells (issues 13, 15 and 24).
    * - R5
      - Adding a cell would turn CI red with no way to list it.
      - A locked list that accepts only new tool: rows cannot list a new cell's first misses, and a row written ahead of its cell fails the run.
@@ -197,7 +197,7 @@ The changed plan (four corners, the stated load, the hold bench, dont_use, max_t
 5. Cases from the review after the first cell
 ---------------------------------------------
 
-The plan changed after the first cell passed its benches, Liberty and the routed tile, and one more review found the cases below. R19 and R20 came in with issue 26 (bench cost). R21 to R23 are covered by the issues on the Liberty clock limits, the placer_spacing fault and the study's wiring, and join this table with them. The table lists them with the same columns.
+The plan changed after the first cell passed its benches, Liberty and the routed tile, and one more review found the cases below. R19 and R20 came in with issue 26 (bench cost) and R22 with issue 20 (the placer_spacing fault). R21 and R23 are covered by the issue on the Liberty clock limits and the study's wiring, and join this table with it. The table lists them with the same columns.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,12 @@ The plan changed after the first cell passed its benches, Liberty and the routed
      - high
      - The budget is kept against this project's eight-core machine, the table is rebuilt with bench rows per cell, and each landing records its two-core time.
      - doc/study.rst, section 5, projects the nine cells' benches at about 169 core-minutes from the unit costs of commit a4cfd31, and the whole run at about 35 minutes on eight cores and 142 on two. .ci/run prints every step's time and every bench run's time, and doc/study.rst, section 8, gives the landing's times on eight cores and with two cores pinned.
+   * - R22
+     - The cell-edge candidate for placer_spacing could escape the named check, and a full rebuild could crash.
+     - An NMOS strip moved to the cell side breaks nothing in the cell alone, so a fault that names drc is missed, and remaking every cell under the patched model lets another cell's routing stop the build, which is no catch.
+     - medium
+     - The fault's build remakes the named central cell only. Its unit test shows a gap or enclosure that is positive and below its rule. The entry names drc where the broken rule shows inside the cell, as pSD.c does for a PMOS strip at the edge, and abutment where it shows only between abutted cells.
+     - The build of placer_spacing runs the patched synthesiser and the layout writer on pexdiv_tspc_div2_1 alone. tests/test_synth.py (test_placer_spacing_fault_leaves_the_pmos_short_of_psd) measures the PMOS strip's pSD enclosure at the cell's left side in the drawn GDS, 0.07 µm patched against 0.18 µm unpatched and pSD.c of 0.18 µm, and the patched cell routes. The patch moves the PMOS strip as well as the NMOS strip, so the entry names drc:pexdiv_tspc_div2_1/pSD.c, which the faults check of ``signoff run`` catches, while drc, abutment and lvs pass on the clean cell (doc/study.rst, section 9).
 
 6. Probe runs on the first cell
 -------------------------------

@@ -660,7 +660,61 @@ The table below gives the placements that ``make synth`` and ``make route`` prin
 
 Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, whose description set room for the poly contacts and Metal1 routes apart itself.
 
-tests/faults/placer_spacing.patch deletes the Cnt.f constraint from the CP-SAT model. Applied to a copy of the package by tests/test_synth.py, it places pexdiv_tspc_div2_1 in 7 sites and 3.290 µm, so the fault narrows the central cell as design review R4 requires. Its [[fault]] entry, which remakes the GDS and must fail DRC, is not in the configuration. In a copy with the patch, ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route`` finds no way to join net VDD at 8, 9 or 10 sites, because the router puts a contact only where Cnt.f holds and the patched placement leaves the VDD and VSS diffusion between two gates too short for one. The fault's build would stop before DRC, which ``signoff run`` counts as no catch. A router that drew such a contact at the middle of its diffusion anyway was tried in a copy, and the patched placement still did not route at any of the three widths.
+The model holds the cell side as two named constraints at each end of a strip. The strip lies inside the cell (end), and keeps the cell-edge spacing of 0.11 µm from the side (edge). tests/faults/placer_spacing.patch deletes the edge constraint at the left end of each strip. The strips still lie inside the cell, but the PMOS diffusion moves up to the left side, where the template's pSD reaches only 0.07 µm past the side. tests/test_synth.py applies the patch to a copy, places, routes and draws pexdiv_tspc_div2_1 there, and measures in the GDS the pSD enclosure of the PMOS Activ at the left side: 0.18 µm unpatched and 0.07 µm patched, against pSD.c of 0.18 µm. The enclosure stays positive, so no two shapes merge and LVS still matches. The patched placement routes at 10 sites, one site wider than the clean cell, and z3 found its routing unsatisfiable at 8 and 9 sites.
+
+The [[fault]] entry placer_spacing of signoff/pexdiv.toml applies the patch in sign-off's copy of the project and remakes only pexdiv_tspc_div2_1's layout description and GDS (``python -m pexdiv.synth pexdiv_tspc_div2_1 --route``, then ``python -m pexdiv.layout pexdiv_tspc_div2_1``), so no other cell's routing can stop the build, and the committed LEF, Liberty and Verilog stay. It names drc:pexdiv_tspc_div2_1/pSD.c, which the kit's DRC finds inside the cell. Abutment is not named, because the patched GDS is 10 sites wide while the committed LEF gives 9, so abutted cells overlap and fail there for a reason other than the fault.
+
+The table below gives every candidate that was tried, each in a copy of commit 6d0d042, whose model still held the strip's end and the cell edge as one constraint. Each was placed and routed with ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route``, and each that routed was drawn and run through drc, abutment and lvs of ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint deleted
+     - Placement
+     - Routing
+     - Checks
+   * - Cnt.f, the patch of commit 83be398
+     - 8 sites, contacted gates 0.18 µm apart against 0.38 µm
+     - no way to join VDD at 8, 9 or 10 sites
+     - not reached
+   * - Act.b across a break
+     - strips overlap and leave the cell, 2 sites
+     - no way to join VSS at 2 to 10 sites
+     - not reached
+   * - Act.b spacing, the strip's end kept
+     - strips touch, gap 0 against 0.21 µm, S and X merged, 8 sites
+     - unsatisfiable at 8, 9 and 10 sites
+     - not reached
+   * - Gat.b
+     - gates lose their order, a strip from -0.405 µm, 2 sites
+     - unsatisfiable at 2 to 10 sites
+     - not reached
+   * - strip end and cell edge, both sides
+     - no lower bound on the width, 1 site
+     - unsatisfiable at 1 to 10 sites
+     - not reached
+   * - strip end and cell edge, right side
+     - 1 site
+     - unsatisfiable, or no way to join CLK, at 1 to 10 sites
+     - not reached
+   * - strip end and cell edge, left side
+     - a strip from -0.405 µm, outside the cell
+     - routes at 9 sites
+     - the layout writer refuses a strip outside the cell
+   * - cell edge alone, right side
+     - unchanged, since the right side has 0.49 µm to spare
+     - routes at 9 sites
+     - drc, abutment and lvs pass, no catch
+   * - cell edge alone, left side, the patch
+     - PMOS Activ 0.000 µm and NMOS Activ 0.045 µm from the left side, raw width 3.83 µm against 3.94 µm
+     - routes at 10 sites
+     - drc fails pSD.c and NW.c, lvs passes
+   * - cell edge alone, PMOS row, left side
+     - PMOS Activ 0.02 µm from the left side
+     - routes at 10 sites
+     - drc fails pSD.c and NW.c, lvs passes
+
+Deleting a whole rule lets the fingers overlap or leave the cell, because the spacing rules are what keeps them apart and inside it, and no such placement routes. Only the cell edge, which the end constraint backs up, can go alone. Its left side was taken over the PMOS-row variant because it is one constraint of the model as it stands. Between two abutted copies of the patched cell the PMOS strips would touch, which a regenerated LEF showed in a copy as Cnt.b and M1.b faults of the abutment check, besides NW.c, pSD.c and Act.b.
 
 10. Routing
 -----------
@@ -669,7 +723,7 @@ pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources li
 
 Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. In each of at most forty rounds a net first looks for a way around what the other nets hold, and only where there is none crowds them at a price that grows with the round. A crowded resource also gains a history price. A path that breaks a rule within its own net is tried again up to eight times, and a pin out of the designer's order is priced like a crowded one. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash and the pins keep their order. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds.
 
-``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. The placement still packs to its least raw width, so a wider try adds room only at the cell's right side. In the placer_spacing copy of section 9 the placements at 8, 9 and 10 sites hold the devices at the same places. ``make`` draws every cell from the description that this writes.
+``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. The placement still packs to its least raw width, so a wider try adds room only at the cell's right side. In the copy of section 9 whose patch deleted Cnt.f, the placements at 8, 9 and 10 sites held the devices at the same places. ``make`` draws every cell from the description that this writes.
 
 The table below gives the results of ``make route`` for pexdiv_tspc_div2_1 and of ``python -m pexdiv.synth CASE --route --schematics tests/cases/synth --hints tests/cases/synth`` for the two inverter cases, which ``make`` does not route, all on commit 6d0d042. The hand-drawn placement's row is the router's message in the expected failure of tests/test_route.py. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
 

@@ -346,31 +346,56 @@ def test_synth_refuses_a_cell_without_a_schematic(monkeypatch, tmp_path, capsys)
 # Fault patch
 # ----------------------------------------------------------------------------
 
-def test_placer_spacing_fault_narrows_the_cell(tmp_path):
-    # copy and patch
+def drawn_copy(folder, patched):
+    # the synthesiser and the writer in a copy, patched or not
+    for name in ("pexdiv", "schematic", "tech", "layout"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    if patched:
+        # No fuzz, so a patch whose context has drifted fails here rather than landing elsewhere
+        applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--input", str(PATCH)],
+                                 cwd=folder, capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    environment = {**os.environ, "PYTHONPATH": str(folder)}
+    for command in (["pexdiv.synth", CELL, "--route"], ["pexdiv.layout", CELL]):
+        run = subprocess.run([sys.executable, "-m", *command], cwd=folder, capture_output=True, text=True,
+                             env=environment)
+        assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "build" / "gds" / f"{CELL}.gds"
+
+
+def psd_enclosure(gds):
+    # pSD past the PMOS Activ at the cell's left side, in um
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    template = RULES.template
+
+    def boxes(name):
+        index = layout.find_layer(*RULES.layer(name))
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        return [box for box in (polygon.bbox() for polygon in region.each())]
+
+    psd = [box for box in boxes("pSD") if box.bottom * layout.dbu >= template["psd_bottom"] - 1e-6]
+    pmos = [box for box in boxes("Activ") if box.bottom * layout.dbu >= template["psd_bottom"] and
+            box.top * layout.dbu <= template["psd_top"]]
+    assert len(psd) == 1 and pmos
+    return round((min(box.left for box in pmos) - psd[0].left) * layout.dbu, 4)
+
+
+def test_placer_spacing_fault_leaves_the_pmos_short_of_psd(tmp_path):
     assert PATCH.read_text().splitlines()[0].startswith("Deliberate test bug")
-    for folder in ("pexdiv", "schematic", "tech"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    clean = psd_enclosure(drawn_copy(tmp_path / "clean", patched=False))
+    patched = psd_enclosure(drawn_copy(tmp_path / "patched", patched=True))
 
-    # No fuzz, so a patch whose context has drifted fails here rather than landing elsewhere
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--input", str(PATCH)],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    # pSD.c holds unpatched, and the patch leaves a positive enclosure under it
+    assert clean >= RULES["pSD.c"]
+    assert 0 < patched < RULES["pSD.c"]
+    assert (clean, patched) == (0.18, 0.07)
 
-    # synthesis in the copy
-    run = subprocess.run([sys.executable, "-m", "pexdiv.synth", CELL], cwd=tmp_path, capture_output=True,
-                         text=True, env={**os.environ, "PYTHONPATH": str(tmp_path)})
-    assert run.returncode == 0, run.stderr
-    folder = tmp_path / "build" / "synth" / CELL    # the copy's ROOT is tmp_path
-    report = json.loads((folder / "report.json").read_text())
-
-    # patched against unpatched
-    _, solved = placements(CELL)
-    assert (report["cpsat"]["sites"], solved.sites) == (7, 8)
-    assert report["cpsat"]["raw_width_um"] < round(solved.width * GRID, 4)
-    assert report["euler"]["sites"] == 8
-    faults = placement_check.check_file(folder / "cpsat.toml", RULES, exact=True).faults
-    assert any("under the gate pitch's 0.380 um" in fault for fault in faults)
+    # the patched placement routed, so the fault's build reaches DRC
+    description = tomllib.loads((tmp_path / "patched" / "build" / "synth" / CELL / "layout.toml").read_text())
+    assert description["strip"] and description["wire"] and description["pin"]
 
 
 # ----------------------------------------------------------------------------

@@ -60,7 +60,12 @@ class Model:
         self.named("Act.b", self.x[after] - self.x[before] >= int(gap), condition)
 
     def strip_ends(self, finger, first, last):
+        # The strip lies inside the cell (end), and keeps the cell-edge
+        # spacing of half Act.b and the PMOS row's pSD.c (edge)
+        inside = int(self.spacing.half(finger) + self.spacing.end())
         reach = int(self.spacing.half(finger) + self.spacing.end() + self.spacing.edge)
+        self.named("end", self.x[finger] >= inside, first)
+        self.named("end", self.x[finger] + inside <= self.width, last)
         self.named("edge", self.x[finger] >= reach, first)
         self.named("edge", self.x[finger] + reach <= self.width, last)
 
