@@ -3,17 +3,26 @@
 # ----------------------------------------------------------------------------
 # Reads the [rows], [[strip]] and [[device]] tables of a placement or a
 # layout description and checks them against the rule table and the
-# schematic. It shares no code with the placers, so the width it finds is a
-# second computation of theirs.
+# schematic. A routed description, one that holds contacts, wires or pins,
+# is also held to the routing room that the routable placer keeps. The
+# checker takes its routing values from Spacing, as the placers do, and
+# shares none of their logic, so the width it finds is a second
+# computation of theirs.
 
 import argparse
+import itertools
 import math
 import sys
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
+from pexdiv.synth.fingers import Spacing, SynthError
+
+ROUTING      = ("contact", "wire", "pin")
+SEARCH_LIMIT = 100_000     # pad choices tried before the search gives up
 
 
 class PlacementError(Exception):
@@ -35,6 +44,7 @@ def read_placement(path):
         rows = {name: (float(row["bottom"]), float(row["top"])) for name, row in table["rows"].items()}
         strips = [(entry["row"], float(entry["left"]), float(entry["right"])) for entry in table["strip"]]
         devices = [(entry["name"], float(entry["x"]), entry["source"]) for entry in table["device"]]
+        contacts = [read_contact(entry) for entry in table.get("contact", [])]
         sites = table["sites"]
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise PlacementError(f"placement {path} has an unreadable entry ({error})") from None
@@ -42,7 +52,15 @@ def read_placement(path):
         raise PlacementError(f"placement {path} gives sites = {sites!r}, not a whole number of sites")
     if sorted(rows) != ["n", "p"]:
         raise PlacementError(f"placement {path} must give rows n and p")
-    return {"cell": table["cell"], "sites": sites, "rows": rows, "strips": strips, "devices": devices}
+    return {"cell": table["cell"], "sites": sites, "rows": rows, "strips": strips, "devices": devices,
+            "contacts": contacts, "routed": any(key in table for key in ROUTING)}
+
+
+def read_contact(entry):
+    levels = entry["y"]
+    if not isinstance(levels, list) or not isinstance(entry["net"], str):
+        raise TypeError(f"contact {entry!r} needs a net name and a list of y")
+    return entry["net"], entry["on"], float(entry["x"]), [float(y) for y in levels]
 
 
 def uncontacted(schematic):
@@ -54,10 +72,19 @@ def uncontacted(schematic):
     return {net for net, found in roles.items() if found == ["d", "d"] and net not in schematic.ports}
 
 
+def metal1_gates(schematic):
+    # Gate nets that a diffusion terminal or a pin joins to Metal1
+    diffusion = {net for device in schematic.devices.values() for net in (device.source, device.drain)}
+    return {device.gate for device in schematic.devices.values()
+            if device.gate in diffusion or device.gate in schematic.ports} - {"VDD", "VSS"}
+
+
 class Checker:
-    def __init__(self, placement, schematic, rules):
+    def __init__(self, placement, schematic, rules, routed=None):
         self.placement, self.schematic, self.rules = placement, schematic, rules
+        self.routed = placement.get("routed", False) if routed is None else routed
         self.faults = []
+        self.margins = {}
         self.quiet = uncontacted(schematic)
         contact = rules["Cnt.a"]
         self.contacted_gap = 2 * rules["Cnt.f"] + contact
@@ -79,6 +106,8 @@ class Checker:
         placed = self.devices()
         for row in ("n", "p"):
             self.row(row, placed)
+        if self.routed:
+            Room(self, placed).check()
         self.width = self.recomputed_width()
         return self
 
@@ -170,7 +199,208 @@ class Checker:
         return math.ceil(right / self.site - 1e-6)
 
 
-def check_file(path, rules=None, exact=False):
+# ----------------------------------------------------------------------------
+# Routing room
+# ----------------------------------------------------------------------------
+# The three rules that the routable placer holds, in grid steps: gates of
+# two nets facing across the channel, room for a pad of each gate net that
+# reaches Metal1, and the space between the pads of two nets. Pads are the
+# poly contacts drawn in the channel where the description holds them, and
+# otherwise one spot a net, found by search among its gates and their shifts.
+
+class Gate(NamedTuple):
+    x:     int
+    name:  str
+    net:   str
+    row:   str
+    reach: int      # poly contact centre to this gate's centre
+
+
+class Undecided(Exception):
+    pass
+
+
+class Room:
+    def __init__(self, checker, placed):
+        self.checker, self.rules = checker, checker.rules
+        spacing = Spacing(checker.rules)
+        self.shift = spacing.pad_shift
+        self.space = spacing.pad + spacing.gate_space
+        self.gates = []
+        for name, entries in sorted(placed.items()):
+            device = checker.schematic.devices[name]
+            try:
+                reach = spacing.pad // 2 + spacing.gate_space + spacing.half(device)
+            except SynthError as error:
+                checker.fault(str(error))
+                continue
+            for x, _ in entries:
+                self.gates.append(Gate(self.rules.to_grid(x), name, device.gate, device.row, reach))
+        self.gates.sort()
+        self.tried = 0
+
+    def um(self, steps):
+        return steps * self.rules.grid
+
+    def margin(self, rule, value, limit, where):
+        # The first of equal margins is kept
+        value, limit = round(self.um(value), 6), round(self.um(limit), 6)
+        held = self.checker.margins.get(rule)
+        if held is None or value - limit < held[0] - held[1] - 1e-9:
+            self.checker.margins[rule] = (value, limit, where)
+
+    def check(self):
+        self.facing()
+        drawn = self.drawn()
+        choices = self.spots(sorted(metal1_gates(self.checker.schematic) - set(drawn)))
+        self.pad_space(drawn, choices)
+
+    def facing(self):
+        for bottom in (gate for gate in self.gates if gate.row == "n"):
+            for top in (gate for gate in self.gates if gate.row == "p" and gate.net != bottom.net):
+                apart, limit = abs(top.x - bottom.x), max(bottom.reach, top.reach)
+                self.margin("facing", apart, limit, f"{bottom.name} and {top.name}")
+                if apart < limit:
+                    self.checker.fault(f"facing: {bottom.name} ({bottom.net}) and {top.name} ({top.net}) lie "
+                                       f"{self.um(apart):.3f} um apart in x, under the {self.um(limit):.3f} um "
+                                       f"reach of a poly contact")
+
+    def nearest(self, net, x):
+        # The gate of another net with the least room to spare, or None
+        others = [gate for gate in self.gates if gate.net != net]
+        return min(others, key=lambda gate: (abs(x - gate.x) - gate.reach, gate.x), default=None)
+
+    def slack(self, net, x):
+        gate = self.nearest(net, x)
+        return math.inf if gate is None else abs(x - gate.x) - gate.reach
+
+    # ------------------------------------------------------------------
+    # Pads
+    # ------------------------------------------------------------------
+
+    def drawn(self):
+        rows, step = self.checker.placement["rows"], self.rules.to_grid
+        channel = (step(rows["n"][1]), step(rows["p"][0]))
+        carried = {gate.net for gate in self.gates}
+        pads = {}
+        for net, layer, x, levels in self.checker.placement.get("contacts", []):
+            if layer != "GatPoly":
+                continue
+            if net not in carried:
+                self.checker.fault(f"poly contact at x = {x:.3f} um carries {net}, which no gate carries")
+                continue
+            if any(channel[0] < step(y) < channel[1] for y in levels):
+                pads.setdefault(net, set()).add(step(x))
+
+        # every drawn pad keeps its reach
+        for net, places in sorted(pads.items()):
+            for x in sorted(places):
+                gate = self.nearest(net, x)
+                if gate is None:
+                    continue
+                apart = abs(x - gate.x)
+                self.margin("pad reach", apart, gate.reach, f"the {net} contact and {gate.name}")
+                if apart < gate.reach:
+                    self.checker.fault(f"pad reach: the poly contact of {net} at x = {self.um(x):.3f} um lies "
+                                       f"{self.um(apart):.3f} um from {gate.name} ({gate.net}), under "
+                                       f"{self.um(gate.reach):.3f} um")
+        return {net: sorted(places) for net, places in pads.items()}
+
+    def spots(self, nets):
+        # Each net's legal spots, the roomiest first
+        choices = {}
+        for net in nets:
+            places = sorted({gate.x + offset for gate in self.gates if gate.net == net
+                             for offset in (-self.shift, 0, self.shift)})
+            if not places:
+                continue
+            ranked = sorted(places, key=lambda x: (-self.slack(net, x), x))
+            best = ranked[0]
+            gate = self.nearest(net, best)
+            if gate is None:
+                choices[net] = ranked
+                continue
+            apart = abs(best - gate.x)
+            self.margin("pad reach", apart, gate.reach, f"the {net} spot and {gate.name}")
+            if apart < gate.reach:
+                self.checker.fault(f"pad reach: no gate of {net} keeps room for a poly contact in the channel; "
+                                   f"the roomiest spot, x = {self.um(best):.3f} um, lies {self.um(apart):.3f} um "
+                                   f"from {gate.name} ({gate.net}), under {self.um(gate.reach):.3f} um")
+                continue
+            choices[net] = [x for x in ranked if self.slack(net, x) >= 0]
+        return choices
+
+    def pad_space(self, drawn, choices):
+        limit, fault = self.space, self.checker.fault
+
+        # drawn pads of two nets
+        for (first, places), (second, others) in itertools.combinations(sorted(drawn.items()), 2):
+            for x, y in itertools.product(places, others):
+                self.margin("pad space", abs(x - y), limit, f"the {first} and {second} contacts")
+                if abs(x - y) < limit:
+                    fault(f"pad space: the poly contacts of {first} and {second} at x = {self.um(x):.3f} and "
+                          f"{self.um(y):.3f} um lie {self.um(abs(x - y)):.3f} um apart, under "
+                          f"{self.um(limit):.3f} um")
+
+        # spots clear of the drawn pads
+        fixed = [(net, x) for net, places in drawn.items() for x in places]
+        for net in sorted(choices):
+            choices[net] = [x for x in choices[net] if all(abs(x - y) >= limit for _, y in fixed)]
+            if not choices[net]:
+                fault(f"pad space: every spot with room for a pad of {net} lies under {self.um(limit):.3f} um "
+                      f"from a poly contact of another net")
+                del choices[net]
+
+        # two nets at a time, then all together
+        apart = True
+        for first, second in itertools.combinations(sorted(choices), 2):
+            widest = max(abs(x - y) for x in choices[first] for y in choices[second])
+            if widest < limit:
+                apart = False
+                fault(f"pad space: pads of {first} and {second} lie at most {self.um(widest):.3f} um apart, under "
+                      f"{self.um(limit):.3f} um")
+        if not choices or not apart:
+            return
+        nets = ", ".join(sorted(choices))
+        try:
+            chosen = self.search(choices, limit)
+        except Undecided:
+            fault(f"pad space: the search for one pad each of {nets} gave up after {SEARCH_LIMIT} choices")
+            return
+        if chosen is None:
+            fault(f"pad space: no choice of one pad each of {nets} keeps {self.um(limit):.3f} um between "
+                  f"every two")
+            return
+        found = sorted(chosen.items())
+        for (first, x), (second, y) in itertools.chain(itertools.combinations(found, 2),
+                                                       itertools.product(found, fixed)):
+            self.margin("pad space", abs(x - y), limit, f"the {first} and {second} pads")
+
+    def search(self, choices, limit):
+        # Depth first, the net with the fewest spots next; spots that come
+        # too near a chosen pad are struck from the other nets
+        if not choices:
+            return {}
+        net = min(choices, key=lambda name: (len(choices[name]), name))
+        for x in choices[net]:
+            self.tried += 1
+            if self.tried > SEARCH_LIMIT:
+                raise Undecided
+            rest = {other: [y for y in places if abs(y - x) >= limit]
+                    for other, places in choices.items() if other != net}
+            if all(rest.values()):
+                found = self.search(rest, limit)
+                if found is not None:
+                    return {net: x, **found}
+        return None
+
+
+# ----------------------------------------------------------------------------
+# Files and command line
+# ----------------------------------------------------------------------------
+
+def check_file(path, rules=None, exact=False, routed=None):
+    # routed: None judges the routing room where the file holds routing
     rules = rules or load_rules()
     placement = read_placement(path)
     cell = placement["cell"]
@@ -178,7 +408,7 @@ def check_file(path, rules=None, exact=False):
         schematic = read_schematic(cell, ROOT / "schematic" / f"{cell}.spice")
     except SchematicError as error:
         raise PlacementError(str(error)) from None
-    checker = Checker(placement, schematic, rules).check()
+    checker = Checker(placement, schematic, rules, routed).check()
     sites = placement["sites"]
     if exact and checker.width != sites:
         checker.fault(f"the placement states {sites} sites, and its strips need {checker.width}")
@@ -208,6 +438,10 @@ def main(argv=None):
         for text in checker.faults:
             print(f"placement_check: {path}: {text}", file=sys.stderr)
         failed |= bool(checker.faults)
+        if checker.margins:
+            tightest = "; ".join(f"{rule} {value:.3f} um of {limit:.3f}, {where}"
+                                 for rule, (value, limit, where) in checker.margins.items())
+            print(f"placement_check: {path}: tightest {tightest}")
         print(f"placement_check: {path}: {checker.width} sites, "
               f"{'FAIL' if checker.faults else 'pass'}")
     return 1 if failed else 0

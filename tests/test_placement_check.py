@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from pexdiv.placement_check import Checker, PlacementError, check_file, main, read_placement
+from pexdiv import placement_check
+from pexdiv.placement_check import Checker, PlacementError, Room, check_file, main, metal1_gates, read_placement
 from pexdiv.rules import load_rules
-from pexdiv.spice import read_schematic
+from pexdiv.spice import Device, Schematic, read_schematic
+from pexdiv.synth import __main__ as synth
+from pexdiv.synth import cpsat
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "synth"
@@ -26,14 +29,22 @@ DEVICES = [
     ("MP4", 2.4, "right"), ("MP3", 3.0, "left"),
 ]
 ROWS = ["n = { bottom = 0.71, top = 1.44 }", "p = { bottom = 2.06, top = 3.07 }"]
+CHANNEL = 1.68
 
 
-def write(tmp_path, devices=DEVICES, strips=STRIPS, sites=8, cell=CELL, rows=ROWS):
+def write(tmp_path, devices=DEVICES, strips=STRIPS, sites=8, cell=CELL, rows=ROWS, pads=None):
+    # pads: None writes a placement, a list of (net, x) a routed description
+    # with those poly contacts in the channel
     lines = [f'cell  = "{cell}"', f"sites = {sites}", "", "[rows]", *rows]
     for row, left, right in strips:
         lines += ["", "[[strip]]", f'row   = "{row}"', f"left  = {left}", f"right = {right}"]
     for name, x, source in devices:
         lines += ["", "[[device]]", f'name   = "{name}"', f"x      = {x}", f'source = "{source}"']
+    if pads is not None:
+        lines += ["", "[[wire]]", 'net   = "Y"', 'layer = "Metal1"', "path  = [[0.4, 0.86], [0.4, 2.21]]"]
+    for net, x in pads or []:
+        lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "GatPoly"', f"x      = {x}",
+                  f"y      = [{CHANNEL}]", 'endcap = "x"']
     path = tmp_path / f"{cell}.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -57,7 +68,8 @@ def faults(path, exact=False):
 # ----------------------------------------------------------------------------
 
 def test_committed_layout_passes():
-    checker = check_file(ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml", RULES)
+    # Hand-drawn, with CLK and S in poly lanes, so not a routable placement
+    checker = check_file(ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml", RULES, routed=False)
     assert (checker.faults, checker.width) == ([], 10)
 
 
@@ -257,3 +269,224 @@ def test_folded_cell_missing_a_finger_fails(tmp_path):
                  [("n", 0.11, 0.92), ("p", 0.11, 0.92)], 3, "case_fold_1")
     assert fold_checker(path).faults != []
 
+
+# ----------------------------------------------------------------------------
+# Routing room
+# ----------------------------------------------------------------------------
+# Small cells whose gates of 0.13 um keep a pad reach of 0.395 um, and whose
+# pads of two nets keep 0.48 um. Each case is drawn with its first net left
+# and then mirrored, which puts it right.
+
+def device(name, row, drain, gate, source):
+    width, rail = (0.73, "VSS") if row == "n" else (1.01, "VDD")
+    return Device(name, drain, gate, source, rail, row, width, 0.13)
+
+
+def cell(*devices):
+    return Schematic("case_room_1", ["A", "B", "C", "Y", "VDD", "VSS"], {},
+                     {item.name: item for item in devices})
+
+
+# MN1 on A faces MP1 on B
+FACING = cell(device("MN1", "n", "Y", "A", "VSS"), device("MP1", "p", "Y", "B", "VDD"))
+
+# A sits between MP1 on B and MN2 on B, which joins it over the plain N
+REACH = cell(device("MN1", "n", "N", "A", "VSS"), device("MN2", "n", "Y", "B", "N"),
+             device("MP1", "p", "Y", "B", "VDD"))
+
+# C keeps A and B on their gates, so their pads face each other
+SPACE = cell(device("MN1", "n", "Y", "A", "VSS"), device("MN2", "n", "Y", "C", "VSS"),
+             device("MP2", "p", "Y", "C", "VDD"), device("MP1", "p", "Y", "B", "VDD"))
+
+END = 0.405     # gate centre to the end of its strip
+
+
+def strip(row, first, last):
+    return row, round(first - END, 3), round(last + END, 3)
+
+
+def mirrored(devices, strips, pads, order):
+    if order == 1:
+        return devices, strips, pads
+    axis = min(left for _, left, _ in strips) + max(right for _, _, right in strips)
+    turn = {"left": "right", "right": "left"}
+    return ([(name, round(axis - x, 3), turn[source]) for name, x, source in devices],
+            [(row, round(axis - right, 3), round(axis - left, 3)) for row, left, right in strips],
+            [(net, round(axis - x, 3)) for net, x in pads] if pads is not None else None)
+
+
+def judged(tmp_path, schematic, devices, strips, order, pads=()):
+    devices, strips, pads = mirrored(devices, strips, pads, order)
+    path = write(tmp_path, devices, strips, 8, "case_room_1", pads=list(pads) if pads is not None else None)
+    return Checker(read_placement(path), schematic, RULES).check()
+
+
+def facing_case(apart):
+    right = round(0.6 + apart, 3)
+    return [("MN1", 0.6, "left"), ("MP1", right, "left")], [strip("n", 0.6, 0.6), strip("p", right, right)]
+
+
+def reach_case(apart):
+    on_a = round(0.6 + apart, 3)
+    on_b = round(on_a + 0.31, 3)
+    devices = [("MP1", 0.6, "left"), ("MN1", on_a, "left"), ("MN2", on_b, "left")]
+    return devices, [strip("n", on_a, on_b), strip("p", 0.6, 0.6)]
+
+
+def space_case(apart):
+    on_b = round(1.0 + apart, 3)
+    on_c = round(on_b + 0.4, 3)
+    devices = [("MN1", 1.0, "left"), ("MN2", on_c, "right"), ("MP2", 0.6, "left"), ("MP1", on_b, "right")]
+    return devices, [strip("n", 1.0, on_c), strip("p", 0.6, on_b)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("apart, fault", [
+    (0.395, None),
+    (0.39, "facing: MN1 (A) and MP1 (B) lie 0.390 um apart in x, under the 0.395 um reach of a poly contact"),
+])
+def test_facing_gates_of_two_nets_keep_a_pad_reach(tmp_path, order, apart, fault):
+    checker = judged(tmp_path, FACING, *facing_case(apart), order)
+    assert checker.faults == ([fault] if fault else [])
+    assert checker.margins["facing"] == (apart, 0.395, "MN1 and MP1")
+
+
+@pytest.mark.parametrize("order, apart, fault", [
+    (1, 0.5, None),
+    (1, 0.495, "pad reach: no gate of A keeps room for a poly contact in the channel; the roomiest spot, "
+               "x = 0.990 um, lies 0.390 um from MP1 (B), under 0.395 um"),
+    (-1, 0.5, None),
+    (-1, 0.495, "pad reach: no gate of A keeps room for a poly contact in the channel; the roomiest spot, "
+                "x = 1.015 um, lies 0.390 um from MP1 (B), under 0.395 um"),
+])
+def test_pad_found_keeps_a_reach_from_a_gate_of_another_net(tmp_path, order, apart, fault):
+    checker = judged(tmp_path, REACH, *reach_case(apart), order)
+    assert checker.faults == ([fault] if fault else [])
+    assert checker.margins["pad reach"] == (round(apart - 0.105, 3), 0.395, "the A spot and MP1")
+
+
+@pytest.mark.parametrize("order, pad, fault", [
+    (1, 0.805, None),
+    (1, 0.81, "pad reach: the poly contact of A at x = 0.810 um lies 0.390 um from MP1 (B), under 0.395 um"),
+    (-1, 0.805, None),
+    (-1, 0.81, "pad reach: the poly contact of A at x = 0.990 um lies 0.390 um from MP1 (B), under 0.395 um"),
+])
+def test_drawn_pad_keeps_a_reach_from_a_gate_of_another_net(tmp_path, order, pad, fault):
+    checker = judged(tmp_path, FACING, *facing_case(0.6), order, [("A", pad), ("B", 1.305)])
+    assert checker.faults == ([fault] if fault else [])
+
+
+@pytest.mark.parametrize("order, apart, fault", [
+    (1, 0.48, None),
+    (1, 0.475, "pad space: pads of A and B lie at most 0.475 um apart, under 0.480 um"),
+    (-1, 0.48, None),
+    (-1, 0.475, "pad space: pads of A and B lie at most 0.475 um apart, under 0.480 um"),
+])
+def test_pads_found_for_two_nets_keep_gate_space(tmp_path, order, apart, fault):
+    checker = judged(tmp_path, SPACE, *space_case(apart), order)
+    assert checker.faults == ([fault] if fault else [])
+    if not fault:
+        assert checker.margins["pad space"] == (0.48, 0.48, "the A and B pads")
+
+
+@pytest.mark.parametrize("order, apart, fault", [
+    (1, 0.48, None),
+    (1, 0.475, "pad space: the poly contacts of A and B at x = 0.600 and 1.075 um lie 0.475 um apart, "
+               "under 0.480 um"),
+    (-1, 0.48, None),
+    (-1, 0.475, "pad space: the poly contacts of A and B at x = 1.075 and 0.600 um lie 0.475 um apart, "
+                "under 0.480 um"),
+])
+def test_drawn_pads_of_two_nets_keep_gate_space(tmp_path, order, apart, fault):
+    checker = judged(tmp_path, FACING, *facing_case(apart), order, [("A", 0.6), ("B", round(0.6 + apart, 3))])
+    assert checker.faults == ([fault] if fault else [])
+
+
+@pytest.mark.parametrize("limit, fault", [
+    (3, None),
+    (2, "pad space: the search for one pad each of A, B, C gave up after 2 choices"),
+])
+def test_pad_search_stops_at_its_count(tmp_path, monkeypatch, limit, fault):
+    # A and B have one spot each, and C takes its first
+    monkeypatch.setattr(placement_check, "SEARCH_LIMIT", limit)
+    checker = judged(tmp_path, SPACE, *space_case(0.48), 1)
+    assert checker.faults == ([fault] if fault else [])
+
+
+def test_pad_search_without_a_choice_fails(tmp_path):
+    # Three nets with a spot each side of a fourth; every two fit, not all
+    checker = judged(tmp_path, FACING, *facing_case(0.6), 1)
+    assert checker.faults == []
+    spots = [-96, 96]
+    Room(checker, {}).pad_space({"A": [0]}, {"B": spots, "C": spots, "Y": spots})
+    assert checker.faults == ["pad space: no choice of one pad each of B, C, Y keeps 0.480 um between every two"]
+
+
+def test_poly_contact_of_a_net_without_a_gate_fails(tmp_path):
+    checker = judged(tmp_path, FACING, *facing_case(0.6), 1, [("Y", 1.9)])
+    assert checker.faults == ["poly contact at x = 1.900 um carries Y, which no gate carries"]
+
+
+def test_poly_contact_outside_the_channel_is_no_pad(tmp_path):
+    # A's pad is then found at its roomiest spot, 0.705 um from MP1
+    path = write(tmp_path, *facing_case(0.6), 8, "case_room_1", pads=[("A", 0.81)])
+    path.write_text(path.read_text().replace(f"y      = [{CHANNEL}]", "y      = [2.5]"))
+    checker = Checker(read_placement(path), FACING, RULES).check()
+    assert (checker.faults, checker.margins["pad reach"]) == ([], (0.705, 0.395, "the A spot and MP1"))
+
+
+def test_placement_is_not_judged_for_routing(tmp_path):
+    path = write(tmp_path, *facing_case(0.39), 8, "case_room_1")
+    checker = Checker(read_placement(path), FACING, RULES).check()
+    assert (checker.faults, checker.margins) == ([], {})
+
+
+@pytest.mark.parametrize("old, new", [
+    (f"y      = [{CHANNEL}]", ""),
+    (f"y      = [{CHANNEL}]", f"y      = {CHANNEL}"),
+    ("x      = 0.6\ny", 'x      = "centre"\ny'),
+    ('net    = "A"', "net    = 1"),
+])
+def test_garbled_contact_fails(tmp_path, old, new):
+    path = write(tmp_path, *facing_case(0.6), 8, "case_room_1", pads=[("A", 0.6)])
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(PlacementError, match="has an unreadable entry"):
+        read_placement(path)
+
+
+def test_routing_gate_nets_agree_with_the_placer():
+    for schematic in (FACING, REACH, SPACE, read_schematic(CELL, ROOT / "schematic" / f"{CELL}.spice")):
+        assert metal1_gates(schematic) == cpsat.contacted_gates(schematic)
+
+
+def test_hand_layout_is_no_routable_placement():
+    checker = check_file(ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml", RULES)
+    assert checker.faults == [
+        "facing: MN1 (S) and MP2 (CLK) lie 0.310 um apart in x, under the 0.395 um reach of a poly contact",
+        "facing: MN2 (X) and MP3 (CLK) lie 0.355 um apart in x, under the 0.440 um reach of a poly contact",
+        "facing: MN4 (CLK) and MP4 (Y) lie 0.355 um apart in x, under the 0.440 um reach of a poly contact",
+    ]
+
+
+def test_first_cell_routed_by_the_synthesiser_passes(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(synth, "BUILD", tmp_path)
+    assert synth.main([CELL, "--route"]) == 0
+    capsys.readouterr()
+    path = tmp_path / CELL / "layout.toml"
+    checker = check_file(path, RULES)
+    assert (checker.faults, checker.width) == ([], 9)
+    assert sorted(checker.margins) == ["facing", "pad reach", "pad space"]
+
+    # as make check runs it
+    assert main([str(path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith(f"placement_check: {path}: tightest facing ")
+    assert "; pad reach " in lines[0] and "; pad space " in lines[0]
+    assert lines[1] == f"placement_check: {path}: 9 sites, pass"
+
+    # the same placement without its poly contacts, pads found by search
+    placement = read_placement(path)
+    placement["contacts"] = [entry for entry in placement["contacts"] if entry[1] != "GatPoly"]
+    schematic = read_schematic(CELL, ROOT / "schematic" / f"{CELL}.spice")
+    assert Checker(placement, schematic, RULES).check().faults == []
