@@ -615,7 +615,7 @@ pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets join
 
 For routing, CP-SAT places the cell a second time with three more named rules. Gates of two nets that face each other across the channel keep a poly contact's reach apart (facing). Each gate net that reaches Metal1 keeps room for one poly contact in the channel, at one of its gates or 0.105 µm to either side, clear of every gate of another net (pad reach). Pads of two nets keep Gat.b between them (pad space). The second solve then keeps the aligned pairs and draws each net short. This routable placement may take up to the stretch that the designer's hints give, two sites by default, past the Euler width.
 
-pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. It does not check the three routing rules.
+pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. On a routed description it also checks the three routing rules. Every NMOS gate keeps the reach from every PMOS gate of another net (facing). Each poly contact that the router drew in the channel keeps the reach from the gates of other nets (pad reach), and the contacts of two nets keep Gat.b between them (pad space). A gate net without a drawn contact in the channel must have a pad choice, at one of its gates or a shift aside, that keeps both rules, found by a search of at most 100 000 tries. The routed pexdiv_tspc_div2_1 meets each rule exactly at its limit, 0.440 µm facing, 0.395 µm pad reach and 0.480 µm pad space, and the hand-drawn layout of tests/cases/layout/ breaks facing in three places, as its routing failure in section 10 shows.
 
 The table below gives the placements that ``make synth`` and ``make route`` print, both of which ``make`` runs, beside the hand-drawn layout that the cell came from before, which tests/cases/layout/ keeps as a case. The figures are those of ``make synth route`` on commit 6d0d042, and the synthesiser places the cell the same way on every machine, because both solvers run on one worker with a fixed seed and a deterministic limit. The raw width counts the 0.11 µm edge on both sides.
 
