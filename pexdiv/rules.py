@@ -22,7 +22,7 @@ LAYER_NAMES = (
 )
 
 RULE_NAMES = (
-    "Act.a", "Act.b", "Act.d", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
+    "Act.a", "Act.b", "Act.c", "Act.d", "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "NW.c", "NW.d", "NW.e",
     "pSD.c", "pSD.d", "pSD.i", "pSD.j", "V1.a", "V1.c", "V1.c1",
