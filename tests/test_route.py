@@ -2,12 +2,14 @@
 # test_route.py: z3 router and the layout description it writes
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import functools
 import tomllib
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+import z3
 
 from pexdiv.layout import write_layout
 from pexdiv.rules import load_rules
@@ -85,41 +87,121 @@ def test_no_metal2_inside_a_routed_cell():
 # Failures
 # ----------------------------------------------------------------------------
 
-def test_clashing_candidates_are_unsatisfiable():
+def clashing(limit=route.WORK_LIMIT):
     # Net Y is offered only A's trees, so every pick of the two clashes
-    found = router()
+    found = router(limit=limit)
     found.trees["Y"] = list(found.trees["A"])
-    with pytest.raises(SynthError) as raised:
-        found.solve()
+    return found
+
+
+def test_clashing_candidates_are_unsatisfiable():
+    with pytest.raises(route.Unroutable) as raised:
+        clashing().solve()
     message = str(raised.value)
-    assert message.startswith("case_inv_1: z3 routing is unsatisfiable over")
-    assert f"(rlimit {route.WORK_LIMIT})" in message
+    assert message.startswith("case_inv_1: z3 routing is unsatisfiable over 3 sites with 6 candidate trees "
+                              "after 2 rounds (")
+    assert f" of its rlimit of {route.WORK_LIMIT} used)" in message
     assert message.endswith("these nets cannot all be routed: A, Y")
+    assert raised.value.nets == ("A", "Y")
 
 
 def test_a_work_limit_too_small_is_undecided():
-    with pytest.raises(SynthError, match=r"^case_inv_1: z3 routing is undecided after its work limit of 1 \(rlimit\)"):
+    with pytest.raises(route.Undecided, match=r"^case_inv_1: z3 routing is undecided after its work limit of 1 "
+                                              r"\(rlimit\) over 3 sites: canceled"):
         router(limit=1).solve()
+
+
+def measured_checks():
+    # z3's first check in a process costs more, so the use is taken once
+    # it repeats
+    uses = []
+    while len(uses) < 2 or uses[-1] != uses[-2]:
+        with pytest.raises(route.Unroutable) as raised:
+            clashing().solve()
+        uses.append(raised.value.work.checks)
+        assert len(uses) < 5
+    return uses[-1]
+
+
+def test_the_core_is_minimised_within_the_same_rlimit():
+    # the first check and one check a label of the core, all on one limit
+    checks = measured_checks()
+    assert len(checks) == 3
+    with pytest.raises(route.Unroutable) as raised:
+        clashing(sum(checks)).solve()
+    assert raised.value.work.rlimit == sum(checks)
+    with pytest.raises(route.Undecided, match=f"undecided after its work limit of {sum(checks) - 1} "):
+        clashing(sum(checks) - 1).solve()
+
+
+def test_rlimit_is_counted_a_try_not_a_process():
+    first, second = measured_checks(), measured_checks()
+    assert first == second
+    routing = router().solve()
+    assert routing.work.rlimit == sum(routing.work.checks) > 0
+
+
+def test_rails_stay_out_of_the_core():
+    # VDD takes VSS's trees: the rails alone clash and the core names no net
+    found = router()
+    found.trees["VDD"] = list(found.trees["VSS"])
+    with pytest.raises(route.Unroutable) as raised:
+        found.solve()
+    assert str(raised.value).endswith("these nets cannot all be routed: VDD and VSS alone")
+    assert raised.value.nets == ()
+
+
+class WholeCore:
+    # A z3 solver whose first core names every assumption
+    def __init__(self, solver):
+        self.solver, self.first = solver, True
+
+    def unsat_core(self):
+        if self.first:
+            self.first = False
+            return self.assumed
+        return self.solver.unsat_core()
+
+    def check(self, *assumptions):
+        self.assumed = list(assumptions)
+        return self.solver.check(*assumptions)
+
+    def __getattr__(self, name):
+        return getattr(self.solver, name)
+
+
+def test_labels_that_the_core_does_not_need_are_dropped():
+    found = router()
+    x, y = z3.Bools("x y")
+    labels = [z3.Bool(f"net {net}") for net in ("A", "B", "VDD", "Y")]
+    solver = WholeCore(z3.Solver())
+    for label, fact in zip(labels, (x, y, y, z3.Not(x))):
+        solver.solver.add(z3.Implies(label, fact))
+    assert found.check(solver, labels) == z3.unsat
+    assert [str(label) for label in found.least_core(solver, labels)] == ["net A", "net Y"]
+    assert len(found.work.checks) == 4
 
 
 def test_too_few_rounds_fail_the_cell(monkeypatch):
     monkeypatch.setattr(route.Router, "ROUNDS", 0)
-    with pytest.raises(SynthError, match="case_inv_1: routing finds no legal tree for net .* within its "
-                                         "limit of 0 negotiation rounds"):
+    with pytest.raises(route.Unroutable, match="case_inv_1: routing finds no legal tree for net .* within its "
+                                               "limit of 0 negotiation rounds") as raised:
         router()
+    assert set(raised.value.nets) == {"A", "Y", "VDD", "VSS"}
 
 
-@pytest.mark.parametrize("failure", ["unsatisfiable", "undecided"])
+@pytest.mark.parametrize("failure", [route.Unroutable, route.Undecided])
 def test_failed_route_writes_no_layout(monkeypatch, tmp_path, capsys, failure):
     def refuse(self):
-        raise SynthError(f"case_inv_1: z3 routing is {failure}")
+        arguments = (("A",), route.Work()) if failure is route.Unroutable else (route.Work(),)
+        raise failure(f"case_inv_1: z3 routing is {failure.__name__}", *arguments)
     monkeypatch.setattr(synth, "BUILD", tmp_path)
     monkeypatch.setattr(route.Router, "solve", refuse)
     stale = tmp_path / INVERTER / "layout.toml"
     stale.parent.mkdir()
     stale.write_text("# an older layout\n")
     assert synth.main([INVERTER, "--route", "--schematics", str(CASES)]) == 1
-    assert f"z3 routing is {failure}" in capsys.readouterr().err
+    assert f"z3 routing is {failure.__name__}" in capsys.readouterr().err
     assert not stale.exists()
 
 
@@ -129,7 +211,11 @@ def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
     text = (tmp_path / INVERTER / "layout.toml").read_text()
     assert text.startswith("# case_inv_1: routable CP-SAT placement (")
     assert " deterministic s) routed by pexdiv/synth/route.py; " in text.splitlines()[0]
-    assert "synth: case_inv_1 routed in 3 sites" in capsys.readouterr().out
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("synth: try 1 of 5, least width, 3 sites: routed; 2 rounds, 6 candidate trees, ")
+    assert printed[1].startswith("synth: case_inv_1 work: CP-SAT 0.000 deterministic s, z3 ")
+    assert printed[1].endswith(" rlimit over 1 tries")
+    assert printed[2].startswith("synth: case_inv_1 routed in 3 sites")
 
 
 # ----------------------------------------------------------------------------
@@ -211,36 +297,15 @@ def test_garbled_hints_fail(tmp_path, text, message):
         synth.hints(INVERTER, schematic, hint_file(tmp_path, text))
 
 
-@pytest.mark.parametrize("order", [["A", "Y"], ["Y", "A"]])
-def test_pins_follow_the_given_order(tmp_path, order):
+@pytest.mark.parametrize("order, first", [(["A", "Y"], "least width"),
+                                          (["Y", "A"], "least width, mirrored for the pin order")])
+def test_pins_follow_the_given_order(tmp_path, order, first):
+    # Y's drain lies right of the gate as placed
     folder = hint_file(tmp_path, f'cell = "case_inv_1"\npins = {order}\n'.replace("'", '"'))
-    _, router, routing, _ = synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=folder)
+    _, router, routing, record = synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=folder)
     where = {net: router.pin_x(frozenset([r])) for r, net in routing.nets.items() if r.kind == "pin"}
     assert where[order[0]] < where[order[1]]
-
-
-def test_a_placement_that_does_not_route_is_tried_one_site_wider(monkeypatch, tmp_path):
-    tried, real = [], route.route
-
-    def first_fails(placement, *arguments, **keywords):
-        tried.append(placement.sites)
-        if len(tried) == 1:
-            raise SynthError("case_inv_1: routing finds no way to join net A")
-        return real(placement, *arguments, **keywords)
-    monkeypatch.setattr(route, "route", first_fails)
-    placement, _, _, failures = synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=tmp_path)
-    assert (tried, placement.sites) == ([3, 4], 4)
-    assert failures == ["case_inv_1: routing finds no way to join net A"]
-
-
-def test_no_route_within_the_stretch_fails_the_cell(monkeypatch, tmp_path):
-    def never(placement, *arguments, **keywords):
-        raise SynthError(f"case_inv_1: z3 routing is unsatisfiable over {placement.sites} sites")
-    monkeypatch.setattr(route, "route", never)
-    folder = hint_file(tmp_path, 'cell = "case_inv_1"\nstretch = 1\n')
-    with pytest.raises(SynthError, match="no routable placement within 1 sites past the Euler width of 3; "
-                                         ".* over 3 sites; .* over 4 sites$"):
-        synth.place_and_route(INVERTER, RULES, folder=CASES, hint_folder=folder)
+    assert record.tries[0].kind == first
 
 
 def test_joined_gates_of_two_lengths_join_as_wide_as_the_longer():
@@ -251,3 +316,220 @@ def test_joined_gates_of_two_lengths_join_as_wide_as_the_longer():
     assert (layer, rect[2] - rect[0]) == ("GatPoly", RULES.to_grid(0.22))
     routing = found.solve()
     assert routing.nets[joint[0]] == "A"
+
+
+# ----------------------------------------------------------------------------
+# Routing tries
+# ----------------------------------------------------------------------------
+
+FOLDED = "case_fold_1"
+SITE   = RULES.to_grid(RULES.template["site_width"])
+
+
+class Tries:
+    # route.route in place: fails each try as told, else routes for real
+    def __init__(self, monkeypatch, outcomes=()):
+        self.outcomes, self.seen, self.real = list(outcomes), [], route.route
+        monkeypatch.setattr(route, "route", self)
+
+    def __call__(self, placement, *arguments, core=(), **keywords):
+        self.seen.append((placement.sites, sorted(item.x for item in placement.placed), core))
+        outcome = self.outcomes.pop(0) if self.outcomes else None
+        message = f"{placement.cell}: try {len(self.seen)} at {placement.sites} sites"
+        if outcome == "unroutable":
+            raise route.Unroutable(message, ["Y"], route.Work(rounds=40, trees=3, rlimit=7))
+        if outcome == "undecided":
+            raise route.Undecided(message, route.Work(rlimit=11))
+        return self.real(placement, *arguments, core=core, **keywords)
+
+
+def tried(cell, folder, stretch):
+    hint_file(folder, f'cell = "{cell}"\nstretch = {stretch}\n', cell)
+    record = synth.Record(cell)
+    try:
+        found = synth.place_and_route(cell, RULES, folder=CASES, hint_folder=folder, record=record)
+    except SynthError as error:
+        return record, error
+    return record, found
+
+
+def test_tries_come_least_width_right_side_then_columns(monkeypatch, tmp_path):
+    stub = Tries(monkeypatch, ["unroutable"] * synth.TRIES)
+    record, error = tried(FOLDED, tmp_path, 4)
+    assert [item.kind.split(" at ")[0] for item in record.tries] == \
+        ["least width", "right side one site wider"] + ["free column"] * 3
+    assert [sites for sites, _, _ in stub.seen] == [4, 5, 5, 6, 7]
+
+    # the right side keeps every finger; each column moves the fingers right of its cut by a site
+    least = stub.seen[0][1]
+    assert stub.seen[1][1] == least
+    for (_, before, _), (_, after, _) in zip(stub.seen[2:], stub.seen[3:]):
+        assert sorted(b - a for a, b in zip(before, after)) in ([0, 0, SITE, SITE], [SITE] * 4, [0] * 4)
+    assert stub.seen[2][1] != least
+
+    # each try after the first regrows the last try's core
+    assert [core for _, _, core in stub.seen] == [()] + [("Y",)] * 4
+    assert isinstance(error, SynthError)
+
+
+def test_an_unroutable_try_moves_on(monkeypatch, tmp_path):
+    stub = Tries(monkeypatch, ["unroutable", "unroutable"])
+    record, (placement, _, routing, _) = tried(FOLDED, tmp_path, 4)
+    assert [item.outcome for item in record.tries] == ["not routed", "not routed", "routed"]
+    assert placement.sites == stub.seen[2][0] == 5
+    assert record.tries[0].message == "case_fold_1: try 1 at 4 sites"
+    assert record.rlimit == 14 + routing.work.rlimit
+
+
+def test_an_undecided_try_fails_the_cell_at_once(monkeypatch, tmp_path):
+    stub = Tries(monkeypatch, ["unroutable", "undecided", "unroutable"])
+    record, error = tried(FOLDED, tmp_path, 4)
+    assert isinstance(error, route.Undecided)
+    assert str(error) == "case_fold_1: try 2 at 5 sites"
+    assert len(stub.seen) == 2
+    assert [item.outcome for item in record.tries] == ["not routed", "undecided"]
+    assert record.rlimit == 18
+
+
+def test_the_last_try_fails_the_cell(monkeypatch, tmp_path):
+    Tries(monkeypatch, ["unroutable"] * synth.TRIES)
+    record, error = tried(FOLDED, tmp_path, 4)
+    assert str(error).startswith("case_fold_1: no routing in 5 tries within 4 sites past the Euler width of 4; ")
+    assert str(error).endswith("try 5, the last made, fails: case_fold_1: try 5 at 7 sites")
+    assert [item.message for item in record.tries] == [f"case_fold_1: try {number} at {sites} sites"
+                                                       for number, sites in enumerate([4, 5, 5, 6, 7], 1)]
+
+
+@pytest.mark.parametrize("stretch, made", [(3, 5), (2, 4), (1, 3), (0, 1)])
+def test_tries_are_a_fixed_count_within_the_stretch(monkeypatch, tmp_path, stretch, made):
+    # a try at the stretch is made, and one a site past it is not
+    stub = Tries(monkeypatch, ["unroutable"] * synth.TRIES)
+    record, error = tried(FOLDED, tmp_path, stretch)
+    assert len(record.tries) == synth.TRIES
+    assert len(stub.seen) == made
+    passed = [item for item in record.tries if item.outcome == "past the stretch"]
+    assert all(item.sites == 4 + stretch + 1 or item.sites > 4 + stretch for item in passed)
+    assert all(item.sites <= 4 + stretch for item in record.tries if item.outcome == "not routed")
+    assert "the last made, fails:" in str(error)
+
+
+def test_core_nets_are_regrown_a_fixed_count_of_rounds():
+    schematic, _, internal, solved = prepared(INVERTER, CASES)
+    plain = route.Router(solved, schematic, RULES, internal).build().pairs().candidates()
+    again = route.Router(solved, schematic, RULES, internal, core=["Y"]).build().pairs().candidates()
+    assert (plain.work.regrown, again.work.regrown) == (0, route.Router.REGROW)
+    assert again.work.rounds == plain.work.rounds
+    def named(found):
+        return {frozenset(r.name for r in tree) for tree in found.trees["Y"]}
+    assert named(plain) <= named(again)
+    assert str(again.work).startswith(f"{plain.work.rounds} rounds and {route.Router.REGROW} regrown, ")
+
+
+def test_the_cell_prints_every_try_and_its_work(monkeypatch, tmp_path, capsys):
+    Tries(monkeypatch, ["unroutable"])
+    monkeypatch.setattr(synth, "BUILD", tmp_path / "build")
+    hint_file(tmp_path, 'cell = "case_fold_1"\nstretch = 4\n', FOLDED)
+    assert synth.main([FOLDED, "--route", "--schematics", str(CASES), "--hints", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == ("synth: try 1 of 5, least width, 4 sites: not routed; 40 rounds, 3 candidate trees, "
+                          "7 rlimit; case_fold_1: try 1 at 4 sites")
+    assert printed[1].startswith("synth: try 2 of 5, right side one site wider, 5 sites: routed; ")
+    assert printed[2].startswith("synth: case_fold_1 work: CP-SAT 0.000 deterministic s, z3 ")
+    assert printed[2].endswith(" rlimit over 2 tries")
+
+
+# ----------------------------------------------------------------------------
+# Room for the next try
+# ----------------------------------------------------------------------------
+
+def first_cell():
+    schematic, _, internal, solved = prepared(CELL, ROOT / "schematic")
+    return schematic, internal, solved
+
+
+def test_a_free_column_goes_where_the_core_crosses_most():
+    _, internal, solved = first_cell()
+    spans = route.spans(solved, internal)
+    for net in ("CLK", "S", "X", "Y"):
+        cut, core, every = route.cuts(solved, RULES, internal, [net])[0]
+        assert core == 1 and spans[net][0] < cut < spans[net][1]
+        assert every == max(found for _, crossing, found in route.cuts(solved, RULES, internal, [net])
+                            if crossing == 1)
+
+
+@pytest.mark.parametrize("core", [["CLK", "Q", "S", "X", "Y"], [], ["Q"]])
+def test_a_core_of_every_net_or_none_takes_the_densest_cut(core):
+    # Q joins one column, so it crosses no cut
+    _, internal, solved = first_cell()
+    ranked = route.cuts(solved, RULES, internal, core)
+    densest = max(every for _, _, every in ranked)
+    assert ranked[0][2] == densest
+    middle = [abs(2 * cut - solved.width) for cut, _, every in ranked if every == densest]
+    assert abs(2 * ranked[0][0] - solved.width) == min(middle)
+
+
+def test_no_cut_parts_two_gates_joined_across_the_channel():
+    _, internal, solved = first_cell()
+    moved = [dataclasses.replace(item, x=item.x + 20) if item.finger.name == "MP3" else item
+             for item in solved.placed]
+    joined = dataclasses.replace(solved, placed=moved)
+    x_n = next(item.x for item in moved if item.finger.name == "MN3")
+    assert all(not x_n < cut < x_n + 20 for cut, _, _ in route.cuts(joined, RULES, internal, []))
+    assert any(x_n < cut < x_n + 21 for cut, _, _ in route.cuts(dataclasses.replace(
+        solved, placed=[dataclasses.replace(item, x=item.x + 40) if item.finger.name == "MP3" else item
+                        for item in solved.placed]), RULES, internal, []))
+
+
+def test_every_free_column_keeps_every_rule_and_adds_a_site():
+    schematic, internal, solved = first_cell()
+    assert synth.faults(solved, schematic, RULES) == []
+    for cut, _, _ in route.cuts(solved, RULES, internal, []):
+        wider = route.opened(solved, int(cut), SITE, SITE)
+        assert synth.faults(wider, schematic, RULES) == []
+        assert (wider.sites, wider.width) == (solved.sites + 1, solved.width + SITE)
+
+
+def test_a_column_that_closes_room_adds_faults():
+    # 40 steps taken out at a cut instead of a site put in
+    schematic, internal, solved = first_cell()
+    squeezed = route.opened(solved, int(route.cuts(solved, RULES, internal, [])[0][0]), -40, SITE)
+    added = synth.added_faults(squeezed, solved, schematic, RULES)
+    assert added and all(fault in synth.faults(squeezed, schematic, RULES) for fault in added)
+
+
+def test_a_fault_that_the_placer_left_stays_and_adds_nothing():
+    # strips moved onto the left side, as the placer_spacing fault leaves them
+    schematic, internal, solved = first_cell()
+    low = min(left for _, left, _ in solved.strips)
+    broken = route.opened(solved, 0, -low, SITE)
+    assert any("from the cell edge" in fault for fault in synth.faults(broken, schematic, RULES))
+    cut = route.cuts(broken, RULES, internal, ["S"])[0][0]
+    assert 0 < cut < broken.width
+    assert synth.added_faults(route.opened(broken, int(cut), SITE, SITE), broken, schematic, RULES) == []
+
+
+def test_a_try_whose_every_column_breaks_a_rule_is_not_made(monkeypatch, tmp_path):
+    stub = Tries(monkeypatch, ["unroutable"] * synth.TRIES)
+    monkeypatch.setattr(synth, "added_faults", lambda changed, *arguments: ["a planted fault"])
+    record, error = tried(FOLDED, tmp_path, 4)
+    assert len(stub.seen) == 2
+    assert [item.outcome for item in record.tries] == ["not routed"] * 2 + ["not made"] * 3
+    assert record.tries[2].message == "no free column keeps every rule: " + "; ".join(["a planted fault"] * 3)
+    assert str(error).endswith("try 2, the last made, fails: case_fold_1: try 2 at 5 sites")
+
+
+def test_the_mirror_image_keeps_every_rule_and_turns_the_pin_order():
+    schematic, internal, solved = first_cell()
+    flipped = route.mirrored(solved)
+    assert synth.faults(flipped, schematic, RULES) == []
+    assert route.disorder(solved, internal, ["CLK", "Q"]) == route.disorder(flipped, internal, ["Q", "CLK"]) == 0
+    assert route.disorder(flipped, internal, ["CLK", "Q"]) == 1
+    assert route.mirrored(flipped).placed == solved.placed
+
+
+def test_first_cell_routes_on_its_first_try_in_nine_sites():
+    record = synth.Record(CELL)
+    placement, router, routing, _ = synth.place_and_route(CELL, RULES, record=record)
+    assert (placement.sites, len(record.tries), record.tries[0].kind) == (9, 1, "least width")
+    where = {net: router.pin_x(frozenset([r])) for r, net in routing.nets.items() if r.kind == "pin"}
+    assert where["CLK"] < where["Q"]

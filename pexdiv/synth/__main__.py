@@ -3,11 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import json
 import sys
 import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
 
+from pexdiv import placement_check
 from pexdiv.files import replace_text
 from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
@@ -18,6 +21,7 @@ from pexdiv.synth.placement import to_toml
 BUILD  = ROOT / "build" / "synth"
 HINTS  = ROOT / "layout"
 KEYS   = {"cell", "stretch", "pins"}
+TRIES  = 5          # routing tries of a cell: least width, right side, free columns
 
 
 def read(cell, folder=None):
@@ -77,24 +81,146 @@ def place_routable(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, least=1, st
                        routable=cpsat.contacted_gates(schematic), least_sites=least), baseline
 
 
-def place_and_route(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, hint_folder=None):
-    # The routable placement at its least width first, then one site wider
-    # each time the router fails, up to the stretch
+# ----------------------------------------------------------------------------
+# Routing tries
+# ----------------------------------------------------------------------------
+# The routable placement at its least width comes first, then the same
+# placement one site wider at the right side, then one free column a try
+# where the last try's core crosses most. Every try stays within the
+# designer's stretch; an unroutable try moves on and an undecided one ends
+# the cell.
+
+@dataclass
+class Try:
+    number:  int
+    kind:    str
+    sites:   int
+    outcome: str = "not routed"
+    message: str = ""
+    work:    route.Work = None
+    core:    tuple = ()
+
+
+@dataclass
+class Record:
+    # What a cell's synthesis spent, kept when it fails too
+    cell:      str
+    placement: float = 0.0              # CP-SAT deterministic seconds
+    tries:     list = field(default_factory=list)
+
+    @property
+    def rlimit(self):
+        return sum(item.work.rlimit for item in self.tries if item.work)
+
+    def lines(self):
+        found = []
+        for item in self.tries:
+            text = f"try {item.number} of {TRIES}, {item.kind}, {item.sites} sites: {item.outcome}"
+            if item.work:
+                text += f"; {item.work}"
+            if item.message and item.outcome != "routed":
+                text += f"; {item.message}"
+            found.append(text)
+        found.append(f"{self.cell} work: CP-SAT {self.placement:.3f} deterministic s, z3 {self.rlimit} rlimit "
+                     f"over {len(self.tries)} tries")
+        return found
+
+
+def deterministic_seconds(placement):
+    words = (placement.work or "").split()
+    try:
+        if words[1:] == ["deterministic", "s"]:
+            return float(words[0])
+    except ValueError:
+        pass
+    raise SynthError(f"{placement.cell}: the placement's work '{placement.work}' gives no deterministic time")
+
+
+def faults(placement, schematic, rules):
+    # The placement check that make check runs, with the routing room
+    step = rules.grid
+    table = {"cell": placement.cell, "sites": placement.sites,
+             "rows": {row: (bounds["bottom"], bounds["top"]) for row, bounds in placement.rows.items()},
+             "strips": [(row, round(left * step, 6), round(right * step, 6)) for row, left, right in placement.strips],
+             "devices": [(item.finger.device, round(item.x * step, 6), "right" if item.source_right else "left")
+                         for item in placement.placed],
+             "contacts": []}
+    checker = placement_check.Checker(table, schematic, rules, routed=True).check()
+    if checker.width > placement.sites:
+        checker.fault(f"its strips need {checker.width} sites, more than {placement.sites}")
+    return checker.faults
+
+
+def added_faults(changed, placement, schematic, rules):
+    # A change made for the router may add no fault to the placement. A
+    # fault that the placer left stays, so that a broken placement still
+    # reaches the GDS and the kit's DRC, as the build promises
+    before = set(faults(placement, schematic, rules))
+    return [fault for fault in faults(changed, schematic, rules) if fault not in before]
+
+
+def next_column(placement, schematic, rules, internal, core):
+    # The best cut whose wider placement adds no fault, or why none does
+    site = rules.to_grid(rules.template["site_width"])
+    found = []
+    for cut, core_crossing, crossing in route.cuts(placement, rules, internal, core):
+        wider = route.opened(placement, int(cut), site, site)
+        added = added_faults(wider, placement, schematic, rules)
+        if not added:
+            return wider, (f"free column at {cut * rules.grid:.3f} um, crossed by {core_crossing} core and "
+                           f"{crossing} nets"), ""
+        found += added
+    return None, "free column", f"no free column keeps every rule: {'; '.join(found)}"
+
+
+def place_and_route(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, hint_folder=None, record=None):
     schematic = read(cell, folder)
     given = hints(cell, schematic, hint_folder)
     internal = internal_nets(schematic)
-    least, failures = 1, []
-    while True:
-        placement, baseline = place_routable(cell, rules, limit, folder, least, given["stretch"])
+    record = record or Record(cell)
+    least, baseline = place_routable(cell, rules, limit, folder, stretch=given["stretch"])
+    record.placement += deterministic_seconds(least)
+
+    # The placer does not know the pin order, so its mirror image is taken
+    # where that puts more of the pins' nets in order
+    flipped, first = route.mirrored(least), "least width"
+    if route.disorder(flipped, internal, given["pins"]) < route.disorder(least, internal, given["pins"]) \
+            and not added_faults(flipped, least, schematic, rules):
+        least, first = flipped, "least width, mirrored for the pin order"
+    most = baseline.sites + given["stretch"]
+
+    columns, core, last, reason = least, (), None, ""
+    for number in range(1, TRIES + 1):
+        if number == 1:
+            placement, kind = least, first
+        elif number == 2:
+            placement, kind = dataclasses.replace(least, sites=least.sites + 1), "right side one site wider"
+        else:
+            wider, kind, reason = next_column(columns, schematic, rules, internal, core)
+            placement = columns = wider or columns
+        attempt = Try(number, kind, placement.sites)
+        record.tries.append(attempt)
+        if reason:
+            attempt.outcome, attempt.message = "not made", reason
+            continue
+        if placement.sites > most:
+            attempt.outcome = "past the stretch"
+            attempt.message = f"{placement.sites} sites, more than the {most} that the stretch allows"
+            continue
         try:
-            router, routing = route.route(placement, schematic, rules, internal, pins=given["pins"])
-            return placement, router, routing, failures
-        except SynthError as error:
-            failures.append(str(error))
-            if placement.sites >= baseline.sites + given["stretch"]:
-                raise SynthError(f"{cell}: no routable placement within {given['stretch']} sites past the "
-                                 f"Euler width of {baseline.sites}; " + "; ".join(failures)) from None
-            least = placement.sites + 1
+            router, routing = route.route(placement, schematic, rules, internal, pins=given["pins"], core=core)
+        except route.Undecided as error:
+            attempt.outcome, attempt.message, attempt.work = "undecided", str(error), error.work
+            raise
+        except route.Unroutable as error:
+            attempt.outcome, attempt.message, attempt.work = "not routed", str(error), error.work
+            core, last = error.nets, attempt
+            attempt.core = core
+            continue
+        attempt.outcome, attempt.work = "routed", routing.work
+        return placement, router, routing, record
+    raise SynthError(f"{cell}: no routing in {TRIES} tries within {given['stretch']} sites past the Euler width of "
+                     f"{baseline.sites}; try {last.number}, the last made, fails: {last.message}")
 
 
 def main(argv=None):
@@ -137,15 +263,18 @@ def routed(cell, folder, arguments):
     # A failed route leaves no layout behind, not even an older one
     layout = folder / "layout.toml"
     layout.unlink(missing_ok=True)
+    record = Record(cell)
     try:
         rules = load_rules()
-        placement, _, routing, failures = place_and_route(cell, rules, arguments.limit, arguments.schematics,
-                                                                arguments.hints)
+        placement, _, routing, _ = place_and_route(cell, rules, arguments.limit, arguments.schematics,
+                                                   arguments.hints, record)
     except (SynthError, RuleError) as error:
+        for line in record.lines():
+            print(f"synth: {line}")
         print(f"synth: {error}", file=sys.stderr)
         return 1
-    for text in failures:
-        print(f"synth: wider after: {text}")
+    for line in record.lines():
+        print(f"synth: {line}")
     title = (f"{cell}: routable CP-SAT placement ({placement.work}) routed by pexdiv/synth/route.py; "
              f"{routing.work}")
     replace_text(layout, route.description(placement, routing, rules, title))

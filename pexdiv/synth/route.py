@@ -7,17 +7,19 @@
 # rule table become pairs of resources that may not carry two different
 # nets, or one net without filling the gap between them.
 
+import dataclasses
 import heapq
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import z3
 
 from pexdiv.synth.fingers import Spacing, SynthError
 
 SEED         = 1
-WORK_LIMIT   = 50_000_000      # z3 rlimit
+WORK_LIMIT   = 50_000_000      # z3 rlimit of one try, over all its checks
 PIN_LENGTH   = 0.29            # Via1 landing along, with V1.c1 on both ends
+RAILS        = ("VDD", "VSS")
 
 
 @dataclass(eq=False)
@@ -32,10 +34,36 @@ class Resource:
 
 
 @dataclass
+class Work:
+    rounds:  int  = 0
+    regrown: int  = 0           # rounds more for the last try's core nets
+    trees:   int  = 0
+    rlimit:  int  = 0           # z3 rlimit used, summed over the checks
+    checks:  list = field(default_factory=list)
+
+    def __str__(self):
+        rounds = f"{self.rounds} rounds" + (f" and {self.regrown} regrown" if self.regrown else "")
+        return f"{rounds}, {self.trees} candidate trees, {self.rlimit} rlimit"
+
+
+@dataclass
 class Routing:
     resources: list
     nets:      dict             # resource -> net name
-    work:      str
+    work:      Work
+
+
+class Unroutable(SynthError):
+    # No routing on this placement; nets names the ones to make room for
+    def __init__(self, message, nets, work):
+        super().__init__(message)
+        self.nets, self.work = tuple(nets), work
+
+
+class Undecided(SynthError):
+    def __init__(self, message, work):
+        super().__init__(message)
+        self.work = work
 
 
 # ----------------------------------------------------------------------------
@@ -54,9 +82,10 @@ def overlap(a, b):
 
 
 class Router:
-    def __init__(self, placement, schematic, rules, internal, limit=WORK_LIMIT, pins=()):
+    def __init__(self, placement, schematic, rules, internal, limit=WORK_LIMIT, pins=(), core=()):
         self.placement, self.schematic, self.rules = placement, schematic, rules
         self.internal, self.limit, self.pin_order = internal, limit, list(pins)
+        self.core, self.work = tuple(core), Work()
         self.step = rules.grid
         self.width = placement.sites * rules.to_grid(rules.template["site_width"])
         self.height = rules.to_grid(rules.template["row_height"])
@@ -399,8 +428,10 @@ class Router:
     # net so that no two picks break a rule between them.
 
     ROUNDS   = 40               # negotiation rounds, counted
+    REGROW   = 10               # rounds more for the last try's core nets
     PRESENT  = 400
     HISTORY  = 400
+    RAISED   = 4                # history price of the regrown rounds, times HISTORY
     NOTCH    = 4000             # own shape too near the tree
     REPAIRS  = 8                # tries of one path that breaks a rule
 
@@ -508,37 +539,13 @@ class Router:
 
     def candidates(self):
         self.net_list = self.nets_in_order()
-        usable = {net: self.usable(net) for net in self.net_list}
+        self.usable_by_net = {net: self.usable(net) for net in self.net_list}
         self.trees = {net: [] for net in self.net_list}
         history, holding = {}, {}
         self.rounds = self.ROUNDS
         for round_number in range(1, self.ROUNDS + 1):
             for net in self.net_list:
-                penalty, taken = dict(history), set()
-                for other, tree in holding.items():
-                    if other == net:
-                        continue
-                    for r in tree:
-                        if r.fixed:
-                            continue
-                        for hit in [r] + [n for n, _, _ in self.near.get(r, ())]:
-                            penalty[hit] = penalty.get(hit, 0) + self.PRESENT * round_number
-                            taken.add(hit)
-                for pin in self.out_of_order(net, holding, usable[net]):
-                    penalty[pin] = penalty.get(pin, 0) + self.PRESENT * round_number
-                    taken.add(pin)
-
-                # A way around what the others hold comes first; only where
-                # there is none does the net crowd them at a price
-                tree = self.grow(net, usable[net] - taken, penalty) if taken else None
-                if tree is None or not self.valid(tree):
-                    tree = self.grow(net, usable[net], penalty)
-                if tree is None:
-                    raise SynthError(f"{self.placement.cell}: routing finds no way to join net {net} "
-                                     f"over {self.placement.sites} sites")
-                holding[net] = tree
-                if tree not in self.trees[net] and self.valid(tree):
-                    self.trees[net].append(tree)
+                self.reroute(net, holding, history, round_number)
             crowded = self.crowded(holding)
             ordered = all(self.pin_x(holding[net]) not in self.out_of_order_x(net, holding)
                           for net in self.pin_order)
@@ -547,11 +554,56 @@ class Router:
                 break
             for r in crowded:
                 history[r] = history.get(r, 0) + self.HISTORY * round_number
-        for net in self.net_list:
-            if not self.trees[net]:
-                raise SynthError(f"{self.placement.cell}: routing finds no legal tree for net {net} within "
-                                 f"its limit of {self.ROUNDS} negotiation rounds over {self.placement.sites} sites")
+
+        # The last try's core nets look further at a raised history price,
+        # while the other nets hold their trees
+        core = [net for net in self.net_list if net in self.core]
+        if core:
+            for number in range(self.rounds + 1, self.rounds + self.REGROW + 1):
+                for net in core:
+                    self.reroute(net, holding, history, number)
+                for r in self.crowded(holding):
+                    history[r] = history.get(r, 0) + self.HISTORY * self.RAISED * number
+            self.work.regrown = self.REGROW
+        self.work.rounds = self.rounds
+        self.work.trees = sum(len(trees) for trees in self.trees.values())
+        self.holding = holding
+
+        bare = [net for net in self.net_list if not self.trees[net]]
+        if bare:
+            raise Unroutable(f"{self.placement.cell}: routing finds no legal tree for net {', '.join(bare)} "
+                             f"within its limit of {self.ROUNDS} negotiation rounds over "
+                             f"{self.placement.sites} sites", bare, self.work)
         return self
+
+    def reroute(self, net, holding, history, round_number):
+        usable = self.usable_by_net[net]
+        penalty, taken = dict(history), set()
+        for other, tree in holding.items():
+            if other == net:
+                continue
+            for r in tree:
+                if r.fixed:
+                    continue
+                for hit in [r] + [n for n, _, _ in self.near.get(r, ())]:
+                    penalty[hit] = penalty.get(hit, 0) + self.PRESENT * round_number
+                    taken.add(hit)
+        for pin in self.out_of_order(net, holding, usable):
+            penalty[pin] = penalty.get(pin, 0) + self.PRESENT * round_number
+            taken.add(pin)
+
+        # A way around what the others hold comes first; only where there is
+        # none does the net crowd them at a price
+        tree = self.grow(net, usable - taken, penalty) if taken else None
+        if tree is None or not self.valid(tree):
+            tree = self.grow(net, usable, penalty)
+        if tree is None:
+            self.work.rounds = round_number
+            raise Unroutable(f"{self.placement.cell}: routing finds no way to join net {net} "
+                             f"over {self.placement.sites} sites", [net], self.work)
+        holding[net] = tree
+        if tree not in self.trees[net] and self.valid(tree):
+            self.trees[net].append(tree)
 
     def out_of_order_x(self, net, holding):
         # The pin columns that the held pins of the other ordered nets leave out
@@ -661,11 +713,11 @@ class Router:
             near_bits[r] = bits
         solver = z3.Solver()
         solver.set("random_seed", SEED)
-        solver.set("rlimit", self.limit)
-        flat = []
+        labels, flat = [], []
         for net in self.net_list:
             choice = [z3.Bool(f"{net} tree {k}") for k in range(len(self.trees[net]))]
-            solver.assert_and_track(z3.PbEq([(c, 1) for c in choice], 1), z3.Bool(f"net {net}"))
+            labels.append(z3.Bool(f"net {net}"))
+            solver.add(z3.Implies(labels[-1], z3.PbEq([(c, 1) for c in choice], 1)))
             flat += [(net, tree, var, self.footprint(tree, index, near_bits))
                      for tree, var in zip(self.trees[net], choice)]
         for i, (net_a, _, var_a, (used_a, near_a)) in enumerate(flat):
@@ -681,25 +733,77 @@ class Router:
                 for _, tree_b, var_b, _ in (item for item in flat if item[0] == right):
                     if where[id(tree_a)] >= where[id(tree_b)]:
                         solver.add(z3.Implies(order, z3.Not(z3.And(var_a, var_b))))
-            solver.assert_and_track(order, z3.Bool(f"net pin order {left} {right}"))
-        result = solver.check()
-        count = sum(len(trees) for trees in self.trees.values())
-        if result == z3.unsat:
-            core = sorted(str(label)[4:] for label in solver.unsat_core())
-            raise SynthError(f"{self.placement.cell}: z3 routing is unsatisfiable over {self.placement.sites} sites "
-                             f"with {count} candidate trees (rlimit {self.limit}); these nets cannot all be "
-                             f"routed: {', '.join(core)}")
-        if result == z3.unknown:
-            raise SynthError(f"{self.placement.cell}: z3 routing is undecided after its work limit of "
-                             f"{self.limit} (rlimit): {solver.reason_unknown()}")
+            labels.append(z3.Bool(f"net pin order {left} {right}"))
+            solver.add(z3.Implies(labels[-1], order))
+
+        if self.check(solver, labels) == z3.unsat:
+            core = self.least_core(solver, labels)
+            named = ", ".join(str(label)[4:] for label in core) or "VDD and VSS alone"
+            raise Unroutable(f"{self.placement.cell}: z3 routing is unsatisfiable over {self.placement.sites} sites "
+                             f"with {self.work.trees} candidate trees after {self.rounds} rounds "
+                             f"({self.work.rlimit} of its rlimit of {self.limit} used); these nets cannot all "
+                             f"be routed: {named}", core_nets(core), self.work)
         model = solver.model()
         taken = {}
         for net, tree, var, _ in flat:
             if z3.is_true(model.eval(var)):
                 taken.update({r: net for r in tree if not r.fixed})
-        spent = solver.statistics()
-        work = next((spent.get_key_value(key) for key in spent.keys() if key == "rlimit count"), "?")
-        return Routing(self.resources, taken, f"{self.rounds} rounds, {count} candidate trees, {work} rlimit")
+        return Routing(self.resources, taken, self.work)
+
+    def check(self, solver, assumptions):
+        # Every check of a try draws on one rlimit, and z3 counts its rlimit
+        # across the process, so a check's use is the difference
+        left = self.limit - self.work.rlimit
+        result, reason = z3.unknown, "no rlimit left for this check"
+        if left > 0:
+            solver.set("rlimit", left)
+            before = rlimit_count(solver)
+            result = solver.check(*assumptions)
+            used = rlimit_count(solver) - before
+            self.work.rlimit += used
+            self.work.checks.append(used)
+            reason = solver.reason_unknown()
+        if result == z3.unknown:
+            raise Undecided(f"{self.placement.cell}: z3 routing is undecided after its work limit of {self.limit} "
+                            f"(rlimit) over {self.placement.sites} sites: {reason}", self.work)
+        return result
+
+    def least_core(self, solver, labels):
+        # Each label in turn is dropped while the rest stays unsatisfiable.
+        # VDD and VSS stay assumed and out of the core, because every cut of
+        # the cell crosses them
+        rails = [label for label in labels if str(label) in {f"net {net}" for net in RAILS}]
+        by_name = {str(label): label for label in labels}
+        found = {str(label) for label in solver.unsat_core()}
+        core = [name for name in sorted(by_name) if name in found and name[4:] not in RAILS]
+        for name in list(core):
+            if name not in core:
+                continue
+            rest = [other for other in core if other != name]
+            if self.check(solver, rails + [by_name[other] for other in rest]) == z3.unsat:
+                found = {str(label) for label in solver.unsat_core()}
+                core = [other for other in rest if other in found]
+        return [by_name[name] for name in core]
+
+
+def rlimit_count(solver):
+    statistics = solver.statistics()
+    for key in statistics.keys():
+        if key == "rlimit count":
+            return statistics.get_key_value(key)
+    raise SynthError("z3 gives no rlimit count in its statistics")
+
+
+def core_nets(core):
+    # The nets of a core; a pin order names both of its nets
+    found = []
+    for label in core:
+        words = str(label).split()
+        for net in (words[3:] if words[1:3] == ["pin", "order"] else words[1:]):
+            if net not in found:
+                found.append(net)
+    return found
+
 
 @dataclass
 class Outside:
@@ -766,9 +870,83 @@ def simple(path):
     return found
 
 
-def route(placement, schematic, rules, internal, limit=WORK_LIMIT, pins=()):
-    router = Router(placement, schematic, rules, internal, limit, pins).build().pairs().candidates()
+def route(placement, schematic, rules, internal, limit=WORK_LIMIT, pins=(), core=()):
+    router = Router(placement, schematic, rules, internal, limit, pins, core).build().pairs().candidates()
     return router, router.solve()
+
+
+# ----------------------------------------------------------------------------
+# Room for the next try
+# ----------------------------------------------------------------------------
+# A try that does not route names the nets of its core. The next try opens
+# one free column at a cut between two gate columns: every finger right of
+# the cut moves right by the column, and a strip across the cut grows by it,
+# so no spacing shrinks and the rows keep their order.
+
+def spans(placement, internal):
+    # Each routed net from its leftmost to its rightmost terminal: gates at
+    # their centres, diffusion midway to the next gate or the strip's end
+    found = {}
+    for row, left, right in placement.strips:
+        items = [item for item in placement.row(row) if left < item.x < right]
+        edges = [left] + [item.x for item in items] + [right]
+        for number, item in enumerate(items):
+            found.setdefault(item.finger.gate, []).append(item.x)
+            found.setdefault(item.nets[0], []).append((edges[number] + item.x) / 2)
+        found.setdefault(items[-1].nets[1], []).append((items[-1].x + right) / 2)
+    return {net: (min(xs), max(xs)) for net, xs in found.items() if net not in internal and net not in RAILS}
+
+
+def cuts(placement, rules, internal, nets):
+    # Cuts between gate columns and at both sides, those that most of nets
+    # cross first, then the densest, then the nearest the middle. A core
+    # whose nets cross no cut, or that names none, leaves the densest cut
+    # first. No cut parts two gates that the router joins across the channel
+    ranges = spans(placement, internal)
+    wanted = [net for net in nets if net in ranges]
+    near = rules.to_grid(rules["Gat.b"])
+    joined = [(min(a.x, b.x), max(a.x, b.x)) for a in placement.row("n") for b in placement.row("p")
+              if a.finger.gate == b.finger.gate and 0 < abs(a.x - b.x) <= near]
+
+    def crossing(names, cut):
+        return sum(1 for net in names if ranges[net][0] < cut < ranges[net][1])
+    columns = sorted({item.x for item in placement.placed})
+    sides = [0, placement.width]
+    found = [cut for cut in ((a + b) / 2 for a, b in zip(columns, columns[1:]))
+             if not any(low < cut < high for low, high in joined)] + sides
+    ranked = sorted((-crossing(wanted, cut), -crossing(ranges, cut), abs(2 * cut - placement.width), cut)
+                    for cut in found)
+    return [(cut, -core, -every) for core, every, _, cut in ranked]
+
+
+def disorder(placement, internal, pins):
+    # Neighbours in the pin order whose nets lie the other way round, each
+    # net taken at the middle of its terminals
+    middle = {net: sum(span) / 2 for net, span in spans(placement, internal).items()}
+    return sum(1 for left, right in zip(pins, pins[1:])
+               if left in middle and right in middle and middle[left] > middle[right])
+
+
+def mirrored(placement):
+    # Left for right within the same strips' extent, so every spacing and
+    # the width stay
+    low = min(left for _, left, _ in placement.strips)
+    high = max(right for _, _, right in placement.strips)
+    placed = [dataclasses.replace(item, x=low + high - item.x, source_right=not item.source_right)
+              for item in placement.placed]
+    strips = sorted((row, low + high - right, low + high - left) for row, left, right in placement.strips)
+    return dataclasses.replace(placement, placed=placed, strips=strips)
+
+
+def opened(placement, cut, room, site):
+    placed = [dataclasses.replace(item, x=item.x + room) if item.x > cut else item for item in placement.placed]
+    strips = []
+    for row, left, right in placement.strips:
+        inside = [item.x for item in placement.row(row) if left < item.x < right]
+        strips.append((row, left + room * (inside[0] > cut), right + room * (inside[-1] > cut)))
+    width = placement.width + room
+    return dataclasses.replace(placement, placed=placed, strips=strips, width=width,
+                               sites=max(placement.sites, math.ceil(width / site)))
 
 
 # ----------------------------------------------------------------------------
