@@ -236,6 +236,28 @@ def test_first_cell_routes_on_its_routable_placement(tmp_path):
     write_layout(CELL, path, ROOT / "schematic" / f"{CELL}.spice", tmp_path / f"{CELL}.gds", RULES)
 
 
+def test_metal1_crosses_diffusion_of_another_net_clear_of_its_contacts():
+    _, router, routing, _ = synth.place_and_route(CELL, RULES)
+    rows = {row: (RULES.to_grid(bounds["bottom"]), RULES.to_grid(bounds["top"]))
+            for row, bounds in router.placement.rows.items()}
+    space = RULES.to_grid(RULES["M1.b"])
+    crossing = 0
+    for wire, net in routing.nets.items():
+        layer, rect = wire.shapes[0] if wire.shapes else (None, None)
+        if wire.kind != "wire" or layer != "Metal1":
+            continue
+        for row, other, start, end, _, _ in router.region_list:
+            low, high = rows[row]
+            if other == net or other in router.internal or not (start < rect[2] and rect[0] < end
+                                                                 and low < rect[3] and rect[1] < high):
+                continue
+            crossing += 1
+            pads = [shape for cut, held in routing.nets.items() if held == other and cut.kind == "cut"
+                    for name, shape in cut.shapes if name == "Metal1"]
+            assert all(route.distance(rect, pad) >= space for pad in pads)
+    assert crossing > 0
+
+
 @pytest.mark.xfail(strict=True, raises=SynthError,
                    reason="listed miss: on the hand placement of layout/pexdiv_tspc_div2_1.toml the "
                           "negotiation does not settle in its 40 rounds, and z3 finds no legal pick "
