@@ -219,6 +219,73 @@ def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Turned pads
+# ----------------------------------------------------------------------------
+
+def test_pads_turn_only_where_the_plain_ones_do_not_route(monkeypatch):
+    schematic, _, internal, solved = prepared(INVERTER, CASES)
+    found, routing = route.route(solved, schematic, RULES, internal)
+    assert (found.turned, routing.work.turned) == (False, 0)
+    assert not any(r in found.turned_pads for r in routing.nets)
+    assert all(r not in found.usable_by_net[net] for net in found.net_list for r in found.turned_pads)
+
+    plain, tried = route.Router.solve, []
+
+    def first_fails(self):
+        tried.append(self.turned)
+        if len(tried) == 1:
+            raise route.Unroutable("case_inv_1: planted", ["A"], self.work)
+        return plain(self)
+    monkeypatch.setattr(route.Router, "solve", first_fails)
+    found, routing = route.route(solved, schematic, RULES, internal)
+    assert tried == [False, True]
+    assert routing.work.turned > 0 and any(r in found.usable_by_net["Y"] for r in found.turned_pads)
+    assert str(routing.work).startswith(f"{routing.work.rounds} rounds and {routing.work.turned} with pads turned, ")
+
+
+def test_a_turned_pad_keeps_the_next_contact_level_free():
+    # in the PMOS row the levels lie 0.355 um apart: a plain pad comes M1.b
+    # short of a wire one level on, a turned one does not
+    found = router(CELL, ROOT / "schematic")
+    low, middle = found.contact_levels["p"][:2]
+    column = next(r.place[1] for r in found.resources if r.kind == "cut" and r.place[2] == middle)
+    pads = {r.place[3]: r for r in found.resources if r.kind == "cut" and r.place[1:3] == (column, middle)}
+    wires = [r for r in found.resources if r.kind == "wire" and r.name.startswith("M1 ")
+             and r.name.endswith(f" at {low}") and r.place[1][0] <= column <= r.place[2][0]]
+    assert wires and set(pads) == {"x", "y"}
+    near = {way: {other for other, layer, _ in found.near.get(pad, ()) if layer == "Metal1"} for way, pad in pads.items()}
+    assert all(wire in near["y"] and wire not in near["x"] for wire in wires)
+
+
+def test_a_turned_pad_is_written_and_drawn_across(tmp_path):
+    schematic, fingers, _, solved = prepared(INVERTER, CASES)
+    found = router()
+    routing = found.solve()
+    turned = {}
+    for r, net in routing.nets.items():
+        if r.kind == "cut":
+            r = next(other for other in found.turned_pads if other.place[:3] == r.place[:3])
+        turned[r] = net
+    text = route.description(solved, route.Routing(found.resources, turned, routing.work), RULES, "turned")
+    contacts = [entry for entry in tomllib.loads(text)["contact"] if entry["on"] == "Activ"]
+    assert contacts and all(entry["endcap"] == "x" for entry in contacts)
+
+    # the writer draws the pad across, Metal1 M1.c1 past the cut left and right
+    path = tmp_path / "turned.toml"
+    path.write_text(text)
+    gds = tmp_path / "turned.gds"
+    write_layout(INVERTER, path, CASES / f"{INVERTER}.spice", gds, RULES)
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*RULES.layer("Metal1"))))
+    reach = RULES["Cnt.a"] / 2 + RULES["M1.c1"]
+    for entry in contacts:
+        for y in entry["y"]:
+            pad = db.DBox(entry["x"] - reach, y - RULES["Cnt.a"] / 2, entry["x"] + reach, y + RULES["Cnt.a"] / 2)
+            assert (db.Region(db.Box.from_dbox(pad * (1 / layout.dbu))) - metal).is_empty()
+
+
+# ----------------------------------------------------------------------------
 # The first cell
 # ----------------------------------------------------------------------------
 

@@ -37,13 +37,18 @@ class Resource:
 class Work:
     rounds:  int  = 0
     regrown: int  = 0           # rounds more for the last try's core nets
+    turned:  int  = 0           # rounds more with diffusion contact pads turned
     trees:   int  = 0
     rlimit:  int  = 0           # z3 rlimit used, summed over the checks
     checks:  list = field(default_factory=list)
 
+    @property
+    def all_rounds(self):
+        more = [f"{self.regrown} regrown"] * bool(self.regrown) + [f"{self.turned} with pads turned"] * bool(self.turned)
+        return f"{self.rounds} rounds" + "".join(f" and {text}" for text in more)
+
     def __str__(self):
-        rounds = f"{self.rounds} rounds" + (f" and {self.regrown} regrown" if self.regrown else "")
-        return f"{rounds}, {self.trees} candidate trees, {self.rlimit} rlimit"
+        return f"{self.all_rounds}, {self.trees} candidate trees, {self.rlimit} rlimit"
 
 
 @dataclass
@@ -90,6 +95,7 @@ class Router:
         self.width = placement.sites * rules.to_grid(rules.template["site_width"])
         self.height = rules.to_grid(rules.template["row_height"])
         self.resources, self.nodes = [], {}
+        self.turned_pads, self.turned = set(), False
         self.fixed_shapes = []      # (layer, rect, net or None)
         self.space = {"Metal1": self.grid("M1.b"), "GatPoly": self.grid("Gat.b"), "Cont": self.grid("Cnt.b")}
         self.half_m1 = self.grid("M1.a") // 2
@@ -291,13 +297,18 @@ class Router:
             if net in self.internal:
                 continue
             region = self.node(("region", row, start), net)
+            cap = self.cut + self.grid("M1.c1")
             for centre, level in ((c, l) for c in self.contact_columns(row, net, start, end, gate_left, gate_right)
                                   for l in self.contact_levels[row]):
                 cut = (centre - self.cut, level - self.cut, centre + self.cut, level + self.cut)
-                pad = (centre - self.cut, level - self.cut - self.grid("M1.c1"),
-                       centre + self.cut, level + self.cut + self.grid("M1.c1"))
-                self.add(f"cut {net} {centre},{level}", "cut", [("Cont", cut), ("Metal1", pad), ("Cont-Activ", cut)],
-                         [region, self.node(("M1", centre, level))], ("Activ", centre, level), {net})
+                for endcap, pad in (("y", (centre - self.cut, level - cap, centre + self.cut, level + cap)),
+                                    ("x", (centre - cap, level - self.cut, centre + cap, level + self.cut))):
+                    found = self.add(f"cut {net} {centre},{level}" + " turned" * (endcap == "x"), "cut",
+                                     [("Cont", cut), ("Metal1", pad), ("Cont-Activ", cut)],
+                                     [region, self.node(("M1", centre, level))], ("Activ", centre, level, endcap),
+                                     {net})
+                    if endcap == "x":
+                        self.turned_pads.add(found)
 
         # poly contacts wherever poly meets a Metal1 level
         pad = self.rules.to_grid(self.rules.poly_pad) // 2
@@ -441,7 +452,7 @@ class Router:
     def usable(self, net):
         found = set()
         for r in self.resources:
-            if r.fixed or r in self.blocked:
+            if r.fixed or r in self.blocked or (r in self.turned_pads and not self.turned):
                 continue
             if r.allowed is not None and net not in r.allowed:
                 continue
@@ -539,36 +550,51 @@ class Router:
 
     def candidates(self):
         self.net_list = self.nets_in_order()
-        self.usable_by_net = {net: self.usable(net) for net in self.net_list}
         self.trees = {net: [] for net in self.net_list}
+        self.negotiate("rounds")
+        return self.settle()
+
+    def turn(self):
+        # Diffusion contacts may also take their Metal1 pad across, endcaps
+        # left and right, which keeps the contact levels on either side free
+        self.turned = True
+        self.negotiate("turned")
+        return self.settle()
+
+    def negotiate(self, stage):
+        # stage: the field of Work that counts these rounds
+        self.usable_by_net = {net: self.usable(net) for net in self.net_list}
         history, holding = {}, {}
-        self.rounds = self.ROUNDS
+        rounds = self.ROUNDS
         for round_number in range(1, self.ROUNDS + 1):
+            setattr(self.work, stage, round_number)
             for net in self.net_list:
                 self.reroute(net, holding, history, round_number)
             crowded = self.crowded(holding)
             ordered = all(self.pin_x(holding[net]) not in self.out_of_order_x(net, holding)
                           for net in self.pin_order)
             if not crowded and ordered and all(self.valid(tree) for tree in holding.values()):
-                self.rounds = round_number
+                rounds = round_number
                 break
             for r in crowded:
                 history[r] = history.get(r, 0) + self.HISTORY * round_number
+        setattr(self.work, stage, rounds)
+        self.rounds = rounds
 
         # The last try's core nets look further at a raised history price,
         # while the other nets hold their trees
         core = [net for net in self.net_list if net in self.core]
         if core:
-            for number in range(self.rounds + 1, self.rounds + self.REGROW + 1):
+            for number in range(rounds + 1, rounds + self.REGROW + 1):
                 for net in core:
                     self.reroute(net, holding, history, number)
                 for r in self.crowded(holding):
                     history[r] = history.get(r, 0) + self.HISTORY * self.RAISED * number
-            self.work.regrown = self.REGROW
-        self.work.rounds = self.rounds
-        self.work.trees = sum(len(trees) for trees in self.trees.values())
+            self.work.regrown += self.REGROW
         self.holding = holding
 
+    def settle(self):
+        self.work.trees = sum(len(trees) for trees in self.trees.values())
         bare = [net for net in self.net_list if not self.trees[net]]
         if bare:
             raise Unroutable(f"{self.placement.cell}: routing finds no legal tree for net {', '.join(bare)} "
@@ -598,7 +624,6 @@ class Router:
         if tree is None or not self.valid(tree):
             tree = self.grow(net, usable, penalty)
         if tree is None:
-            self.work.rounds = round_number
             raise Unroutable(f"{self.placement.cell}: routing finds no way to join net {net} "
                              f"over {self.placement.sites} sites", [net], self.work)
         holding[net] = tree
@@ -740,7 +765,7 @@ class Router:
             core = self.least_core(solver, labels)
             named = ", ".join(str(label)[4:] for label in core) or "VDD and VSS alone"
             raise Unroutable(f"{self.placement.cell}: z3 routing is unsatisfiable over {self.placement.sites} sites "
-                             f"with {self.work.trees} candidate trees after {self.rounds} rounds "
+                             f"with {self.work.trees} candidate trees after {self.work.all_rounds} "
                              f"({self.work.rlimit} of its rlimit of {self.limit} used); these nets cannot all "
                              f"be routed: {named}", core_nets(core), self.work)
         model = solver.model()
@@ -871,8 +896,13 @@ def simple(path):
 
 
 def route(placement, schematic, rules, internal, limit=WORK_LIMIT, pins=(), core=()):
-    router = Router(placement, schematic, rules, internal, limit, pins, core).build().pairs().candidates()
-    return router, router.solve()
+    # Pads turn only where the plain ones do not route, so a cell that routes
+    # without them keeps its routing
+    router = Router(placement, schematic, rules, internal, limit, pins, core).build().pairs()
+    try:
+        return router, router.candidates().solve()
+    except Unroutable:
+        return router, router.turn().solve()
 
 
 # ----------------------------------------------------------------------------
@@ -982,14 +1012,16 @@ def description(placement, routing, rules, title):
                           f"path  = [[{centre}, {round(bottom * step, 6)}], [{centre}, {round(top * step, 6)}]]",
                           f"width = {round((high - low) * step, 6)}"]
         elif kind == "cut":
-            cuts.setdefault((net, place[1]), []).append(place[2])
+            cuts.setdefault((net, place[1], place[3]), []).append(place[2])
         elif kind == "poly contact":
             lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "GatPoly"',
                       f"x      = {round(place[1] * step, 6)}", f"y      = [{round(place[2] * step, 6)}]", 'endcap = "x"']
         elif kind == "pin":
             box = [round(value * step, 6) for value in place[1]]
             lines += ["", "[[pin]]", f'net = "{net}"', f"box = {box}"]
-    for (net, x), ys in sorted(cuts.items()):
+    for (net, x, endcap), ys in sorted(cuts.items()):
         lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "Activ"', f"x      = {round(x * step, 6)}",
                   f"y      = {[round(y * step, 6) for y in sorted(ys)]}"]
+        if endcap == "x":
+            lines.append('endcap = "x"')
     return text + "\n".join(lines) + "\n"
