@@ -557,16 +557,23 @@ def test_a_core_of_every_net_or_none_takes_the_densest_cut(core):
     assert abs(2 * ranked[0][0] - solved.width) == min(middle)
 
 
-def test_no_cut_parts_two_gates_joined_across_the_channel():
-    _, internal, solved = first_cell()
-    moved = [dataclasses.replace(item, x=item.x + 20) if item.finger.name == "MP3" else item
-             for item in solved.placed]
-    joined = dataclasses.replace(solved, placed=moved)
-    x_n = next(item.x for item in moved if item.finger.name == "MN3")
-    assert all(not x_n < cut < x_n + 20 for cut, _, _ in route.cuts(joined, RULES, internal, []))
-    assert any(x_n < cut < x_n + 21 for cut, _, _ in route.cuts(dataclasses.replace(
-        solved, placed=[dataclasses.replace(item, x=item.x + 40) if item.finger.name == "MP3" else item
-                        for item in solved.placed]), RULES, internal, []))
+def moved(solved, name, steps):
+    return dataclasses.replace(solved, placed=[dataclasses.replace(item, x=item.x + steps)
+                                               if item.finger.name == name else item for item in solved.placed])
+
+
+@pytest.mark.parametrize("steps, joint", [(20, True), (70, True), (71, False)])
+def test_gates_of_one_net_under_gat_b_apart_join_across_the_channel(steps, joint):
+    # MN3 (0.13 um) and MP3 (0.22 um) carry CLK; 71 steps leave Gat.b between their edges
+    schematic, internal, solved = first_cell()
+    placement = moved(solved, "MP3", steps)
+    found = route.Router(placement, schematic, RULES, internal).build()
+    x_n = next(item.x for item in placement.placed if item.finger.name == "MN3")
+    assert any(r.name == f"poly {x_n} to {x_n + steps} gate to gate" for r in found.resources) == joint
+
+    # and no free column parts them
+    parting = [cut for cut, _, _ in route.cuts(placement, RULES, internal, []) if x_n < cut < x_n + steps]
+    assert bool(parting) != joint
 
 
 def test_every_free_column_keeps_every_rule_and_adds_a_site():

@@ -280,12 +280,9 @@ class Router:
 
         # Gates of one net a little apart across the channel join in one
         # wide piece, which leaves no notch between them
-        near = self.grid("Gat.b")
         for (x_n, row_n), (bottom, rect_n) in self.gates.items():
             for (x_p, row_p), (top, rect_p) in self.gates.items():
-                if (row_n, row_p) != ("n", "p") or x_n == x_p or bottom.finger.gate != top.finger.gate:
-                    continue
-                if abs(x_n - x_p) > near:
+                if (row_n, row_p) != ("n", "p") or not joined(bottom, top, self.rules):
                     continue
                 rect = (min(rect_n[0], rect_p[0]), rect_n[3], max(rect_n[2], rect_p[2]), rect_p[1])
                 self.add(f"poly {x_n} to {x_p} gate to gate", "wire", [("GatPoly", rect)],
@@ -811,6 +808,13 @@ class Router:
         return [by_name[name] for name in core]
 
 
+def joined(bottom, top, rules):
+    # Gates of one net on either side of the channel, apart in x but less
+    # than Gat.b apart edge to edge, which one poly piece joins
+    gap = abs(bottom.x - top.x) - (rules.to_grid(bottom.finger.length) + rules.to_grid(top.finger.length)) / 2
+    return bottom.finger.gate == top.finger.gate and bottom.x != top.x and gap < rules.to_grid(rules["Gat.b"])
+
+
 def rlimit_count(solver):
     statistics = solver.statistics()
     for key in statistics.keys():
@@ -934,16 +938,15 @@ def cuts(placement, rules, internal, nets):
     # first. No cut parts two gates that the router joins across the channel
     ranges = spans(placement, internal)
     wanted = [net for net in nets if net in ranges]
-    near = rules.to_grid(rules["Gat.b"])
-    joined = [(min(a.x, b.x), max(a.x, b.x)) for a in placement.row("n") for b in placement.row("p")
-              if a.finger.gate == b.finger.gate and 0 < abs(a.x - b.x) <= near]
+    joints = [(min(a.x, b.x), max(a.x, b.x)) for a in placement.row("n") for b in placement.row("p")
+              if joined(a, b, rules)]
 
     def crossing(names, cut):
         return sum(1 for net in names if ranges[net][0] < cut < ranges[net][1])
     columns = sorted({item.x for item in placement.placed})
     sides = [0, placement.width]
     found = [cut for cut in ((a + b) / 2 for a, b in zip(columns, columns[1:]))
-             if not any(low < cut < high for low, high in joined)] + sides
+             if not any(low < cut < high for low, high in joints)] + sides
     ranked = sorted((-crossing(wanted, cut), -crossing(ranges, cut), abs(2 * cut - placement.width), cut)
                     for cut in found)
     return [(cut, -core, -every) for core, every, _, cut in ranked]
