@@ -219,28 +219,60 @@ def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Turned pads
+# Second negotiation
 # ----------------------------------------------------------------------------
 
-def test_pads_turn_only_where_the_plain_ones_do_not_route(monkeypatch):
+def test_the_second_negotiation_runs_only_where_the_plain_one_does_not_route(monkeypatch):
     schematic, _, internal, solved = prepared(INVERTER, CASES)
     found, routing = route.route(solved, schematic, RULES, internal)
-    assert (found.turned, routing.work.turned) == (False, 0)
+    assert (found.loosened, routing.work.loosened) == (False, 0)
     assert not any(r in found.turned_pads for r in routing.nets)
     assert all(r not in found.usable_by_net[net] for net in found.net_list for r in found.turned_pads)
 
     plain, tried = route.Router.solve, []
 
     def first_fails(self):
-        tried.append(self.turned)
+        tried.append(self.loosened)
         if len(tried) == 1:
             raise route.Unroutable("case_inv_1: planted", ["A"], self.work)
         return plain(self)
     monkeypatch.setattr(route.Router, "solve", first_fails)
     found, routing = route.route(solved, schematic, RULES, internal)
     assert tried == [False, True]
-    assert routing.work.turned > 0 and any(r in found.usable_by_net["Y"] for r in found.turned_pads)
-    assert str(routing.work).startswith(f"{routing.work.rounds} rounds and {routing.work.turned} with pads turned, ")
+    assert routing.work.loosened > 0 and any(r in found.usable_by_net["Y"] for r in found.turned_pads)
+    assert str(routing.work).startswith(f"{routing.work.rounds} rounds and {routing.work.loosened} loosened, ")
+
+
+def test_a_long_gate_reaches_the_channel_as_wide_as_itself_once_loosened():
+    # MP4 of the first cell is 0.22 um long and faces no gate of its net
+    found = router(CELL, ROOT / "schematic")
+    x = next(item.x for item in found.placement.placed if item.finger.name == "MP4")
+    wide = [r for r in found.wide_stubs if r.name == f"poly {x} p gate to channel wide"]
+    assert len(wide) == 1 and found.wide_stubs == set(wide)
+    left, _, right, _ = wide[0].shapes[0][1]
+    assert right - left == RULES.to_grid(0.22)
+    assert all(wide[0] not in usable for usable in found.usable_by_net.values())
+    found.loosened = True
+    assert wide[0] in found.usable("Y")
+
+
+def test_a_gap_left_in_its_own_net_is_mended_by_the_piece_that_fills_it():
+    # a poly contact under MP4 reached from its lane, not from its gate, is
+    # too near the gate's end; only the stub as wide as the gate fills the gap
+    found = router(CELL, ROOT / "schematic")
+    x = next(item.x for item in found.placement.placed if item.finger.name == "MP4")
+    contact = next(r for r in found.resources if r.name == f"poly contact {x},{found.channel}")
+    gate = found.nodes[("gate", x, "p")]
+    chosen = {contact, gate, *contact.ends}
+
+    def gaps(held):
+        return [(a.name, b.name) for a in held for b, layer, gap in found.near.get(a, ())
+                if b in held and found.breaks(layer, gap, (a, b), held)]
+    assert gaps(chosen)
+    filled = found.mend(chosen, set(found.resources))
+    assert [r.name for r in filled] == [f"poly {x} p gate to channel wide"]
+    assert gaps(chosen | set(filled)) == []
+    assert found.mend(chosen, set(found.resources) - found.wide_stubs) == []
 
 
 def test_a_turned_pad_keeps_the_next_contact_level_free():
@@ -325,16 +357,22 @@ def test_metal1_crosses_diffusion_of_another_net_clear_of_its_contacts():
     assert crossing > 0
 
 
-@pytest.mark.xfail(strict=True, raises=SynthError,
-                   reason="listed miss: on the hand placement of layout/pexdiv_tspc_div2_1.toml the "
-                          "negotiation does not settle in its 40 rounds, and z3 finds no legal pick "
-                          "among the trees it saw; its gates MP2 and MN1, of two nets, face each other "
-                          "0.31 um apart, closer than the routable placer allows")
-def test_first_cell_routes_on_its_hand_placement():
+def test_first_cell_routes_on_its_hand_placement_once_loosened(tmp_path):
+    # A listed miss before the second negotiation: the plain one does not
+    # settle, and z3 finds no legal pick among the trees it saw
     schematic, fingers, internal, _ = prepared(CELL, ROOT / "schematic")
     description = tomllib.loads((ROOT / "tests" / "cases" / "layout" / f"{CELL}.toml").read_text())
     placement = from_description(description, fingers, RULES)
-    route.route(placement, schematic, RULES, internal)
+    plain = route.Router(placement, schematic, RULES, internal).build().pairs().candidates()
+    with pytest.raises(route.Unroutable, match="unsatisfiable over 10 sites"):
+        plain.solve()
+    _, routing = route.route(placement, schematic, RULES, internal)
+    assert routing.work.loosened > 0
+
+    # drawn by the layout writer
+    path = tmp_path / f"{CELL}.toml"
+    path.write_text(route.description(placement, routing, RULES, f"{CELL} routed on its hand placement"))
+    write_layout(CELL, path, ROOT / "schematic" / f"{CELL}.spice", tmp_path / f"{CELL}.gds", RULES)
 
 
 # ----------------------------------------------------------------------------

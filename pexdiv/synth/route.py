@@ -37,14 +37,14 @@ class Resource:
 class Work:
     rounds:  int  = 0
     regrown: int  = 0           # rounds more for the last try's core nets
-    turned:  int  = 0           # rounds more with diffusion contact pads turned
+    loosened: int = 0           # rounds of the second negotiation
     trees:   int  = 0
     rlimit:  int  = 0           # z3 rlimit used, summed over the checks
     checks:  list = field(default_factory=list)
 
     @property
     def all_rounds(self):
-        more = [f"{self.regrown} regrown"] * bool(self.regrown) + [f"{self.turned} with pads turned"] * bool(self.turned)
+        more = [f"{self.regrown} regrown"] * bool(self.regrown) + [f"{self.loosened} loosened"] * bool(self.loosened)
         return f"{self.rounds} rounds" + "".join(f" and {text}" for text in more)
 
     def __str__(self):
@@ -95,7 +95,7 @@ class Router:
         self.width = placement.sites * rules.to_grid(rules.template["site_width"])
         self.height = rules.to_grid(rules.template["row_height"])
         self.resources, self.nodes = [], {}
-        self.turned_pads, self.turned = set(), False
+        self.turned_pads, self.wide_stubs, self.loosened = set(), set(), False
         self.fixed_shapes = []      # (layer, rect, net or None)
         self.space = {"Metal1": self.grid("M1.b"), "GatPoly": self.grid("Gat.b"), "Cont": self.grid("Cnt.b")}
         self.half_m1 = self.grid("M1.a") // 2
@@ -375,10 +375,19 @@ class Router:
             return
         for row in ("n", "p"):
             if gates[row]:
-                edge = gates[row][1][3] if row == "n" else gates[row][1][1]
+                rect = gates[row][1]
+                edge = rect[3] if row == "n" else rect[1]
                 self.add(f"poly {column} {row} gate to channel", "wire",
                          [("GatPoly", self.poly_rect((column, edge), (column, mid)))],
                          [nodes[row], self.node(("poly", column, mid))], ("GatPoly", (column, edge), (column, mid)))
+                if rect[2] - rect[0] > 2 * self.half_poly:
+                    # as wide as a long gate, so that a poly contact under it
+                    # leaves no notch
+                    box = (rect[0], edge, rect[2], mid + self.half_poly) if row == "n" else \
+                          (rect[0], mid - self.half_poly, rect[2], edge)
+                    self.wide_stubs.add(self.add(f"poly {column} {row} gate to channel wide", "wire",
+                                                 [("GatPoly", box)], [nodes[row], self.node(("poly", column, mid))],
+                                                 ("box", box)))
 
     # ------------------------------------------------------------------
     # Pairs of shapes under a spacing rule
@@ -449,7 +458,7 @@ class Router:
     def usable(self, net):
         found = set()
         for r in self.resources:
-            if r.fixed or r in self.blocked or (r in self.turned_pads and not self.turned):
+            if r.fixed or r in self.blocked or (not self.loosened and (r in self.turned_pads or r in self.wide_stubs)):
                 continue
             if r.allowed is not None and net not in r.allowed:
                 continue
@@ -527,6 +536,8 @@ class Router:
                     break
                 for r in bad:
                     own[r] = own.get(r, 0) + self.NOTCH
+            if bad and self.loosened:
+                path += self.mend(tree | set(path), usable)
             tree.update(path)
             left -= set(path)
             for r in path:
@@ -534,6 +545,29 @@ class Router:
                     if other not in tree and (gap > 0 or layer == "Cont"):
                         own[other] = own.get(other, 0) + self.NOTCH
         return frozenset(tree)
+
+    def mend(self, chosen, usable):
+        # Pieces that fill a gap the tree leaves within its own net, each
+        # joined at both ends to what the tree holds
+        found, chosen = [], set(chosen)
+        for _ in range(self.REPAIRS):
+            gaps = [(a, b, layer) for a in sorted(chosen, key=lambda r: r.name)
+                    for b, layer, gap in self.near.get(a, ())
+                    if b in chosen and layer != "Cont" and self.breaks(layer, gap, (a, b), chosen)]
+            if not gaps:
+                break
+            a, b, layer = gaps[0]
+            rect_a = next(rect for name, rect in self.drawn(a) if name == layer)
+            rect_b = next(rect for name, rect in self.drawn(b) if name == layer)
+            hole = between(rect_a, rect_b)
+            fills = [r for r in sorted(usable, key=lambda r: r.name)
+                     if r.kind == "wire" and r not in chosen and all(end in chosen for end in r.ends)
+                     and covered(hole, [rect for name, rect in r.shapes if name == layer])]
+            if not fills:
+                break
+            found.append(fills[0])
+            chosen.add(fills[0])
+        return found
 
     def lone_pin(self, pins, usable, penalty):
         # A port with no device terminal: the cheapest pin with a wire beside it
@@ -551,11 +585,14 @@ class Router:
         self.negotiate("rounds")
         return self.settle()
 
-    def turn(self):
-        # Diffusion contacts may also take their Metal1 pad across, endcaps
-        # left and right, which keeps the contact levels on either side free
-        self.turned = True
-        self.negotiate("turned")
+    def loosen(self):
+        # A second negotiation, where the plain one does not route: diffusion
+        # contacts may also take their Metal1 pad across, endcaps left and
+        # right, which keeps the contact levels on either side free; a long
+        # gate may reach the channel as wide as itself; and a path that leaves
+        # a gap in its own net takes the piece that fills it
+        self.loosened = True
+        self.negotiate("loosened")
         return self.settle()
 
     def negotiate(self, stage):
@@ -900,13 +937,13 @@ def simple(path):
 
 
 def route(placement, schematic, rules, internal, limit=WORK_LIMIT, pins=(), core=()):
-    # Pads turn only where the plain ones do not route, so a cell that routes
-    # without them keeps its routing
+    # The second negotiation runs only where the plain one does not route,
+    # so a cell that routes without it keeps its routing
     router = Router(placement, schematic, rules, internal, limit, pins, core).build().pairs()
     try:
         return router, router.candidates().solve()
     except Unroutable:
-        return router, router.turn().solve()
+        return router, router.loosen().solve()
 
 
 # ----------------------------------------------------------------------------
