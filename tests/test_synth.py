@@ -19,7 +19,7 @@ from pexdiv.spice import Device, Schematic, read_schematic
 from pexdiv.synth import __main__ as synth
 from pexdiv.synth import cpsat, euler
 from pexdiv.synth.fingers import (Finger, Spacing, SynthError, finger_count, fold, internal_nets,
-                                  rows_for)
+                                  rows_for, span)
 from pexdiv.synth.placement import check_complete, from_description, pack, to_toml
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -108,16 +108,35 @@ def test_rows_follow_the_finger_widths():
 
 
 @pytest.mark.parametrize("widths", [(0.5, 0.73), (0.73, 0.5)])
-def test_two_widths_in_one_row_fail(widths):
-    fingers = [Finger(f"MN{number}", f"MN{number}", "n", "A", "VSS", "Y", width, 0.13)
+def test_a_row_spans_its_widest_finger(widths):
+    fingers = [Finger(f"MP{number}", f"MP{number}", "p", "A", "VDD", "Y", width, 0.13)
                for number, width in enumerate(widths, 1)]
-    with pytest.raises(SynthError, match=r"row n holds fingers of 2 widths \(0.5, 0.73\)"):
-        rows_for(fingers + [finger("MP1", "Y", "VDD", row="p")])
+    assert rows_for(fingers + [finger("MN1", "Y", "VSS")])["p"] == {"bottom": 2.34, "top": 3.07}
+
+
+@pytest.mark.parametrize("row, width, found", [
+    ("n", 0.42, (0.71, 1.13)),
+    ("n", 0.73, (0.71, 1.44)),
+    ("p", 0.3, (2.77, 3.07)),
+    ("p", 1.01, (2.06, 3.07)),
+])
+def test_a_finger_grows_from_its_rows_outer_edge(row, width, found):
+    assert span(row, width) == found
 
 
 def test_an_empty_row_fails():
-    with pytest.raises(SynthError, match=r"row p holds fingers of 0 widths \(none\)"):
+    with pytest.raises(SynthError, match=r"^row p holds no fingers$"):
         rows_for([finger("MN1", "Y", "VSS")])
+
+
+@pytest.mark.parametrize("width, fails", [(0.3, False), (0.295, True)])
+def test_a_finger_narrower_than_a_contact_fails(width, fails):
+    narrow = Finger("MP1", "MP1", "p", "A", "VDD", "Y", width, 0.13)
+    if fails:
+        with pytest.raises(SynthError, match=r"^MP1 is 0.295 um wide, under the 0.3 um of Cnt.a and two Cnt.c"):
+            SPACING.half(narrow)
+    else:
+        assert SPACING.half(narrow) == 13
 
 
 # ----------------------------------------------------------------------------
@@ -146,6 +165,44 @@ def test_spacing_in_grid_steps():
 def test_spacing_follows_the_rule_table(values, contacted, end, broken, edge):
     spacing = Spacing(changed(values))
     assert (spacing.contacted(), spacing.end(), spacing.broken(), spacing.edge) == (contacted, end, broken, edge)
+
+
+def test_width_step_clearances_in_grid_steps():
+    assert (SPACING.step_narrow, SPACING.step_wide, SPACING.step_contact, SPACING.contact_height) == (14, 46, 14, 60)
+
+
+WIDE   = Finger("MP1", "MP1", "p", "A", "VDD", "N", 0.84, 0.13)
+NARROW = Finger("MP2", "MP2", "p", "B", "N", "Y", 0.3, 0.13)
+
+
+@pytest.mark.parametrize("before, after, contacted, gap", [
+    (WIDE, WIDE, False, 36),
+    (WIDE, WIDE, True, 76),
+    # Gat.d and Act.c
+    (WIDE, NARROW, False, 60),
+    (NARROW, WIDE, False, 60),
+    # Gat.d, Cnt.c, the contact and Cnt.f
+    (WIDE, NARROW, True, 82),
+    (NARROW, WIDE, True, 82),
+])
+def test_shared_gap_follows_the_widths(before, after, contacted, gap):
+    assert SPACING.shared(before, after, contacted) == gap
+
+
+@pytest.mark.parametrize("values, uncontacted, contacted", [
+    ({"Gat.d": 0.08}, 62, 84),
+    ({"Act.c": 0.3}, 74, 82),
+    ({"Act.c": 0.35}, 84, 84),
+    ({"Cnt.c": 0.08}, 60, 84),
+])
+def test_shared_gap_follows_the_rule_table(values, uncontacted, contacted):
+    spacing = Spacing(changed(values))
+    assert (spacing.shared(WIDE, NARROW, False), spacing.shared(WIDE, NARROW, True)) == (uncontacted, contacted)
+
+
+@pytest.mark.parametrize("before, after, step", [(WIDE, NARROW, 300 - 13 - 14), (NARROW, WIDE, 200 + 13 + 14)])
+def test_step_sits_gat_d_beside_the_narrow_gate(before, after, step):
+    assert SPACING.step_at(before, 200, after, 300) == step
 
 
 def test_internal_nets_of_the_committed_cell():
@@ -225,6 +282,35 @@ def test_pack_spaces_neighbours_by_their_touching_nets(internal, flipped, pitch,
     assert len([strip for strip in placement.strips if strip[0] == "n"]) == breaks + 1
 
 
+PAIR_ROWS = {"n": {"bottom": 0.71, "top": 1.44}, "p": {"bottom": 2.23, "top": 3.07}}
+
+
+@pytest.mark.parametrize("narrow_first", [False, True])
+@pytest.mark.parametrize("internal, pitch", [({"N"}, 86), (set(), 108)])
+def test_pack_steps_between_fingers_of_two_widths(narrow_first, internal, pitch):
+    sequence = [(WIDE, False), (NARROW, False)]
+    if narrow_first:
+        sequence = [(NARROW, True), (WIDE, True)]
+    placement = pack("case", PAIR_ROWS, {"p": sequence}, SPACING, internal, "test")
+    first, second = placement.row("p")
+    assert (second.x - first.x, placement.breaks) == (pitch, 0)
+
+    # the step sits Gat.d beside the narrow gate, the strip's pieces follow
+    # each finger, and a contact keeps to the wide side of the step
+    (_, left, right), = placement.strips
+    narrow, wide = (first, second) if narrow_first else (second, first)
+    step = narrow.x + 27 if narrow_first else narrow.x - 27
+    assert placement.steps() == [("p", step, 60, 168) if narrow_first else ("p", step, 168, 60)]
+    pieces = [(left, step, 60), (step, right, 168)] if narrow_first else [(left, step, 168), (step, right, 60)]
+    assert placement.outline("p", left, right) == pieces
+    shared = [window for window in placement.windows() if window.net == "N"]
+    if not internal:
+        low, high = (step + 14, wide.x - 35) if narrow_first else (wide.x + 35, step - 14)
+        assert [(window.left, window.right, window.bottom, window.top) for window in shared] == [
+            (low, high, 568, 600)]
+        assert high - low == SPACING.contact
+
+
 @pytest.mark.parametrize("longer", ["n", "p"])
 def test_pack_width_follows_the_longer_row(longer):
     shorter = "p" if longer == "n" else "n"
@@ -265,6 +351,50 @@ def test_placement_file_reads_back():
     assert (back.sites, back.width, back.breaks, back.strips) == (8, 738, 2, baseline.strips)
     assert sorted((item.finger.name, item.x, item.source_right) for item in back.placed) == \
         sorted((item.finger.name, item.x, item.source_right) for item in baseline.placed)
+
+
+def folded_case():
+    found = schematic("case_fold_1", CASES)
+    fingers = fold(found, GRID)
+    return fingers, euler.place("case_fold_1", rows_for(fingers), fingers, SPACING, internal_nets(found))
+
+
+def test_placement_file_gives_one_entry_a_finger():
+    fingers, placement = folded_case()
+    entries = tomllib.loads(to_toml(placement, GRID, "folded"))["device"]
+    assert [(entry["name"], entry["finger"], entry["width"], entry["length"]) for entry in entries] == [
+        ("MN1", "MN1.1", 0.73, 0.13), ("MN1", "MN1.2", 0.73, 0.13),
+        ("MP1", "MP1.1", 1.01, 0.13), ("MP1", "MP1.2", 1.01, 0.13)]
+    back = from_description(tomllib.loads(to_toml(placement, GRID, "folded")), fingers, RULES)
+    assert sorted((item.finger.name, item.x, item.source_right) for item in back.placed) == \
+        sorted((item.finger.name, item.x, item.source_right) for item in placement.placed)
+
+
+def test_placement_file_without_finger_names_reads_as_before():
+    fingers, placement = folded_case()
+    description = tomllib.loads(to_toml(placement, GRID, "folded"))
+    for entry in description["device"]:
+        for key in ("finger", "width", "length"):
+            del entry[key]
+    back = from_description(description, fingers, RULES)
+    assert sorted(item.finger.name for item in back.placed) == ["MN1.1", "MN1.2", "MP1.1", "MP1.2"]
+
+
+@pytest.mark.parametrize("name, finger", [("MN1", "MN1.3"), ("MP1", "MN1.1")])
+def test_placement_file_with_a_stranger_finger_fails(name, finger):
+    fingers, placement = folded_case()
+    description = tomllib.loads(to_toml(placement, GRID, "folded"))
+    description["device"][0].update(name=name, finger=finger)
+    with pytest.raises(SynthError, match=f"finger {finger} of device {name} in the description is not a finger"):
+        from_description(description, fingers, RULES)
+
+
+def test_placement_file_gives_the_steps_and_widths_of_a_strip():
+    placement = pack("case", PAIR_ROWS, {"p": [(WIDE, False), (NARROW, False)]}, SPACING, {"N"}, "test")
+    strip, = tomllib.loads(to_toml(placement, GRID, "pair"))["strip"]
+    assert strip == {"row": "p", "left": 0.11, "right": 1.35, "steps": [0.81], "widths": [0.84, 0.3]}
+    back = from_description(tomllib.loads(to_toml(placement, GRID, "pair")), [WIDE, NARROW], RULES)
+    assert back.steps() == placement.steps()
 
 
 def test_committed_description_reads_as_a_placement():
@@ -333,6 +463,122 @@ def test_model_names_its_spacing_rules():
     assert {"Cnt.f", "Gat.b", "Act.b", "edge", "crossing"} <= set(model.names)
     # one break rule for each ordered pair of fingers in a row: 6 * 5 + 5 * 4
     assert model.names.count("Act.b") == 50
+
+
+# ----------------------------------------------------------------------------
+# Bounds, symmetry and the Euler hint
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ends, count", [
+    # one trail through a chain, two where four nets are odd, one a part
+    ([("A", "B"), ("B", "C"), ("C", "D")], 1),
+    ([("A", "M"), ("B", "M"), ("C", "M"), ("D", "M")], 2),
+    ([("A", "B"), ("C", "D")], 2),
+    ([("A", "B"), ("B", "A")], 1),
+])
+def test_trails_cover_a_rows_diffusion(ends, count):
+    fingers = [finger(f"M{number}", drain, source) for number, (source, drain) in enumerate(ends)]
+    assert cpsat.trails(fingers) == count
+
+
+def test_odd_net_bound_of_the_committed_cell():
+    rows, fingers, internal = prepared(CELL)
+    widths = [cpsat.least_width([item for item in fingers if item.row == row], SPACING, internal)
+              for row in ("n", "p")]
+    # the Euler baseline reaches the bound in its wider row
+    assert max(widths) == 738
+    assert cpsat.Model(CELL, rows, fingers, SPACING, internal, 9).build().least == 8
+
+
+def test_twins_are_the_fingers_of_a_folded_device():
+    fingers, _ = folded_case()
+    assert [[item.name for item in group] for group in cpsat.twins(fingers)] == [["MN1.1", "MN1.2"],
+                                                                                 ["MP1.1", "MP1.2"]]
+
+
+def test_twins_keep_their_name_order():
+    fingers, baseline = folded_case()
+    solved = cpsat.place("case_fold_1", rows_for(fingers), fingers, SPACING, set(), baseline.sites)
+    for row in ("n", "p"):
+        assert [item.finger.name for item in solved.row(row)] == [f"M{row.upper()}1.1", f"M{row.upper()}1.2"]
+    assert solved.notes[2] == "Euler hint of 4 sites"
+
+
+def test_euler_hint_is_checked_against_every_rule():
+    _, solved = placements(CELL)
+    assert solved.notes[2] == "Euler hint of 8 sites"
+    routable_placement, _ = routable()
+    # the Euler placement lets gates of two nets face each other
+    assert routable_placement.notes[2] == "no hint: the Euler placement breaks a rule of the model (INFEASIBLE)"
+
+
+def test_every_solve_keeps_its_work():
+    _, solved = placements(CELL)
+    assert [stage for stage, _, _ in solved.solves] == ["hint check", "width", "packing", "alignment"]
+    assert all(status == "OPTIMAL" for _, _, status in solved.solves)
+    assert solved.work == f"{sum(seconds for _, seconds, _ in solved.solves):.3f} deterministic s"
+
+
+# ----------------------------------------------------------------------------
+# Width steps in the CP-SAT model
+# ----------------------------------------------------------------------------
+# MP1 of 0.84 um and MP2 of 0.3 um share N, which is a port when contacted.
+# Each case fixes the gates, the order and the step, and puts one clearance
+# at its limit or one grid step under it.
+
+def pair(contacted):
+    devices = (device("MP1", 0.84, "p", drain="N", source="VDD"), device("MP2", 0.3, "p", drain="Y", gate="B",
+                                                                          source="N"),
+               device("MN1", 0.42), device("MN2", 0.42, gate="B"))
+    return case(*devices, ports=("A", "B", "Y", "VDD", "VSS") + (("N",) if contacted else ()))
+
+
+def stepped_model(contacted, narrow_first, wide_gap, narrow_gap):
+    # wide_gap: wide gate centre to the step; narrow_gap: step to the
+    # narrow gate centre
+    found = pair(contacted)
+    fingers = fold(found, GRID)
+    model = cpsat.Model("case", rows_for(fingers), fingers, SPACING, internal_nets(found), 8).build()
+    wide, narrow = by_name(model, "MP1"), by_name(model, "MP2")
+    before, after = (narrow, wide) if narrow_first else (wide, narrow)
+    step = model.steps[before]
+    model.model.Add(model.shares[before, after] == 1)
+    model.model.Add(model.x[before] == 200)
+    if narrow_first:
+        model.model.Add(step == 200 + narrow_gap)
+        model.model.Add(model.x[after] == 200 + narrow_gap + wide_gap)
+    else:
+        model.model.Add(step == 200 + wide_gap)
+        model.model.Add(model.x[after] == 200 + wide_gap + narrow_gap)
+    return model
+
+
+ROOM = 13 + 22 + 32 + 14     # wide gate centre to the step past a contact
+
+
+@pytest.mark.parametrize("narrow_first", [False, True])
+@pytest.mark.parametrize("contacted, wide_gap, narrow_gap, feasible", [
+    (False, 13 + 46, 13 + 14, True),
+    (False, 13 + 45, 13 + 14, False),      # step wide gate, Act.c
+    (False, 13 + 46, 13 + 13, False),      # step narrow gate, Gat.d
+    (True, ROOM, 13 + 14, True),
+    (True, ROOM - 1, 13 + 14, False),      # step contact, Cnt.c
+    (True, ROOM, 13 + 13, False),
+])
+def test_width_step_clearances(narrow_first, contacted, wide_gap, narrow_gap, feasible):
+    model = stepped_model(contacted, narrow_first, wide_gap, narrow_gap)
+    if feasible:
+        assert model.solve()[1] == cpsat.cp_model.OPTIMAL
+    else:
+        with pytest.raises(SynthError, match=r"^case: CP-SAT placement \(width\) is infeasible$"):
+            model.solve()
+
+
+@pytest.mark.parametrize("contacted, found", [(False, [2, 2, 0]), (True, [2, 2, 2])])
+def test_model_names_its_step_clearances(contacted, found):
+    # the pair touches on N in one orientation for each order
+    model = stepped_model(contacted, False, ROOM, 27)
+    assert [model.names.count(name) for name in ("step narrow gate", "step wide gate", "step contact")] == found
 
 
 def test_synth_refuses_a_cell_without_a_schematic(monkeypatch, tmp_path, capsys):

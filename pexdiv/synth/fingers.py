@@ -74,6 +74,10 @@ class Spacing:
         self.enclosure = step(rules["Cnt.c"])            # Activ beyond a contact
         self.gate_space = step(rules["Gat.b"])
         self.activ_space = step(rules["Act.b"])
+        self.step_narrow = step(rules["Gat.d"])          # narrow gate's end cap to the step
+        self.step_wide = step(rules["Act.c"])            # step to the wide gate
+        self.step_contact = step(rules["Cnt.c"])         # step to a contact on its wide side
+        self.contact_height = self.contact + 2 * self.enclosure
         # Activ keeps half of Act.b from the cell side, and PMOS Activ also
         # the pSD.c enclosure that the template's pSD overhang leaves short
         half_space = rules["Act.b"] / 2
@@ -91,6 +95,10 @@ class Spacing:
         steps = self.rules.to_grid(finger.length)
         if steps % 2:
             raise SynthError(f"{finger.name} is {finger.length} um long, an odd number of grid steps")
+        if self.width(finger) < self.contact_height:
+            height = round(self.contact_height * self.rules.grid, 6)
+            raise SynthError(f"{finger.name} is {finger.width} um wide, under the {height} um of Cnt.a and "
+                             f"two Cnt.c that a contact beside it needs")
         return steps // 2
 
     def end(self):
@@ -102,6 +110,41 @@ class Spacing:
 
     def broken(self):
         return 2 * self.end() + self.activ_space
+
+    # ------------------------------------------------------------------
+    # Width steps in shared diffusion
+    # ------------------------------------------------------------------
+    # Where two neighbours that share diffusion differ in width, the
+    # strip's Activ follows the wider finger and steps down beside the
+    # narrower one. The step keeps Gat.d from the narrow gate's end cap and
+    # Act.c from the wide gate; a contact there lies on the wide side of
+    # the step, Cnt.c clear of it, and within the narrower finger's span.
+
+    def width(self, finger):
+        return self.rules.to_grid(finger.width)
+
+    def stepped(self, before, after):
+        return self.width(before) != self.width(after)
+
+    def step_gap(self, contacted):
+        # Narrow gate edge to wide gate edge across a step
+        wide = self.step_wide
+        if contacted:
+            wide = max(wide, self.step_contact + self.contact + self.contact_gap)
+        return self.step_narrow + wide
+
+    def shared(self, before, after, contacted):
+        # Gate edge to gate edge of neighbours that share diffusion
+        gap = self.contacted() if contacted else self.gate_space
+        if self.stepped(before, after):
+            gap = max(gap, self.step_gap(contacted))
+        return gap
+
+    def step_at(self, before, before_x, after, after_x):
+        # The step sits Gat.d beside the narrow gate, as in the kit's cells
+        if self.width(before) < self.width(after):
+            return before_x + self.half(before) + self.step_narrow
+        return after_x - self.half(after) - self.step_narrow
 
 
 def internal_nets(schematic):
@@ -115,16 +158,20 @@ def internal_nets(schematic):
             if roles == ["diffusion", "diffusion"] and net not in schematic.ports}
 
 
+def span(row, width, room=ROOM):
+    # NMOS diffusion grows up from the row bottom, PMOS down from its top
+    if row == "n":
+        return room[row]["bottom"], round(room[row]["bottom"] + width, 6)
+    return round(room[row]["top"] - width, 6), room[row]["top"]
+
+
 def rows_for(fingers, room=ROOM):
-    # One diffusion height a row, set by its fingers
+    # Each row spans its widest finger; narrower fingers keep their own width
     rows = {}
     for row in ("n", "p"):
         widths = sorted({finger.width for finger in fingers if finger.row == row})
-        if len(widths) != 1:
-            raise SynthError(f"row {row} holds fingers of {len(widths)} widths "
-                             f"({', '.join(map(str, widths)) or 'none'}); the template takes one")
-        if row == "n":
-            rows[row] = {"bottom": room[row]["bottom"], "top": round(room[row]["bottom"] + widths[0], 6)}
-        else:
-            rows[row] = {"bottom": round(room[row]["top"] - widths[0], 6), "top": room[row]["top"]}
+        if not widths:
+            raise SynthError(f"row {row} holds no fingers")
+        bottom, top = span(row, widths[-1], room)
+        rows[row] = {"bottom": bottom, "top": top}
     return rows
