@@ -42,8 +42,8 @@ def read_placement(path):
             raise PlacementError(f"placement {path} has no {key}")
     try:
         rows = {name: (float(row["bottom"]), float(row["top"])) for name, row in table["rows"].items()}
-        strips = [(entry["row"], float(entry["left"]), float(entry["right"])) for entry in table["strip"]]
-        devices = [(entry["name"], float(entry["x"]), entry["source"]) for entry in table["device"]]
+        strips = [read_strip(entry) for entry in table["strip"]]
+        devices = [read_device(entry) for entry in table["device"]]
         contacts = [read_contact(entry) for entry in table.get("contact", [])]
         sites = table["sites"]
     except (KeyError, TypeError, ValueError, AttributeError) as error:
@@ -54,6 +54,29 @@ def read_placement(path):
         raise PlacementError(f"placement {path} must give rows n and p")
     return {"cell": table["cell"], "sites": sites, "rows": rows, "strips": strips, "devices": devices,
             "contacts": contacts, "routed": any(key in table for key in ROUTING)}
+
+
+def numbers(values, what):
+    if not isinstance(values, list) or any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in values):
+        raise TypeError(f"{what} {values!r} is not a list of numbers")
+    return [float(v) for v in values]
+
+
+def read_strip(entry):
+    # Without widths a strip spans its row; steps part it into pieces
+    steps = numbers(entry.get("steps", []), "steps")
+    widths = numbers(entry["widths"], "widths") if "widths" in entry else None
+    return entry["row"], float(entry["left"]), float(entry["right"]), steps, widths
+
+
+def read_device(entry):
+    # One entry a finger; the older form gives one entry a device
+    finger = entry.get("finger")
+    if finger is not None and not isinstance(finger, str):
+        raise TypeError(f"finger {finger!r} is not a name")
+    width = float(entry["width"]) if "width" in entry else None
+    length = float(entry["length"]) if "length" in entry else None
+    return entry["name"], float(entry["x"]), entry["source"], finger, width, length
 
 
 def read_contact(entry):
@@ -79,6 +102,24 @@ def metal1_gates(schematic):
             if device.gate in diffusion or device.gate in schematic.ports} - {"VDD", "VSS"}
 
 
+class Entry(NamedTuple):
+    x:      float
+    source: str
+    finger: str           # the finger's name, or None in the one-entry form
+    width:  float         # the placer's width, or None
+    length: float
+
+
+class Drawn(NamedTuple):
+    left:      float      # gate edges
+    right:     float
+    finger:    str
+    device:    str
+    left_net:  str
+    right_net: str
+    width:     float      # diffusion drawn under the gate
+
+
 class Checker:
     def __init__(self, placement, schematic, rules, routed=None):
         self.placement, self.schematic, self.rules = placement, schematic, rules
@@ -91,9 +132,13 @@ class Checker:
         self.plain_gap = rules["Gat.b"]
         self.end = rules["Cnt.f"] + contact + rules["Cnt.c"]
         self.break_gap = rules["Act.b"]
+        self.contact_height = contact + 2 * rules["Cnt.c"]
+        self.step_rules = {"step narrow gate": rules["Gat.d"], "step wide gate": rules["Act.c"],
+                           "step contact": rules["Cnt.c"] + contact + rules["Cnt.f"]}
         edge = max(rules["Act.b"] / 2, rules["pSD.c"] - rules.template["psd_overhang"])
         self.margin = math.ceil(edge / rules.grid - 1e-9) * rules.grid
         self.site = rules.template["site_width"]
+        self.strips = [self.pieces(entry) for entry in placement["strips"]]
 
     def fault(self, text):
         self.faults.append(text)
@@ -102,18 +147,69 @@ class Checker:
         # Under a bound by at least a tenth of a grid step
         return value < bound - self.rules.grid / 10
 
+    def same(self, first, second):
+        return math.isclose(first, second, abs_tol=self.rules.grid / 10)
+
     def check(self):
         placed = self.devices()
         for row in ("n", "p"):
             self.row(row, placed)
+        self.fingers(placed)
         if self.routed:
+            self.contacts()
             Room(self, placed).check()
         self.width = self.recomputed_width()
         return self
 
+    # ------------------------------------------------------------------
+    # Strips and their pieces
+    # ------------------------------------------------------------------
+
+    def pieces(self, entry):
+        # (row, left, right, [(left, right, width)]); a strip without
+        # widths spans its row
+        row, left, right, *rest = entry
+        steps, widths = (list(rest) + [[], None])[:2]
+        bounds = self.placement["rows"].get(row)
+        height = round(bounds[1] - bounds[0], 6) if bounds else 0.0
+        if widths is None:
+            widths = [height] * (len(steps) + 1)
+        where = f"row {row}: the strip from {left} to {right}"
+        edges = [left, *steps, right]
+        if len(widths) != len(steps) + 1:
+            self.fault(f"{where} gives {len(widths)} widths for {len(steps)} steps")
+            widths = (list(widths) + [height] * (len(steps) + 1))[:len(steps) + 1]
+        if any(a >= b for a, b in zip(edges, edges[1:])):
+            self.fault(f"{where} has steps {steps} out of order or outside it")
+        for width in widths:
+            if width <= 0 or self.less(height, width):
+                self.fault(f"{where} is {width} um wide in part, outside the {height} um of its row")
+        for step in steps:
+            if not self.rules.on_grid(step):
+                self.fault(f"{where} steps at x = {step}, off the grid")
+        return row, left, right, list(zip(edges, edges[1:], widths))
+
+    def span(self, row, width):
+        # NMOS diffusion grows up from the row bottom, PMOS down from its top
+        bottom, top = self.placement["rows"][row]
+        return (bottom, bottom + width) if row == "n" else (top - width, top)
+
+    def drawn_width(self, row, left, right):
+        # The diffusion width under a gate, or None where a step cuts it
+        for name, start, end, pieces in self.strips:
+            if name == row and start <= left and right <= end:
+                found = [width for a, b, width in pieces if a < right and left < b]
+                return found[0] if len(set(found)) == 1 else None
+        return None
+
+    # ------------------------------------------------------------------
+    # Devices and fingers
+    # ------------------------------------------------------------------
+
     def devices(self):
         placed = {}
-        for name, x, source in self.placement["devices"]:
+        for entry in self.placement["devices"]:
+            name, x, source, finger, width, length = (tuple(entry) + (None, None, None))[:6]
             if name not in self.schematic.devices:
                 self.fault(f"device {name} is not in the schematic")
                 continue
@@ -122,80 +218,198 @@ class Checker:
                 continue
             if not self.rules.on_grid(x):
                 self.fault(f"device {name} at x = {x} is off the grid")
-            placed.setdefault(name, []).append((x, source))
+            placed.setdefault(name, []).append(Entry(x, source, finger, width, length))
         for name in sorted(set(self.schematic.devices) - set(placed)):
             self.fault(f"device {name} is not placed")
-
-        # a folded device's fingers, at the row's height, add up to its width
-        rows = self.placement["rows"]
-        for name, entries in placed.items():
-            device = self.schematic.devices[name]
-            bottom, top = rows[device.row]
-            total = len(entries) * (top - bottom)
-            if not math.isclose(total, device.width, abs_tol=self.rules.grid / 10):
-                self.fault(f"device {name} is {device.width} um wide, and its {len(entries)} "
-                           f"finger{'s' if len(entries) > 1 else ''} in row {device.row} give {total:.3f} um")
         return placed
 
-    def row(self, row, placed):
-        if row == "n":
-            for name, left, right in self.placement["strips"]:
-                if name not in ("n", "p"):
-                    self.fault(f"a strip from {left} to {right} lies on row {name}, not n or p")
-        strips = sorted((left, right) for name, left, right in self.placement["strips"] if name == row)
-        gates = []
+    def fingers(self, placed):
+        # Each finger against its device: its name, length and width, and
+        # the fingers' widths add up to the device's
+        for name, entries in sorted(placed.items()):
+            device = self.schematic.devices[name]
+            count = len(entries)
+            given = [entry.finger for entry in entries if entry.finger is not None]
+            if given:
+                names = sorted(entry.finger or name for entry in entries)
+                wanted = sorted([name] if count == 1 else [f"{name}.{k}" for k in range(1, count + 1)])
+                if names != wanted:
+                    self.fault(f"device {name} has fingers {', '.join(names)}, not {', '.join(wanted)}")
+            total, known = 0.0, True
+            for entry in entries:
+                label = entry.finger or name
+                if entry.length is not None and not self.same(entry.length, device.length):
+                    self.fault(f"finger {label} is {entry.length} um long, and device {name} {device.length} um")
+                drawn = self.drawn_width(device.row, entry.x - device.length / 2, entry.x + device.length / 2)
+                if entry.width is not None and drawn is not None and not self.same(drawn, entry.width):
+                    self.fault(f"finger {label} is {entry.width} um wide, and its diffusion is drawn "
+                               f"{drawn:.3f} um wide")
+                width = entry.width if entry.width is not None else drawn
+                if width is None:
+                    known = False
+                    continue
+                total += width
+            if known and not math.isclose(total, device.width, abs_tol=self.rules.grid / 10):
+                self.fault(f"device {name} is {device.width} um wide, and its {count} "
+                           f"finger{'s' if count > 1 else ''} in row {device.row} give {total:.3f} um")
+
+    def gates(self, row, placed):
+        found = []
         for name, entries in placed.items():
             device = self.schematic.devices[name]
             if device.row != row:
                 continue
-            for x, source in entries:
-                left_net, right_net = (device.drain, device.source) if source == "right" else (device.source, device.drain)
-                gates.append((x - device.length / 2, x + device.length / 2, name, left_net, right_net))
-        gates.sort()
+            for entry in entries:
+                left_net, right_net = (device.drain, device.source) if entry.source == "right" \
+                    else (device.source, device.drain)
+                left, right = entry.x - device.length / 2, entry.x + device.length / 2
+                found.append(Drawn(left, right, entry.finger or name, name, left_net, right_net,
+                                   self.drawn_width(row, left, right)))
+        return sorted(found)
+
+    # ------------------------------------------------------------------
+    # Rows
+    # ------------------------------------------------------------------
+
+    def row(self, row, placed):
+        if row == "n":
+            for name, left, right, _ in self.strips:
+                if name not in ("n", "p"):
+                    self.fault(f"a strip from {left} to {right} lies on row {name}, not n or p")
+        strips = sorted((left, right, pieces) for name, left, right, pieces in self.strips if name == row)
+        gates = self.gates(row, placed)
+        for gate in gates:
+            if self.strip_of(gate, strips) is not None and gate.width is None:
+                self.fault(f"row {row}: the gate of {gate.finger} lies across a width step")
 
         # overlaps and pitch
         for first, second in zip(gates, gates[1:]):
-            gap = second[0] - first[1]
+            gap = second.left - first.right
             if gap <= 0:
-                self.fault(f"row {row}: gates of {first[2]} and {second[2]} overlap")
+                self.fault(f"row {row}: gates of {first.device} and {second.device} overlap")
                 continue
             strip_a = self.strip_of(first, strips)
             strip_b = self.strip_of(second, strips)
             if strip_a is None or strip_a != strip_b:
                 continue
-            if first[4] != second[3]:
-                self.fault(f"row {row}: {first[2]} and {second[2]} share diffusion on nets {first[4]} and {second[3]}")
+            if first.right_net != second.left_net:
+                self.fault(f"row {row}: {first.device} and {second.device} share diffusion on nets "
+                           f"{first.right_net} and {second.left_net}")
                 continue
-            needed = self.plain_gap if first[4] in self.quiet else self.contacted_gap
+            contacted = first.right_net not in self.quiet
+            needed = self.contacted_gap if contacted else self.plain_gap
             if self.less(gap, needed):
-                self.fault(f"row {row}: {first[2]} and {second[2]} lie {gap:.3f} um apart, under the gate pitch's "
-                           f"{needed:.3f} um")
+                self.fault(f"row {row}: {first.device} and {second.device} lie {gap:.3f} um apart, under the gate "
+                           f"pitch's {needed:.3f} um")
+            self.step(row, first, second, strip_a[2], contacted)
 
         # strips: devices inside, contacts at the ends, breaks between
         for gate in gates:
             if self.strip_of(gate, strips) is None:
-                self.fault(f"row {row}: {gate[2]} lies on no strip")
-        for left, right in strips:
-            inside = [gate for gate in gates if left <= gate[0] and gate[1] <= right]
+                self.fault(f"row {row}: {gate.device} lies on no strip")
+        for left, right, pieces in strips:
+            inside = [gate for gate in gates if left <= gate.left and gate.right <= right]
             if not inside:
                 self.fault(f"row {row}: the strip from {left} to {right} holds no gate")
                 continue
-            if self.less(inside[0][0] - left, self.end) or self.less(right - inside[-1][1], self.end):
+            if self.less(inside[0].left - left, self.end) or self.less(right - inside[-1].right, self.end):
                 self.fault(f"row {row}: the strip from {left} to {right} leaves no room for an end contact")
-        for (_, right), (left, _) in zip(strips, strips[1:]):
+            for gate in (inside[0], inside[-1]):
+                if gate.width is not None and self.less(gate.width, self.contact_height):
+                    self.fault(f"row {row}: {gate.finger} ends a strip at {gate.width:.3f} um wide, under the "
+                               f"{self.contact_height:.3f} um that its end contact needs")
+            self.outline(row, left, right, pieces, inside)
+        for (_, right, _), (left, _, _) in zip(strips, strips[1:]):
             if self.less(left - right, self.break_gap):
                 self.fault(f"row {row}: diffusion break of {left - right:.3f} um is under Act.b "
                            f"{self.break_gap:.3f} um")
         if strips and (self.less(strips[0][0], self.margin)):
             self.fault(f"row {row}: diffusion starts {strips[0][0]:.3f} um from the cell edge")
 
+    def step(self, row, first, second, pieces, contacted):
+        # Neighbours of two widths in shared diffusion: one step between
+        # them, clear of the narrow gate's end cap, of the wide gate and,
+        # where the node is contacted, of its contact
+        steps = [a for a, _, _ in pieces[1:] if first.right < a < second.left]
+        if first.width is None or second.width is None:
+            return
+        if self.same(first.width, second.width):
+            if steps:
+                self.fault(f"row {row}: the diffusion between {first.finger} and {second.finger}, both "
+                           f"{first.width:.3f} um wide, steps at x = {steps[0]}")
+            return
+        if len(steps) != 1:
+            self.fault(f"row {row}: {first.finger} and {second.finger} share diffusion of two widths "
+                       f"with {len(steps)} steps between them")
+            return
+        at = steps[0]
+        narrow_left = first.width < second.width
+        narrow, wide = (at - first.right, second.left - at) if narrow_left else (second.left - at, at - first.right)
+        found = {"step narrow gate": narrow, "step wide gate": wide}
+        if contacted:
+            found["step contact"] = wide
+            if self.less(min(first.width, second.width), self.contact_height):
+                self.fault(f"row {row}: the contact between {first.finger} and {second.finger} has "
+                           f"{min(first.width, second.width):.3f} um of the narrower finger, under "
+                           f"{self.contact_height:.3f} um")
+        where = f"{first.finger} and {second.finger}"
+        for rule, value in found.items():
+            limit = self.step_rules[rule]
+            self.keep(rule, round(value, 6), limit, where)
+            if self.less(value, limit):
+                self.fault(f"row {row}: {rule}: the step at x = {at} between {where} leaves {value:.3f} um, "
+                           f"under {limit:.3f} um")
+
+    def keep(self, rule, value, limit, where):
+        # The tightest margin of each rule, the first of equal ones
+        held = self.margins.get(rule)
+        if held is None or value - limit < held[0] - held[1] - 1e-9:
+            self.margins[rule] = (value, round(limit, 6), where)
+
+    def outline(self, row, left, right, pieces, inside):
+        # Each step lies between two gates of its strip
+        for start, _, _ in pieces[1:]:
+            if not any(a.right < start < b.left for a, b in zip(inside, inside[1:])):
+                self.fault(f"row {row}: the step at x = {start} lies between no two gates of its strip")
+
     def strip_of(self, gate, strips):
-        return next(((left, right) for left, right in strips if left <= gate[0] and gate[1] <= right), None)
+        return next(((left, right, pieces) for left, right, pieces in strips
+                     if left <= gate.left and gate.right <= right), None)
+
+    # ------------------------------------------------------------------
+    # Diffusion contacts beside a step
+    # ------------------------------------------------------------------
+
+    def contacts(self):
+        # A contact between two gates of two widths lies on the wide side of
+        # the step, Cnt.c clear of it, and within the narrower finger's span
+        half = self.rules["Cnt.a"] / 2
+        enclosure = self.rules["Cnt.c"]
+        for net, layer, x, levels in self.placement.get("contacts", []):
+            if layer != "Activ":
+                continue
+            for row, left, right, pieces in self.strips:
+                if not left < x < right or len(pieces) < 2:
+                    continue
+                for (_, step, before), (_, _, after) in zip(pieces, pieces[1:]):
+                    bottom, top = self.span(row, min(before, after))
+                    near = [y for y in levels if bottom - enclosure < y + half and y - half < top + enclosure]
+                    if not near or abs(x - step) > half + enclosure + self.rules["Cnt.f"] + 1:
+                        continue
+                    clear = x - half - step if before < after else step - (x + half)
+                    self.keep("step contact", round(clear, 6), enclosure, f"the {net} contact")
+                    if self.less(clear, enclosure):
+                        self.fault(f"row {row}: step contact: the {net} contact at x = {x} lies {clear:.3f} um "
+                                   f"past the step at x = {step} towards its wide side, under Cnt.c {enclosure:.3f} um")
+                    for y in near:
+                        if self.less(y - half, bottom + enclosure) or self.less(top - enclosure, y + half):
+                            self.fault(f"row {row}: the {net} contact at ({x}, {y}) leaves the narrower finger's "
+                                       f"span less Cnt.c")
 
     def recomputed_width(self):
-        if not self.placement["strips"]:
+        if not self.strips:
             return 0
-        right = max(right for _, _, right in self.placement["strips"]) + self.margin
+        right = max(right for _, _, right, _ in self.strips) + self.margin
         return math.ceil(right / self.site - 1e-6)
 
 
@@ -234,7 +448,7 @@ class Room:
             except SynthError as error:
                 checker.fault(str(error))
                 continue
-            for x, _ in entries:
+            for x, *_ in entries:
                 self.gates.append(Gate(self.rules.to_grid(x), name, device.gate, device.row, reach))
         self.gates.sort()
         self.tried = 0

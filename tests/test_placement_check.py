@@ -490,3 +490,223 @@ def test_first_cell_routed_by_the_synthesiser_passes(tmp_path, monkeypatch, caps
     placement["contacts"] = [entry for entry in placement["contacts"] if entry[1] != "GatPoly"]
     schematic = read_schematic(CELL, ROOT / "schematic" / f"{CELL}.spice")
     assert Checker(placement, schematic, RULES).check().faults == []
+
+
+# ----------------------------------------------------------------------------
+# Fingers of several widths
+# ----------------------------------------------------------------------------
+# The Euler placements of the two pair cases: MP1 of 0.84 um and MP2 of
+# 0.3 um share N1, uncontacted, or the port Z, contacted. The step keeps
+# exactly Gat.d from MP2, and exactly Act.c, or the contact's room, from MP1.
+
+PAIR_ROWS = ["n = { bottom = 0.71, top = 1.13 }", "p = { bottom = 2.23, top = 3.07 }"]
+PAIRS = {
+    "case_pair_1": ([("n", 0.11, 1.43, [], None), ("p", 0.11, 1.35, [0.81], [0.84, 0.3])],
+                    [("MN1", 0.515, "left", 0.42), ("MN2", 1.025, "right", 0.42),
+                     ("MP1", 0.515, "left", 0.84), ("MP2", 0.945, "left", 0.3)]),
+    "case_pair_2": ([("n", 0.11, 0.92, [], None), ("n", 1.13, 2.45, [], None),
+                     ("p", 0.11, 1.46, [0.92], [0.84, 0.3])],
+                    [("MN1", 0.515, "left", 0.42), ("MN2", 1.535, "left", 0.42), ("MN3", 2.045, "right", 0.42),
+                     ("MP1", 0.515, "left", 0.84), ("MP2", 1.055, "left", 0.3)]),
+}
+
+
+def number_list(values):
+    return "[" + ", ".join(f"{value:g}" for value in values) + "]"
+
+
+def pair_file(tmp_path, cell, strips, devices, sites=6, contacts=(), fingers=None):
+    # fingers: {device: finger name}, for entries that give one
+    lines = [f'cell  = "{cell}"', f"sites = {sites}", "", "[rows]", *PAIR_ROWS]
+    for row, left, right, steps, widths in strips:
+        lines += ["", "[[strip]]", f'row    = "{row}"', f"left   = {left}", f"right  = {right}"]
+        if steps:
+            lines.append(f"steps  = {number_list(steps)}")
+        if widths is not None:
+            lines.append(f"widths = {number_list(widths)}")
+    for name, x, source, width in devices:
+        lines += ["", "[[device]]", f'name   = "{name}"']
+        if fingers and name in fingers:
+            lines.append(f'finger = "{fingers[name]}"')
+        lines += [f"x      = {x}", f'source = "{source}"', f"width  = {width}", "length = 0.13"]
+    for net, x, levels in contacts:
+        lines += ["", "[[contact]]", f'net    = "{net}"', 'on     = "Activ"', f"x      = {x}",
+                  f"y      = {number_list(levels)}"]
+    path = tmp_path / f"{cell}.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def flip(strips, devices, contacts, order):
+    # The mirror image puts MP2 left of MP1
+    if order == 1:
+        return strips, devices, contacts
+    axis = 2.56
+    turn = {"left": "right", "right": "left"}
+    return ([(row, round(axis - right, 3), round(axis - left, 3), [round(axis - x, 3) for x in reversed(steps)],
+              None if widths is None else list(reversed(widths))) for row, left, right, steps, widths in strips],
+            [(name, round(axis - x, 3), turn[source], width) for name, x, source, width in devices],
+            [(net, round(axis - x, 3), levels) for net, x, levels in contacts])
+
+
+def pair_check(tmp_path, cell, strips=None, devices=None, order=1, contacts=(), fingers=None):
+    strips = PAIRS[cell][0] if strips is None else strips
+    devices = PAIRS[cell][1] if devices is None else devices
+    strips, devices, contacts = flip(strips, devices, list(contacts), order)
+    path = pair_file(tmp_path, cell, strips, devices, contacts=contacts, fingers=fingers)
+    schematic = read_schematic(cell, CASES / f"{cell}.spice")
+    return Checker(read_placement(path), schematic, RULES).check()
+
+
+def moved_step(cell, x):
+    return [(row, left, right, [x] if steps else [], widths) for row, left, right, steps, widths in PAIRS[cell][0]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("cell, margins", [
+    ("case_pair_1", {"step narrow gate": 0.07, "step wide gate": 0.23}),
+    ("case_pair_2", {"step narrow gate": 0.07, "step wide gate": 0.34, "step contact": 0.34}),
+])
+def test_pair_placements_pass(tmp_path, cell, margins, order):
+    checker = pair_check(tmp_path, cell, order=order)
+    assert checker.faults == []
+    assert {rule: value for rule, (value, _, _) in checker.margins.items()} == margins
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("cell, step, fault", [
+    ("case_pair_1", 0.81, None),
+    ("case_pair_1", 0.805, "step wide gate: the step at x = {x} between {pair} leaves 0.225 um, under 0.230 um"),
+    ("case_pair_1", 0.815, "step narrow gate: the step at x = {x} between {pair} leaves 0.065 um, under 0.070 um"),
+    ("case_pair_2", 0.92, None),
+    ("case_pair_2", 0.925, "step narrow gate: the step at x = {x} between {pair} leaves 0.065 um, under 0.070 um"),
+])
+def test_width_step_keeps_its_clearances(tmp_path, cell, step, fault, order):
+    checker = pair_check(tmp_path, cell, moved_step(cell, step), order=order)
+    x = step if order == 1 else round(2.56 - step, 3)
+    pair = "MP1 and MP2" if order == 1 else "MP2 and MP1"
+    assert checker.faults == ([f"row p: {fault.format(x=x, pair=pair)}"] if fault else [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("x, fault", [
+    (0.515, None),
+    (0.52, "step contact: the step at x = {step} between {pair} leaves 0.335 um, under 0.340 um"),
+])
+def test_width_step_keeps_room_for_its_contact(tmp_path, x, fault, order):
+    devices = [(name, x if name == "MP1" else place, source, width)
+               for name, place, source, width in PAIRS["case_pair_2"][1]]
+    checker = pair_check(tmp_path, "case_pair_2", devices=devices, order=order)
+    step = 0.92 if order == 1 else 1.64
+    pair = "MP1 and MP2" if order == 1 else "MP2 and MP1"
+    assert checker.faults == ([f"row p: {fault.format(step=step, pair=pair)}"] if fault else [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("x, levels, fault", [
+    (0.77, [2.92], None),
+    (0.775, [2.92], "row p: step contact: the Z contact at x = {x} lies 0.065 um past the step at x = {step} "
+                    "towards its wide side, under Cnt.c 0.070 um"),
+    (0.77, [2.915], "row p: the Z contact at ({x}, 2.915) leaves the narrower finger's span less Cnt.c"),
+])
+def test_contact_beside_a_step(tmp_path, x, levels, fault, order):
+    checker = pair_check(tmp_path, "case_pair_2", order=order, contacts=[("Z", x, levels)])
+    where = x if order == 1 else round(2.56 - x, 3)
+    step = 0.92 if order == 1 else 1.64
+    assert checker.faults == ([fault.format(x=where, step=step)] if fault else [])
+
+
+def test_finger_drawn_narrower_than_its_width_fails(tmp_path):
+    devices = [(name, x, source, 0.84 if name == "MP2" else width)
+               for name, x, source, width in PAIRS["case_pair_1"][1]]
+    assert pair_check(tmp_path, "case_pair_1", devices=devices).faults == [
+        "finger MP2 is 0.84 um wide, and its diffusion is drawn 0.300 um wide",
+        "device MP2 is 0.3 um wide, and its 1 finger in row p give 0.840 um"]
+
+
+def test_strip_without_its_step_fails(tmp_path):
+    strips = [("n", 0.11, 1.43, [], None), ("p", 0.11, 1.35, [], None)]
+    assert pair_check(tmp_path, "case_pair_1", strips).faults == [
+        "finger MP2 is 0.3 um wide, and its diffusion is drawn 0.840 um wide"]
+
+
+@pytest.mark.parametrize("strip, fault", [
+    (("p", 0.11, 1.35, [0.9], [0.84, 0.3]),
+     ["row p: the gate of MP2 lies across a width step",
+      "row p: the step at x = 0.9 lies between no two gates of its strip"]),
+    (("p", 0.11, 1.35, [0.3, 0.81], [0.84, 0.84, 0.3]),
+     ["row p: the step at x = 0.3 lies between no two gates of its strip"]),
+    (("p", 0.11, 1.35, [0.81], [0.84]),
+     ["row p: the strip from 0.11 to 1.35 gives 1 widths for 1 steps"]),
+    (("p", 0.11, 1.35, [0.81, 0.7], [0.84, 0.3, 0.3]),
+     ["row p: the strip from 0.11 to 1.35 has steps [0.81, 0.7] out of order or outside it"]),
+    (("p", 0.11, 1.35, [0.81], [0.845, 0.3]),
+     ["row p: the strip from 0.11 to 1.35 is 0.845 um wide in part, outside the 0.84 um of its row"]),
+])
+def test_garbled_step_fails(tmp_path, strip, fault):
+    faults = pair_check(tmp_path, "case_pair_1", [PAIRS["case_pair_1"][0][0], strip]).faults
+    assert faults[:len(fault)] == fault
+
+
+@pytest.mark.parametrize("old, new", [
+    ("widths = [0.84, 0.3]", 'widths = "0.84"'),
+    ("steps  = [0.81]", "steps  = [true]"),
+    ('name   = "MP2"', 'name   = "MP2"\nfinger = 2'),
+])
+def test_unreadable_step_or_finger_fails(tmp_path, old, new):
+    path = pair_file(tmp_path, "case_pair_1", *PAIRS["case_pair_1"])
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(PlacementError, match="has an unreadable entry"):
+        read_placement(path)
+
+
+# ----------------------------------------------------------------------------
+# Fingers against their device
+# ----------------------------------------------------------------------------
+
+FOLDED = [("MN1", 0.515, "left", 0.73), ("MN1", 1.025, "right", 0.73),
+          ("MP1", 0.515, "left", 1.01), ("MP1", 1.025, "right", 1.01)]
+
+
+def folded_check(tmp_path, names, devices=FOLDED, length=0.13):
+    rows = ["n = { bottom = 0.71, top = 1.44 }", "p = { bottom = 2.06, top = 3.07 }"]
+    lines = ['cell  = "case_fold_1"', "sites = 4", "", "[rows]", *rows]
+    for row in ("n", "p"):
+        lines += ["", "[[strip]]", f'row   = "{row}"', "left  = 0.11", "right = 1.43"]
+    for (name, x, source, width), finger in zip(devices, names):
+        lines += ["", "[[device]]", f'name   = "{name}"', f'finger = "{finger}"', f"x      = {x}",
+                  f'source = "{source}"', f"width  = {width}", f"length = {length}"]
+    path = tmp_path / "case_fold_1.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return fold_checker(path)
+
+
+def test_folded_fingers_with_their_names_pass(tmp_path):
+    checker = folded_check(tmp_path, ["MN1.1", "MN1.2", "MP1.2", "MP1.1"])
+    assert (checker.faults, checker.width) == ([], 4)
+
+
+@pytest.mark.parametrize("names, length, fault", [
+    (["MN1.1", "MN1.1", "MP1.1", "MP1.2"], 0.13, "device MN1 has fingers MN1.1, MN1.1, not MN1.1, MN1.2"),
+    (["MN1.1", "MN1.3", "MP1.1", "MP1.2"], 0.13, "device MN1 has fingers MN1.1, MN1.3, not MN1.1, MN1.2"),
+    (["MN1.1", "MN1.2", "MP1.1", "MP1.2"], 0.135, "finger MN1.1 is 0.135 um long, and device MN1 0.13 um"),
+])
+def test_folded_fingers_against_their_device(tmp_path, names, length, fault):
+    assert fault in folded_check(tmp_path, names, length=length).faults
+
+
+def test_table_of_a_placement_reads_as_its_file(tmp_path):
+    from pexdiv.synth import euler
+    from pexdiv.synth.fingers import Spacing, fold, internal_nets, rows_for
+    from pexdiv.synth.placement import table, to_toml
+    schematic = read_schematic("case_pair_2", CASES / "case_pair_2.spice")
+    fingers = fold(schematic, RULES.grid)
+    placement = euler.place("case_pair_2", rows_for(fingers), fingers, Spacing(RULES), internal_nets(schematic))
+    path = tmp_path / "case_pair_2.toml"
+    path.write_text(to_toml(placement, RULES.grid, "case_pair_2"))
+    read = read_placement(path)
+    assert {key: table(placement)[key] for key in ("strips", "rows", "sites")} == \
+        {key: read[key] for key in ("strips", "rows", "sites")}
+    assert sorted(table(placement)["devices"]) == sorted(read["devices"])
+    assert Checker(table(placement), schematic, RULES).check().faults == []
