@@ -111,41 +111,84 @@ class Cell:
         return name
 
     # devices and diffusion
+    def span(self, row, width):
+        # NMOS diffusion grows up from the row bottom, PMOS down from its top
+        bottom, top = self.rows[row]["bottom"], self.rows[row]["top"]
+        return (bottom, round(bottom + width, 6)) if row == "n" else (round(top - width, 6), top)
+
     def strips(self):
+        # (row, left, right, pieces), each piece (left, right, width); a
+        # strip without widths spans its row
         found = []
         for index, strip in enumerate(self.description.get("strip", [])):
             what = f"strip {index + 1}"
             if strip["row"] not in self.rows:
                 self.fail(f"{what} is in unknown row {strip['row']}")
+            row = self.rows[strip["row"]]
+            height = round(row["top"] - row["bottom"], 6)
             left, right = self.grid(strip["left"], what), self.grid(strip["right"], what)
             if not 0 <= left < right <= self.width:
                 self.fail(f"{what} from {left} to {right} is not inside the cell")
-            found.append((strip["row"], left, right))
+            steps = strip.get("steps", [])
+            widths = strip.get("widths", [height] * (len(steps) + 1) if isinstance(steps, list) else [])
+            if not isinstance(steps, list) or not isinstance(widths, list) or len(widths) != len(steps) + 1:
+                self.fail(f"{what} needs one width more than it has steps")
+            steps = [self.grid(step, f"{what} step") for step in steps]
+            widths = [self.grid(width, f"{what} width") for width in widths]
+            edges = [left, *steps, right]
+            if any(a >= b for a, b in zip(edges, edges[1:])):
+                self.fail(f"{what} steps at {steps}, not in order inside it")
+            for width in widths:
+                if not 0 < width <= height + 1e-9:
+                    self.fail(f"{what} is {width} um wide in part, outside the {height} um of row {strip['row']}")
+            found.append((strip["row"], left, right, list(zip(edges, edges[1:], widths))))
         return found
 
     def devices(self, strips):
-        placed = {}
-        for entry in self.description.get("device", []):
+        # One entry a finger, under its device's name; an entry without a
+        # finger name is the whole device
+        entries = self.description.get("device", [])
+        counts = {}
+        for entry in entries:
+            counts[entry["name"]] = counts.get(entry["name"], 0) + 1
+        placed, widths = {}, {}
+        for entry in entries:
             name = entry["name"]
             if name not in self.schematic.devices:
                 self.fail(f"device {name} is not in the schematic")
-            if name in placed:
+            device = self.schematic.devices[name]
+            count = counts[name]
+            if "finger" not in entry and count > 1:
                 self.fail(f"device {name} is placed twice")
+            finger = entry.get("finger", name)
+            wanted = [name] if count == 1 else [f"{name}.{k}" for k in range(1, count + 1)]
+            if finger not in wanted:
+                self.fail(f"device {name} has a finger named {finger!r}, not one of {', '.join(wanted)}")
+            if finger in placed:
+                self.fail(f"finger {finger} is placed twice")
             if entry["source"] not in ("left", "right"):
                 self.fail(f"device {name} has source '{entry['source']}', not left or right")
-            device = self.schematic.devices[name]
-            x = self.grid(entry["x"], f"device {name} x")
-            row = self.rows[device.row]
-            height = round(row["top"] - row["bottom"], 6)
-            if not math.isclose(height, device.width, abs_tol=1e-6):
-                self.fail(f"device {name} is {device.width} um wide but row {device.row} "
-                          f"gives {height} um")
+            x = self.grid(entry["x"], f"device {finger} x")
+            width = self.grid(entry.get("width", device.width), f"device {finger} width")
+            length = number(entry.get("length", device.length), f"{self.where} device {finger} length")
+            if not math.isclose(length, device.length, abs_tol=1e-6):
+                self.fail(f"device {finger} is {length} um long but the schematic gives {device.length} um")
             half = device.length / 2
             inside = [s for s in strips if s[0] == device.row and s[1] <= x - half and x + half <= s[2]]
             if not inside:
-                self.fail(f"device {name} at x = {x} lies on no strip of row {device.row}")
-            placed[name] = (device, x, entry["source"], inside[0])
-        missing = sorted(set(self.schematic.devices) - set(placed))
+                self.fail(f"device {finger} at x = {x} lies on no strip of row {device.row}")
+            drawn = {w for a, b, w in inside[0][3] if a < x + half and x - half < b}
+            if len(drawn) != 1 or not math.isclose(drawn.pop(), width, abs_tol=1e-6):
+                found = ", ".join(f"{w:g}" for w in sorted({w for a, b, w in inside[0][3]
+                                                             if a < x + half and x - half < b}))
+                self.fail(f"device {finger} is {width} um wide but row {device.row} gives {found} um")
+            widths[name] = widths.get(name, 0.0) + width
+            placed[finger] = (device, x, entry["source"], inside[0], width)
+        for name, total in sorted(widths.items()):
+            wide = self.schematic.devices[name].width
+            if not math.isclose(total, wide, abs_tol=1e-6):
+                self.fail(f"device {name} is {wide} um wide but its fingers give {round(total, 6)} um")
+        missing = sorted(set(self.schematic.devices) - {v[0].name for v in placed.values()})
         if missing:
             self.fail(f"devices {', '.join(missing)} are not placed")
         for index, strip in enumerate(strips):
@@ -155,29 +198,30 @@ class Cell:
         # spacing and shared diffusion, row by row
         space = self.rules["Gat.b"]
         for row in self.rows:
-            ordered = sorted((v for v in placed.values() if v[0].row == row), key=lambda v: v[1])
-            for (first, x1, side1, strip1), (second, x2, side2, strip2) in zip(ordered, ordered[1:]):
+            ordered = sorted(((v, f) for f, v in placed.items() if v[0].row == row), key=lambda item: item[0][1])
+            for ((first, x1, side1, strip1, _), name1), ((second, x2, side2, strip2, _), name2) in \
+                    zip(ordered, ordered[1:]):
                 gap = round(x2 - second.length / 2 - (x1 + first.length / 2), 6)
                 if gap < space - 1e-9:
-                    self.fail(f"devices {first.name} and {second.name} overlap or lie "
+                    self.fail(f"devices {name1} and {name2} overlap or lie "
                               f"{gap} um apart, under Gat.b {space} um")
                 if strip1 == strip2:
                     right = first.source if side1 == "right" else first.drain
                     left = second.source if side2 == "left" else second.drain
                     if right != left:
-                        self.fail(f"devices {first.name} and {second.name} share diffusion "
+                        self.fail(f"devices {name1} and {name2} share diffusion "
                                   f"but touch on nets {right} and {left}")
         return placed
 
     def terminal_net(self, placed, strip, x):
         gates = sorted((v for v in placed.values() if v[3] == strip), key=lambda v: v[1])
-        for device, gate, side, _ in gates:
+        for device, gate, side, _, _ in gates:
             half = device.length / 2
             if gate - half < x < gate + half:
                 return None
             if x < gate:
                 return device.source if side == "left" else device.drain
-        device, gate, side, _ = gates[-1]
+        device, gate, side, _, _ = gates[-1]
         return device.source if side == "right" else device.drain
 
     def contacts(self, placed, strips):
@@ -203,11 +247,14 @@ class Cell:
         return found
 
     def diffusion_contact(self, placed, strips, net, x, y, what):
+        # Cnt.c of Activ around the cut, in every piece that it reaches
         reach = self.rules.contact_to_activ_edge
         for strip in strips:
-            row = self.rows[strip[0]]
-            if strip[1] + reach - 1e-9 <= x <= strip[2] - reach + 1e-9 and \
-               row["bottom"] + reach - 1e-9 <= y <= row["top"] - reach + 1e-9:
+            if not strip[1] + reach - 1e-9 <= x <= strip[2] - reach + 1e-9:
+                continue
+            width = min(w for a, b, w in strip[3] if a < x + reach and x - reach < b)
+            bottom, top = self.span(strip[0], width)
+            if bottom + reach - 1e-9 <= y <= top - reach + 1e-9:
                 terminal = self.terminal_net(placed, strip, x)
                 if terminal != net:
                     self.fail(f"{what} at ({x}, {y}) is on net {net} but the diffusion "
@@ -303,14 +350,15 @@ def draw(cell, rules):
     overhang = template["nwell_overhang"]
     add("NWell", box(-overhang, template["nwell_bottom"], width + overhang, template["nwell_top"]))
 
-    # diffusion and gates
-    for row, left, right in strips:
-        add("Activ", box(left, cell.rows[row]["bottom"], right, cell.rows[row]["top"]))
+    # diffusion in pieces, and each gate over its finger's own width
+    for row, _, _, pieces in strips:
+        for left, right, piece in pieces:
+            low, high = cell.span(row, piece)
+            add("Activ", box(left, low, right, high))
     endcap = rules["Gat.c"]
-    for device, x, _, _ in placed.values():
-        row = cell.rows[device.row]
-        add("GatPoly", box(x - device.length / 2, row["bottom"] - endcap,
-                           x + device.length / 2, row["top"] + endcap))
+    for device, x, _, _, finger_width in placed.values():
+        low, high = cell.span(device.row, finger_width)
+        add("GatPoly", box(x - device.length / 2, low - endcap, x + device.length / 2, high + endcap))
 
     # contacts with their enclosures
     pad = rules.poly_pad / 2

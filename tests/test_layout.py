@@ -552,3 +552,117 @@ def test_command_fails_on_bad_description(tmp_path):
     assert result.stderr == ("layout: pexdiv_tspc_div2_1: contact 2 at (1.38, 0.86) is on net X "
                              "but the diffusion there is VSS\n")
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------
+# Fingers of several widths and folded devices
+# ----------------------------------------------------------------------------
+# The Euler placement of case_pair_1, whose MP1 of 0.84 um and MP2 of 0.3 um
+# share N1, and of case_fold_1, whose devices fold into two fingers each.
+
+CASES = ROOT / "tests" / "cases" / "synth"
+
+PAIR = {
+    "cell": "case_pair_1", "sites": 4,
+    "rows": {"n": {"bottom": 0.71, "top": 1.13}, "p": {"bottom": 2.23, "top": 3.07}},
+    "strip": [{"row": "n", "left": 0.11, "right": 1.43},
+              {"row": "p", "left": 0.11, "right": 1.35, "steps": [0.81], "widths": [0.84, 0.3]}],
+    "device": [{"name": "MN1", "x": 0.515, "source": "left", "width": 0.42, "length": 0.13},
+               {"name": "MN2", "x": 1.025, "source": "right", "width": 0.42, "length": 0.13},
+               {"name": "MP1", "x": 0.515, "source": "left", "width": 0.84, "length": 0.13},
+               {"name": "MP2", "x": 0.945, "source": "left", "width": 0.3, "length": 0.13}],
+    "pin": [{"net": "A", "box": [0.335, 1.6, 0.625, 1.9]}, {"net": "B", "box": [0.815, 1.6, 1.105, 1.9]},
+            {"net": "Y", "box": [1.295, 1.6, 1.585, 1.9]}],
+}
+
+FOLDED = {
+    "cell": "case_fold_1", "sites": 4,
+    "rows": {"n": {"bottom": 0.71, "top": 1.44}, "p": {"bottom": 2.06, "top": 3.07}},
+    "strip": [{"row": "n", "left": 0.11, "right": 1.43}, {"row": "p", "left": 0.11, "right": 1.43}],
+    "device": [{"name": "MN1", "finger": "MN1.1", "x": 0.515, "source": "left", "width": 0.73},
+               {"name": "MN1", "finger": "MN1.2", "x": 1.025, "source": "right", "width": 0.73},
+               {"name": "MP1", "finger": "MP1.1", "x": 0.515, "source": "left", "width": 1.01},
+               {"name": "MP1", "finger": "MP1.2", "x": 1.025, "source": "right", "width": 1.01}],
+    "pin": [{"net": "A", "box": [0.335, 1.6, 0.625, 1.9]}, {"net": "Y", "box": [0.815, 1.6, 1.105, 1.9]}],
+}
+
+
+def case_layout(tmp_path, description):
+    cell = description["cell"]
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path = tmp_path / f"{cell}.toml"
+    path.write_text(toml_text(description))
+    return write_layout(cell, path, CASES / f"{cell}.spice", tmp_path / "gds" / f"{cell}.gds", RULES)
+
+
+def case_refused(tmp_path, description, message):
+    with pytest.raises(LayoutError, match=message):
+        case_layout(tmp_path, description)
+    assert list(tmp_path.rglob("*.gds")) == []
+
+
+def read_gds(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def case_edit(description, key, index, **fields):
+    edited = json.loads(json.dumps(description))
+    edited[key][index].update(fields)
+    return edited
+
+
+def test_stepped_strip_follows_each_finger(tmp_path):
+    layout = read_gds(case_layout(tmp_path, PAIR))
+    band = db.Region(db.Box(-1000, 2000, 3000, 3500))
+    wide, narrow = db.Box(110, 2230, 810, 3070), db.Box(810, 2770, 1350, 3070)
+    assert ((shapes(layout, "Activ") & band) ^ (db.Region(wide) + db.Region(narrow))).is_empty()
+
+    # each gate runs Gat.c past its own finger's span
+    gates = [box for box in boxes(layout, "GatPoly") if box[1] > 1500]
+    assert gates == [(450, 2050, 580, 3250), (880, 2590, 1010, 3250)]
+
+
+def test_folded_fingers_draw_one_gate_each(tmp_path):
+    layout = read_gds(case_layout(tmp_path, FOLDED))
+    assert boxes(layout, "GatPoly") == [(450, 530, 580, 1620), (450, 1880, 580, 3250),
+                                        (960, 530, 1090, 1620), (960, 1880, 1090, 3250)]
+
+
+@pytest.mark.parametrize("edit, message", [
+    ({"finger": "MN1.3"}, r"device MN1 has a finger named 'MN1.3', not one of MN1.1, MN1.2"),
+    ({"finger": "MN1.2"}, r"finger MN1.2 is placed twice"),
+    ({"width": 0.72}, r"device MN1.1 is 0.72 um wide but row n gives 0.73 um"),
+    ({"length": 0.15}, r"device MN1.1 is 0.15 um long but the schematic gives 0.13 um"),
+])
+def test_folded_finger_against_its_device_is_refused(tmp_path, edit, message):
+    case_refused(tmp_path, case_edit(FOLDED, "device", 0, **edit), message)
+
+
+def test_fingers_that_do_not_add_up_are_refused(tmp_path):
+    description = case_edit(FOLDED, "device", 0, width=0.72)
+    description["strip"][0].update(steps=[0.77], widths=[0.72, 0.73])
+    case_refused(tmp_path, description, r"device MN1 is 1.46 um wide but its fingers give 1.45 um")
+
+
+@pytest.mark.parametrize("edit, message", [
+    ({"steps": [0.9]}, r"device MP2 is 0.3 um wide but row p gives 0.3, 0.84 um"),
+    ({"steps": [0.81], "widths": [0.84]}, r"strip 2 needs one width more than it has steps"),
+    ({"steps": [1.4], "widths": [0.84, 0.3]}, r"strip 2 steps at \[1.4\], not in order inside it"),
+    ({"steps": [0.81], "widths": [0.845, 0.3]}, r"strip 2 is 0.845 um wide in part, outside the 0.84 um of row p"),
+    ({"steps": [0.81], "widths": [0.84, 0.301]}, r"strip 2 width = 0.301 is off the 0.005 um grid"),
+    ({"steps": [], "widths": [0.84]}, r"device MP2 is 0.3 um wide but row p gives 0.84 um"),
+])
+def test_garbled_step_is_refused(tmp_path, edit, message):
+    case_refused(tmp_path, case_edit(PAIR, "strip", 1, **edit), message)
+
+
+def test_contact_beside_a_step_keeps_cnt_c(tmp_path):
+    # N1 needs no contact; one on MP1's source keeps Cnt.c from the strip's
+    # left end, and one over the step leaves the narrow piece
+    description = json.loads(json.dumps(PAIR))
+    description["contact"] = [{"net": "VDD", "on": "Activ", "x": 0.26, "y": [2.38, 2.92]}]
+    assert case_layout(tmp_path / "kept", description).is_file()
+    description["contact"] = [{"net": "N1", "on": "Activ", "x": 0.815, "y": [2.38]}]
+    case_refused(tmp_path / "refused", description, r"contact 1 at \(0.815, 2.38\) is not enclosed by Activ by Cnt.c")
