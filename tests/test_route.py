@@ -219,6 +219,51 @@ def test_routed_cell_writes_its_layout(monkeypatch, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Fingers of several widths in a row
+# ----------------------------------------------------------------------------
+# case_pair_2 shares the contacted node Z between MP1, 0.84 um wide, and
+# MP2, 0.3 um wide, and MP2 ends its strip on Y.
+
+def span(rows, finger):
+    # The contract with the placer: NMOS from the row bottom up, PMOS from
+    # the row top down, in grid steps
+    bottom, top = (RULES.to_grid(rows[finger.row][edge]) for edge in ("bottom", "top"))
+    width = RULES.to_grid(finger.width)
+    return (bottom, bottom + width) if finger.row == "n" else (top - width, top)
+
+
+def test_contacts_lie_within_the_narrower_fingers_span():
+    found = router("case_pair_2")
+    rows, enclosure = found.placement.rows, RULES.to_grid(RULES["Cnt.c"])
+    checked = set()
+    for cut in (r for r in found.resources if r.kind == "cut"):
+        region = next(area for area in found.region_list if found.nodes[("region", area.row, area.start)] in cut.ends)
+
+        # the fingers whose gates bound the region
+        near = [item.finger for item in found.placement.row(region.row)
+                if RULES.to_grid(item.finger.length) / 2 in (item.x - region.end, region.start - item.x)]
+        low = max(span(rows, finger)[0] for finger in near) + enclosure
+        high = min(span(rows, finger)[1] for finger in near) - enclosure
+        rect = cut.shapes[0][1]
+        assert low <= rect[1] and rect[3] <= high, (cut.name, low, high)
+        checked.add((region.net, len(near), min(RULES.to_grid(finger.width) for finger in near)))
+
+    # shared between MP1 and MP2, and at MP2's strip end
+    assert ("Z", 2, RULES.to_grid(0.3)) in checked and ("Y", 1, RULES.to_grid(0.3)) in checked
+
+
+def test_each_gate_and_strip_piece_spans_its_own_finger():
+    found = router("case_pair_2")
+    endcap = RULES.to_grid(RULES["Gat.c"])
+    for (x, row), (item, rect) in found.gates.items():
+        low, high = span(found.placement.rows, item.finger)
+        assert (rect[1], rect[3]) == (low - endcap, high + endcap)
+    activ = sorted((rect[3] - rect[1]) for layer, rect, _ in found.fixed_shapes
+                   if layer == "Activ" and 0 < rect[1] and rect[3] < found.height)
+    assert RULES.to_grid(0.3) in activ and RULES.to_grid(0.84) in activ
+
+
+# ----------------------------------------------------------------------------
 # Second negotiation
 # ----------------------------------------------------------------------------
 
@@ -345,7 +390,7 @@ def test_metal1_crosses_diffusion_of_another_net_clear_of_its_contacts():
         layer, rect = wire.shapes[0] if wire.shapes else (None, None)
         if wire.kind != "wire" or layer != "Metal1":
             continue
-        for row, other, start, end, _, _ in router.region_list:
+        for row, other, start, end, _ in router.region_list:
             low, high = rows[row]
             if other == net or other in router.internal or not (start < rect[2] and rect[0] < end
                                                                  and low < rect[3] and rect[1] < high):

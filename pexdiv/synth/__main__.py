@@ -16,7 +16,7 @@ from pexdiv.rules import ROOT, RuleError, load_rules
 from pexdiv.spice import SchematicError, read_schematic
 from pexdiv.synth import cpsat, euler, route
 from pexdiv.synth.fingers import Spacing, SynthError, fold, internal_nets, rows_for
-from pexdiv.synth.placement import to_toml
+from pexdiv.synth.placement import table, to_toml
 
 BUILD  = ROOT / "build" / "synth"
 HINTS  = ROOT / "layout"
@@ -126,26 +126,9 @@ class Record:
         return found
 
 
-def deterministic_seconds(placement):
-    words = (placement.work or "").split()
-    try:
-        if words[1:] == ["deterministic", "s"]:
-            return float(words[0])
-    except ValueError:
-        pass
-    raise SynthError(f"{placement.cell}: the placement's work '{placement.work}' gives no deterministic time")
-
-
 def faults(placement, schematic, rules):
     # The placement check that make check runs, with the routing room
-    step = rules.grid
-    table = {"cell": placement.cell, "sites": placement.sites,
-             "rows": {row: (bounds["bottom"], bounds["top"]) for row, bounds in placement.rows.items()},
-             "strips": [(row, round(left * step, 6), round(right * step, 6)) for row, left, right in placement.strips],
-             "devices": [(item.finger.device, round(item.x * step, 6), "right" if item.source_right else "left")
-                         for item in placement.placed],
-             "contacts": []}
-    checker = placement_check.Checker(table, schematic, rules, routed=True).check()
+    checker = placement_check.Checker(table(placement), schematic, rules, routed=True).check()
     if checker.width > placement.sites:
         checker.fault(f"its strips need {checker.width} sites, more than {placement.sites}")
     return checker.faults
@@ -179,7 +162,7 @@ def place_and_route(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, hint_folde
     internal = internal_nets(schematic)
     record = record or Record(cell)
     least, baseline = place_routable(cell, rules, limit, folder, stretch=given["stretch"])
-    record.placement += deterministic_seconds(least)
+    record.placement += sum(seconds for _, seconds, _ in least.solves)
 
     # The placer does not know the pin order, so its mirror image is taken
     # where that puts more of the pins' nets in order

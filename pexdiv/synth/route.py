@@ -11,6 +11,7 @@ import dataclasses
 import heapq
 import math
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 import z3
 
@@ -49,6 +50,14 @@ class Work:
 
     def __str__(self):
         return f"{self.all_rounds}, {self.trees} candidate trees, {self.rlimit} rlimit"
+
+
+class Region(NamedTuple):
+    row:    str
+    net:    str
+    start:  int
+    end:    int
+    window: tuple
 
 
 @dataclass
@@ -133,10 +142,12 @@ class Router:
         self.m1_levels = self.contact_levels["n"] + [self.channel] + self.contact_levels["p"]
 
     def regions(self):
-        # Diffusion between gates, and at strip ends, with its net
+        # Diffusion between gates, and at strip ends, with its net and the
+        # placer's window for the cuts of its contacts
+        windows = self.placement.windows()
         found = []
         for row, left, right in self.placement.strips:
-            fingers = [item for item in self.placement.row(row) if left < item.x < right]
+            fingers = self.placement.inside(row, left, right)
             edges = [left]
             nets = [fingers[0].nets[0]]
             for item in fingers:
@@ -146,7 +157,8 @@ class Router:
             edges.append(right)
             for number, net in enumerate(nets):
                 start, end = edges[2 * number], edges[2 * number + 1]
-                found.append((row, net, start, end, number > 0, number < len(fingers)))
+                window = next(w for w in windows if (w.row, w.net) == (row, net) and start <= w.left <= end)
+                found.append(Region(row, net, start, end, window))
         self.region_list = found
         return found
 
@@ -156,11 +168,11 @@ class Router:
         for item in self.placement.placed:
             found.update((item.x - shift, item.x, item.x + shift))
         for region in self.regions():
-            if region[1] not in self.internal:
-                found.update(self.contact_columns(*region))
+            if region.net not in self.internal:
+                found.update(self.contact_columns(region))
             else:
                 # Metal1 may cross diffusion that needs no contact
-                found.add(self.snap_centre(region[2], region[3]))
+                found.add(self.snap_centre(region.start, region.end))
         pitch = self.steps(self.rules.template["metal2_pitch"])
         edge = self.steps(PIN_LENGTH) // 2
         for track in range(pitch, self.width, pitch):
@@ -179,18 +191,18 @@ class Router:
     def snap_centre(self, start, end):
         return int((start + end) // 2)
 
-    def contact_columns(self, row, net, start, end, gate_left, gate_right):
-        # Every place a contact fits in the diffusion: Cnt.f from a gate,
-        # Cnt.c inside a strip end, a few steps apart in between
-        gate = self.grid("Cnt.f") + self.cut
-        edge = self.grid("Cnt.c") + self.cut
-        low = int(start + (gate if gate_left else edge))
-        high = int(end - (gate if gate_right else edge))
+    def contact_columns(self, region):
+        # Every place a cut fits in the window, a few steps apart
+        low, high = int(region.window.left + self.cut), int(region.window.right - self.cut)
         if high < low:
             return []
         step = max(1, self.grid("Cnt.a") // 2)
-        found = sorted({low, high, self.snap_centre(low, high)} | set(range(low, high, step)))
-        return found
+        return sorted({low, high, self.snap_centre(low, high)} | set(range(low, high, step)))
+
+    def region_levels(self, region):
+        # The contact levels inside the narrower finger's span
+        low, high = region.window.bottom + self.cut, region.window.top - self.cut
+        return [level for level in self.contact_levels[region.row] if low <= level <= high]
 
     # ------------------------------------------------------------------
     # Resources
@@ -224,20 +236,23 @@ class Router:
         rows = self.placement.rows
         endcap = self.grid("Gat.c")
 
-        # fixed shapes: gates, diffusion, rails and ties
+        # fixed shapes: gates over their own finger's width, diffusion in
+        # pieces as the strip steps, rails and ties
         self.gates, self.fixed_nodes, self.fixed_drawn = {}, {}, []
+        spacing = self.placement.spacing
         for item in self.placement.placed:
-            row = rows[item.finger.row]
             half = self.rules.to_grid(item.finger.length) / 2
-            rect = (item.x - half, self.steps(row["bottom"]) - endcap, item.x + half, self.steps(row["top"]) + endcap)
+            low, high = self.placement.span(item.finger.row, spacing.width(item.finger))
+            rect = (item.x - half, low - endcap, item.x + half, high + endcap)
             self.fixed_shapes.append(("GatPoly", rect, item.finger.gate))
             self.gates[item.x, item.finger.row] = (item, rect)
             key = ("gate", item.x, item.finger.row)
             self.fixed_nodes[key] = self.node(key, item.finger.gate)
             self.fixed_drawn.append(("GatPoly", rect, key))
         for row, left, right in self.placement.strips:
-            self.fixed_shapes.append(("Activ", (left, self.steps(rows[row]["bottom"]), right,
-                                                self.steps(rows[row]["top"])), None))
+            for start, end, width in self.placement.outline(row, left, right):
+                low, high = self.placement.span(row, width)
+                self.fixed_shapes.append(("Activ", (start, low, end, high), None))
         rail = self.steps(self.rules.template["rail_width"]) // 2
         tie = self.steps(self.rules.template["tie_activ_half"])
         self.fixed_shapes += [("Metal1", (0, -rail, self.width, rail), "VSS"),
@@ -290,13 +305,13 @@ class Router:
                          ("box", rect))
 
         # diffusion contacts
-        for row, net, start, end, gate_left, gate_right in self.region_list:
+        cap = self.cut + self.grid("M1.c1")
+        for area in self.region_list:
+            net = area.net
             if net in self.internal:
                 continue
-            region = self.node(("region", row, start), net)
-            cap = self.cut + self.grid("M1.c1")
-            for centre, level in ((c, l) for c in self.contact_columns(row, net, start, end, gate_left, gate_right)
-                                  for l in self.contact_levels[row]):
+            region = self.node(("region", area.row, area.start), net)
+            for centre, level in ((c, l) for c in self.contact_columns(area) for l in self.region_levels(area)):
                 cut = (centre - self.cut, level - self.cut, centre + self.cut, level + self.cut)
                 for endcap, pad in (("y", (centre - self.cut, level - cap, centre + self.cut, level + cap)),
                                     ("x", (centre - cap, level - self.cut, centre + cap, level + self.cut))):
