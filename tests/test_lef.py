@@ -33,7 +33,7 @@ TABLE = {
         "metal2_pitch": 0.48, "metal2_offset": 0.0, "grid": 0.005,
     },
     "rules": {
-        "Act.a": 0.15, "Act.b": 0.21, "Act.d": 0.122, "Gat.a": 0.13,
+        "Act.a": 0.15, "Act.b": 0.21, "Act.c": 0.23, "Act.d": 0.122, "Gat.a": 0.13,
         "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07, "Gat.e": 0.09,
         "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.c": 0.07, "Cnt.d": 0.07,
         "Cnt.e": 0.14, "Cnt.f": 0.11, "Cnt.g1": 0.09, "Cnt.g2": 0.09,
