@@ -4,6 +4,7 @@
 
 import dataclasses
 import functools
+import re
 import tomllib
 from pathlib import Path
 
@@ -610,6 +611,17 @@ def test_the_cell_prints_every_try_and_its_work(monkeypatch, tmp_path, capsys):
     assert printed[2].endswith(" rlimit over 2 tries")
 
 
+def test_a_cell_that_does_not_place_prints_no_placement_work(monkeypatch, tmp_path, capsys):
+    def refuse(cell, *arguments, **keywords):
+        raise SynthError(f"{cell}: CP-SAT placement (width) reached its work limit")
+    monkeypatch.setattr(synth, "BUILD", tmp_path)
+    monkeypatch.setattr(synth, "place_routable", refuse)
+    assert synth.main([INVERTER, "--route", "--schematics", str(CASES)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "synth: case_inv_1 work: CP-SAT no placement, z3 0 rlimit over 0 tries\n"
+    assert printed.err == "synth: case_inv_1: CP-SAT placement (width) reached its work limit\n"
+
+
 # ----------------------------------------------------------------------------
 # Room for the next try
 # ----------------------------------------------------------------------------
@@ -712,3 +724,53 @@ def test_first_cell_routes_on_its_first_try_in_nine_sites():
     assert (placement.sites, len(record.tries), record.tries[0].kind) == (9, 1, "least width")
     where = {net: router.pin_x(frozenset([r])) for r, net in routing.nets.items() if r.kind == "pin"}
     assert where["CLK"] < where["Q"]
+
+
+# ----------------------------------------------------------------------------
+# Trial cases of the central cells' size
+# ----------------------------------------------------------------------------
+# Each is placed and routed as python -m pexdiv.synth CASE --route does, with
+# its hints in tests/cases/synth. A case that does not route is a listed miss.
+# case_tgms_div2r_1 and both prescalers stop before routing, where the
+# routable placement reaches its CP-SAT limit; tests/test_synth.py lists
+# those misses.
+
+
+def routed_case(cell):
+    record = synth.Record(cell)
+    placement, _, _, _ = synth.place_and_route(cell, RULES, folder=CASES, hint_folder=CASES, record=record)
+    return placement, record
+
+
+@pytest.mark.parametrize("cell, sites, outcomes", [
+    ("case_pair_1", 4, ["routed"]),
+    ("case_pair_2", 6, ["not routed", "routed"]),
+])
+def test_trial_case_routes(cell, sites, outcomes):
+    placement, record = routed_case(cell)
+    assert placement.sites == sites
+    assert [item.outcome for item in record.tries] == outcomes
+
+
+def miss(cell, message, reason):
+    return pytest.param(cell, message, marks=pytest.mark.xfail(strict=True, raises=SynthError, reason=reason))
+
+
+@pytest.mark.parametrize("cell, message", [
+    miss("case_tspc_div2r_1",
+         "case_tspc_div2r_1: no routing in 5 tries within 3 sites past the Euler width of 11; try 5, the last made, "
+         "fails: case_tspc_div2r_1: z3 routing is unsatisfiable over 14 sites with .* these nets cannot all be "
+         "routed: CLK, RESET_B, Y, pin order CLK RESET_B",
+         "listed miss: with the pins in the order CLK, RESET_B, Q none of the five tries, 11 to 14 sites, "
+         "routes; z3 finds every pick unsatisfiable, the first four cores naming RESET_B, X and Y and the "
+         "last CLK, RESET_B, Y and the order of CLK and RESET_B. Without a pin order the same tries route "
+         "at 13 sites on the fourth, and the mirrored placement fails with the order as well, so the order "
+         "of CLK and RESET_B is what the negotiation does not meet"),
+])
+def test_trial_case_misses(cell, message):
+    # the listed failure and no other
+    try:
+        routed_case(cell)
+    except SynthError as error:
+        assert re.fullmatch(message, str(error)), str(error)
+        raise

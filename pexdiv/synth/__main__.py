@@ -105,7 +105,7 @@ class Try:
 class Record:
     # What a cell's synthesis spent, kept when it fails too
     cell:      str
-    placement: float = 0.0              # CP-SAT deterministic seconds
+    placement: float = None             # CP-SAT deterministic seconds, once placed
     tries:     list = field(default_factory=list)
 
     @property
@@ -121,8 +121,8 @@ class Record:
             if item.message and item.outcome != "routed":
                 text += f"; {item.message}"
             found.append(text)
-        found.append(f"{self.cell} work: CP-SAT {self.placement:.3f} deterministic s, z3 {self.rlimit} rlimit "
-                     f"over {len(self.tries)} tries")
+        placed = "no placement" if self.placement is None else f"{self.placement:.3f} deterministic s"
+        found.append(f"{self.cell} work: CP-SAT {placed}, z3 {self.rlimit} rlimit over {len(self.tries)} tries")
         return found
 
 
@@ -162,7 +162,7 @@ def place_and_route(cell, rules, limit=cpsat.WORK_LIMIT, folder=None, hint_folde
     internal = internal_nets(schematic)
     record = record or Record(cell)
     least, baseline = place_routable(cell, rules, limit, folder, stretch=given["stretch"])
-    record.placement += sum(seconds for _, seconds, _ in least.solves)
+    record.placement = sum(seconds for _, seconds, _ in least.solves)
 
     # The placer does not know the pin order, so its mirror image is taken
     # where that puts more of the pins' nets in order
