@@ -46,7 +46,7 @@ The first review of the plan found the thirteen faults below, and the plan was f
      - A patched schematic without a rebuild fails LVS instead of logic, a full rebuild crashes the characteriser, and a cut MC port or a spacing that costs no site goes unnoticed.
      - high
      - A fault build remakes only the touched cell's GDS and keeps the committed Liberty and Verilog. The synthesiser writes a pin for a port with no device terminal. placer_spacing deletes Cnt.f under an objective that ends with the raw width. A unit test shows each patch changing the design.
-     - Partly. tests/faults/placer_spacing.patch deletes the cell-edge spacing constraint at the left end of each strip from the CP-SAT placer, and tests/test_synth.py shows on a copy that the patched cell routes, at 10 sites, and draws with a pSD enclosure of 0.07 µm at its left side against 0.18 µm unpatched and pSD.c of 0.18 µm. Its [[fault]] entry remakes only pexdiv_tspc_div2_1's layout description and GDS through the patched synthesiser, keeps the committed LEF, Liberty and Verilog, and is caught by drc:pexdiv_tspc_div2_1/pSD.c in the faults check of ``signoff run`` (issue 20, doc/study.rst, section 9). The Cnt.f deletion of the plan left no room for a contact, so its build stopped before DRC. pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The other three faults come with their cells (issues 13, 15 and 24).
+     - Partly. tests/faults/placer_spacing.patch deletes the cell-edge spacing constraint at the left end of each strip from the CP-SAT placer, and tests/test_synth.py shows on a copy that the patched cell routes, at 9 sites on its third routing try, and draws with a pSD enclosure of 0.07 µm at its left side against 0.18 µm unpatched and pSD.c of 0.18 µm. Its [[fault]] entry remakes only pexdiv_tspc_div2_1's layout description and GDS through the patched synthesiser, keeps the committed LEF, Liberty and Verilog, and is caught by drc:pexdiv_tspc_div2_1/pSD.c in the faults check of ``signoff run`` (issue 20, doc/study.rst, section 9). The Cnt.f deletion of the plan left no room for a contact, so its build stopped before DRC. pexdiv/synth/route.py writes a pin beside a Metal1 track for a port with no device terminal, as tests/test_route.py shows for an inverter with a spare port. The other three faults come with their cells (issues 13, 15 and 24).
    * - R5
      - Adding a cell would turn CI red with no way to list it.
      - A locked list that accepts only new tool: rows cannot list a new cell's first misses, and a row written ahead of its cell fails the run.

@@ -660,9 +660,9 @@ The table below gives the placements that ``make synth`` and ``make route`` prin
 
 Both plain placers reach 8 sites for the divider, whose rows each fall into two chains, so CP-SAT is no wider than the baseline. Neither of the 8-site placements routes, because a gate of one net faces a gate of another across the channel and leaves no poly contact room. The routable placement takes one site more and aligns three pairs of gates. It is one site narrower than the hand-drawn layout, whose description set room for the poly contacts and Metal1 routes apart itself.
 
-The model holds the cell side as two named constraints at each end of a strip. The strip lies inside the cell (end), and keeps the cell-edge spacing of 0.11 µm from the side (edge). tests/faults/placer_spacing.patch deletes the edge constraint at the left end of each strip. The strips still lie inside the cell, but the PMOS diffusion moves up to the left side, where the template's pSD reaches only 0.07 µm past the side. tests/test_synth.py applies the patch to a copy, places, routes and draws pexdiv_tspc_div2_1 there, and measures in the GDS the pSD enclosure of the PMOS Activ at the left side: 0.18 µm unpatched and 0.07 µm patched, against pSD.c of 0.18 µm. The enclosure stays positive, so no two shapes merge and LVS still matches. The patched placement routes at 10 sites, one site wider than the clean cell, and z3 found its routing unsatisfiable at 8 and 9 sites.
+The model holds the cell side as two named constraints at each end of a strip. The strip lies inside the cell (end), and keeps the cell-edge spacing of 0.11 µm from the side (edge). tests/faults/placer_spacing.patch deletes the edge constraint at the left end of each strip. The strips still lie inside the cell, but the PMOS diffusion moves up to the left side, where the template's pSD reaches only 0.07 µm past the side. tests/test_synth.py applies the patch to a copy, places, routes and draws pexdiv_tspc_div2_1 there, and measures in the GDS the pSD enclosure of the PMOS Activ at the left side: 0.18 µm unpatched and 0.07 µm patched, against pSD.c of 0.18 µm. The enclosure stays positive, so no two shapes merge and LVS still matches. The patched placement routes at 9 sites, as wide as the clean cell, on its third routing try (section 10): z3 found the least width, 8 sites, and the right side one site wider unsatisfiable, and a free column at 2.098 µm routes.
 
-The [[fault]] entry placer_spacing of signoff/pexdiv.toml applies the patch in sign-off's copy of the project and remakes only pexdiv_tspc_div2_1's layout description and GDS (``python -m pexdiv.synth pexdiv_tspc_div2_1 --route``, then ``python -m pexdiv.layout pexdiv_tspc_div2_1``), so no other cell's routing can stop the build, and the committed LEF, Liberty and Verilog stay. It names drc:pexdiv_tspc_div2_1/pSD.c, which the kit's DRC finds inside the cell. Abutment is not named, because the patched GDS is 10 sites wide while the committed LEF gives 9, so abutted cells overlap and fail there for a reason other than the fault.
+The [[fault]] entry placer_spacing of signoff/pexdiv.toml applies the patch in sign-off's copy of the project and remakes only pexdiv_tspc_div2_1's layout description and GDS (``python -m pexdiv.synth pexdiv_tspc_div2_1 --route``, then ``python -m pexdiv.layout pexdiv_tspc_div2_1``), so no other cell's routing can stop the build, and the committed LEF, Liberty and Verilog stay. It names drc:pexdiv_tspc_div2_1/pSD.c, which the kit's DRC finds inside the cell. The patched GDS now has the committed 9 sites, and the abutment check fails on it as well, with pSD.c, NW.c, Act.b, Cnt.b and M1.b where the PMOS strip meets the next cell, in a run of drc, lvs and abutment of ``signoff run`` outside the repository on commit 1fc012e. The entry names drc, which judges the cell alone.
 
 The table below gives every candidate that was tried, each in a copy of commit 6d0d042, whose model still held the strip's end and the cell edge as one constraint. Each was placed and routed with ``python -m pexdiv.synth pexdiv_tspc_div2_1 --route``, and each that routed was drawn and run through drc, abutment and lvs of ``signoff run``.
 
@@ -719,39 +719,75 @@ Deleting a whole rule lets the fingers overlap or leave the cell, because the sp
 10. Routing
 -----------
 
-pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources lie on columns (gate centres, every place a diffusion contact fits, the Metal2 tracks and the gaps between strips) and on levels (the contact rows, one channel track, and a poly lane beside each tie). Poly runs both ways, a contact is drawn only at the levels its net uses, and a pin is a Metal1 box where a Metal2 track crosses a level. No Metal2 is drawn. The rule table turns into pairs of resources that may not carry two nets, or one net without filling the gap between them.
+pexdiv/synth/route.py routes a placement in Metal1 and GatPoly. Its resources lie on columns (gate centres, every place a diffusion contact fits, the Metal2 tracks and the gaps between strips) and on levels (the contact rows, one channel track, and a poly lane beside each tie). Poly runs both ways, a contact is drawn only at the levels its net uses, and a pin is a Metal1 box where a Metal2 track crosses a level. No Metal2 is drawn. The rule table turns into pairs of resources that may not carry two nets, or one net without filling the gap between them. Each gate spans its own finger's width and each strip steps as the placer draws it. A diffusion contact lies in the placer's window for its node: within the narrower finger's span where two fingers share the node, and within its finger's span at a strip end. Metal1 crosses the diffusion of another net at any contact level where that net has no contact within M1.b; in the routed pexdiv_tspc_div2_1, X runs over the diffusion of VDD, S and VSS, and Y over that of VSS.
 
-Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. In each of at most forty rounds a net first looks for a way around what the other nets hold, and only where there is none crowds them at a price that grows with the round. A crowded resource also gains a history price. A path that breaks a rule within its own net is tried again up to eight times, and a pin out of the designer's order is priced like a crowded one. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash and the pins keep their order. z3 runs with seed 1 and an rlimit of 50 000 000. An unsatisfiable pick names the nets of its core, an undecided one names the limit, and a net without a legal tree names the rounds.
+Each net grows as one tree from its rail or first terminal to the nearest terminal not yet joined, and then to a pin. In each of at most forty rounds a net first looks for a way around what the other nets hold, and only where there is none crowds them at a price that grows with the round. A crowded resource also gains a history price. A path that breaks a rule within its own net is tried again up to eight times, and a pin out of the designer's order is priced like a crowded one. Every legal tree seen becomes a candidate, and z3 picks one tree a net so that no two picks clash and the pins keep their order.
 
-``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, which give only the pin order and the stretch. It routes the routable placement at its least width and, each time routing fails, places again one site wider, up to the stretch. If no width routes, the cell fails with every message, and any older build/synth/CELL/layout.toml is removed. The placement still packs to its least raw width, so a wider try adds room only at the cell's right side. In the copy of section 9 whose patch deleted Cnt.f, the placements at 8, 9 and 10 sites held the devices at the same places. ``make`` draws every cell from the description that this writes.
+Where that pick is unsatisfiable, the same try negotiates a second time, loosened in three ways. A diffusion contact may take its Metal1 pad across, with the endcaps left and right, which leaves the contact levels above and below it free for other nets; in the PMOS row the levels lie 0.355 µm apart, and a pad with its endcaps up and down comes within M1.b of a wire on the next level. A gate longer than Gat.a may reach the channel through a piece as wide as itself, so a poly contact under it leaves no notch. A path that leaves a gap under a spacing rule within its own net takes the piece that fills the gap. A cell that routes in the plain negotiation keeps its routing, so pexdiv_tspc_div2_1 is drawn exactly as before.
 
-The table below gives the results of ``make route`` for pexdiv_tspc_div2_1 and of ``python -m pexdiv.synth CASE --route --schematics tests/cases/synth --hints tests/cases/synth`` for the two inverter cases, which ``make`` does not route, all on commit 6d0d042. The hand-drawn placement's row is the router's message in the expected failure of tests/test_route.py. Each figure comes from a run of its own, because z3 counts its rlimit across a process.
+z3 runs with seed 1 and an rlimit of 50 000 000 for each try, over all its checks. An unsatisfiable pick is minimised: each net of the core, and each pin order, is dropped in turn while the rest stays unsatisfiable, with VDD and VSS always assumed and never named. z3 counts its rlimit across a process, so each check records the difference of that count before and after it, and a try sums its checks. A check with no rlimit left, or one that ends undecided, fails the cell at once.
+
+``python -m pexdiv.synth CELL --route`` reads the designer's hints in layout/CELL.toml, the pin order and the stretch, and makes five tries, each within the stretch past the Euler width. The first routes the routable placement at its least width, or its mirror image where that puts more of the hinted pins' nets in order, because the placer does not know the pin order. The second takes the same placement one site wider at its right side. Each of the last three opens one free column, a site wide, at the cut between two gate columns that most nets of the last try's core cross, then most nets of all, then the nearest the middle of the cell; a core that crosses no cut, or names none, thus takes the densest cut. The cut may lie at either side of the cell but never between two gates of one net that a poly piece joins. Every finger right of the cut moves a site to the right, and a strip across it grows, so no spacing shrinks and the columns add up from try to try. The placement check of section 9 confirms that the wider placement adds no fault to the placer's, and a cut that adds one is passed over; a fault that the placer left stays, so the placer_spacing fault still reaches the kit's DRC. In each negotiation of a try after an unroutable one, the nets of that try's core are regrown for ten rounds more at four times the history price, while the other nets keep their trees. An unroutable try moves on to the next, an undecided one fails the cell, and when no try routes, the last try made gives the cell's failure. Every try is printed with its outcome, rounds, candidate trees, rlimit and message, then the cell's CP-SAT deterministic time and z3 rlimit in total, and a failed cell leaves no build/synth/CELL/layout.toml behind. ``make`` draws every cell from the description that this writes.
+
+The table below gives the results of ``make route`` for pexdiv_tspc_div2_1 and of ``python -m pexdiv.synth CASE --route --schematics tests/cases/synth --hints tests/cases/synth`` for the cases of tests/cases/synth, with the hints there, all on commit 1fc012e. The hand-drawn placement's row is the router's result in tests/test_route.py. Each row comes from a run of its own. The first cell's routing on its routable placement is unchanged from commit 6d0d042 but for the rlimit, which that run took as z3's count across the process.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Placement
+     - Tries
      - Result
      - Work
    * - pexdiv_tspc_div2_1
      - routable CP-SAT, 9 sites
+     - 1
      - routed, CLK left of Q
-     - 8 rounds, 24 candidate trees, 2705 rlimit
-   * - case_inv_1 (tests/cases/synth)
-     - routable CP-SAT, 3 sites
-     - routed
-     - 2 rounds, 6 candidate trees, 323 rlimit
-   * - case_inv_spare_1 (tests/cases/synth)
-     - routable CP-SAT, 3 sites
-     - routed
-     - 11 rounds, 17 candidate trees, 1263 rlimit
+     - CP-SAT 0.146 deterministic s; 8 rounds, 24 candidate trees, 2247 rlimit
    * - pexdiv_tspc_div2_1
      - hand-drawn, 10 sites
-     - unsatisfiable
-     - 40 rounds, 62 candidate trees
+     - one route, no tries
+     - routed in the second negotiation
+     - 40 rounds and 9 loosened, 90 candidate trees, 56 535 rlimit
+   * - case_inv_1
+     - routable CP-SAT, 3 sites
+     - 1
+     - routed
+     - 2 rounds, 6 candidate trees, 274 rlimit
+   * - case_inv_spare_1
+     - routable CP-SAT, 3 sites
+     - 1
+     - routed
+     - 11 rounds, 17 candidate trees, 1071 rlimit
+   * - case_pair_1
+     - routable CP-SAT, 4 sites
+     - 1
+     - routed in 4 sites
+     - CP-SAT 0.000 deterministic s; 11 rounds, 15 candidate trees, 735 rlimit
+   * - case_pair_2
+     - routable CP-SAT, 5 sites
+     - 2
+     - unsatisfiable at 5 sites (core A, B, Z); routed in 6 sites, the right side one site wider
+     - CP-SAT 0.001 deterministic s; 40 rounds and 40 loosened, 49 trees, 13 074 rlimit; then 2 rounds and 10 regrown, 8 trees, 309 rlimit
+   * - case_tspc_div2r_1, pins CLK, RESET_B, Q
+     - routable CP-SAT, 11 sites
+     - 5
+     - unsatisfiable at 11, 12, 12, 13 and 14 sites; a listed miss
+     - CP-SAT 2.876 deterministic s; z3 1 787 425 rlimit in all, 127 s
+   * - case_tspc_div2r_1, no pin order
+     - routable CP-SAT, 11 sites
+     - 4
+     - routed in 13 sites, with two free columns at the same cut
+     - CP-SAT 2.876 deterministic s; z3 1 587 626 rlimit in all
+   * - case_tgms_div2r_1, case_tspc_pre23_1, case_tspc_pre45_1
+     - none
+     - 0
+     - the routable CP-SAT placement reaches its limit of 20 deterministic s unproven
+     - no routing try made
 
-pexdiv_tspc_div2_1 is now drawn from its routed description, and ``signoff run`` judges that layout (sections 2 and 11). case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. The two inverter cases were drawn by pexdiv/layout.py, and ``signoff run`` on a configuration outside the repository that lists only these two cases passed drc, lvs, pex, lef, original and abutment. That configuration has no Verilog, Liberty or routed block, so its logic, liberty, arcs and routed checks failed there for want of those inputs. The hand-drawn placement still does not route, and tests/test_route.py keeps it as an expected failure, a listed miss.
+pexdiv_tspc_div2_1 is drawn from its routed description, and ``signoff run`` judges that layout (sections 2 and 11). case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. The hand-drawn placement, which breaks the facing rule in three places (section 9), was a listed miss before the second negotiation; its routing now uses two turned pads and one wide piece under MP4 and is drawn by the layout writer in tests/test_route.py. The routed hand placement, case_pair_1, case_pair_2 and case_tspc_div2r_1 without a pin order were drawn by pexdiv/layout.py, and drc, lvs and, for the three cases, abutment of ``signoff run`` passed on a configuration outside the repository that lists only those layouts. case_tspc_div2r_1's layout holds three turned pads. In case_pair_2 the contact on Z, the node that the 0.84 µm MP1 shares with the 0.3 µm MP2, lies within MP2's span.
+
+case_tspc_div2r_1 with its pins in the order CLK, RESET_B, Q does not route in its five tries, and tests/test_route.py keeps it as a listed miss with the message of its last try. The minimised cores of the first four tries name RESET_B, X and Y, and that of the fifth CLK, RESET_B, Y and the order of CLK and RESET_B. With no pin order the same sequence routes at 13 sites on its fourth try, and the mirrored placement fails with the order as well, so the pin order of CLK and RESET_B is what the negotiation does not meet. The cell places in 11 sites, its Euler width; the divider with reset of design review R24, at one width a row, placed in 9. The master-slave divider and both prescalers stop before any routing try, where the routable CP-SAT placement reaches its limit; tests/test_synth.py lists those misses.
 
 11. Routed tile
 ---------------

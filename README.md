@@ -98,7 +98,7 @@ The make targets are listed below.
 | `gds`, `lef`, `library` | build/gds and build/lef for every cell in layout/ |
 | `check` | committed LEF against the built LEF, and every placement against the rules without a solver |
 | `synth` | build/synth/CELL/euler.toml and cpsat.toml, each cell folded and placed by the Euler baseline and by CP-SAT, with their widths in report.json |
-| `route` | build/synth/CELL/layout.toml, the routable CP-SAT placement routed by z3 with the hints in layout/, from which `gds` draws each cell |
+| `route` | build/synth/CELL/layout.toml, the routable CP-SAT placement routed by z3 with the hints in layout/ in at most five tries, from which `gds` draws each cell; each try and the cell's solver work printed |
 | `prelayout` | each schematic clocked at 2 GHz at every corner, with its output periods checked |
 | `extracted` | build/extracted/CELL.spice from `signoff extract`, the netlist that sign-off simulates |
 | `ring-tops` | build/ring/CORNER.toml, the ring's rates at each corner and the trim code of the toggle bench's margin point |
