@@ -331,7 +331,8 @@ def test_a_turned_pad_keeps_the_next_contact_level_free():
     wires = [r for r in found.resources if r.kind == "wire" and r.name.startswith("M1 ")
              and r.name.endswith(f" at {low}") and r.place[1][0] <= column <= r.place[2][0]]
     assert wires and set(pads) == {"x", "y"}
-    near = {way: {other for other, layer, _ in found.near.get(pad, ()) if layer == "Metal1"} for way, pad in pads.items()}
+    near = {way: {other for other, layer, _ in found.near.get(pad, ()) if layer == "Metal1"}
+            for way, pad in pads.items()}
     assert all(wire in near["y"] and wire not in near["x"] for wire in wires)
 
 

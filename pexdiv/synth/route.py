@@ -36,16 +36,16 @@ class Resource:
 
 @dataclass
 class Work:
-    rounds:  int  = 0
-    regrown: int  = 0           # rounds more for the last try's core nets
-    loosened: int = 0           # rounds of the second negotiation
-    trees:   int  = 0
-    rlimit:  int  = 0           # z3 rlimit used, summed over the checks
-    checks:  list = field(default_factory=list)
+    rounds:   int  = 0
+    regrown:  int  = 0          # rounds more for the last try's core nets
+    loosened: int  = 0          # rounds of the second negotiation
+    trees:    int  = 0
+    rlimit:   int  = 0          # z3 rlimit used, summed over the checks
+    checks:   list = field(default_factory=list)
 
     @property
     def all_rounds(self):
-        more = [f"{self.regrown} regrown"] * bool(self.regrown) + [f"{self.loosened} loosened"] * bool(self.loosened)
+        more = [f"{count} {what}" for count, what in ((self.regrown, "regrown"), (self.loosened, "loosened")) if count]
         return f"{self.rounds} rounds" + "".join(f" and {text}" for text in more)
 
     def __str__(self):
@@ -628,7 +628,6 @@ class Router:
             for r in crowded:
                 history[r] = history.get(r, 0) + self.HISTORY * round_number
         setattr(self.work, stage, rounds)
-        self.rounds = rounds
 
         # The last try's core nets look further at a raised history price,
         # while the other nets hold their trees
