@@ -592,7 +592,7 @@ def test_synth_refuses_a_cell_without_a_schematic(monkeypatch, tmp_path, capsys)
 # Fault patch
 # ----------------------------------------------------------------------------
 
-def drawn_copy(folder, patched):
+def copied(folder, patched):
     # the synthesiser and the writer in a copy, patched or not
     for name in ("pexdiv", "schematic", "tech", "layout"):
         shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
@@ -601,7 +601,11 @@ def drawn_copy(folder, patched):
         applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "--input", str(PATCH)],
                                  cwd=folder, capture_output=True, text=True)
         assert applied.returncode == 0, applied.stdout + applied.stderr
-    environment = {**os.environ, "PYTHONPATH": str(folder)}
+    return {**os.environ, "PYTHONPATH": str(folder)}
+
+
+def drawn_copy(folder, patched):
+    environment = copied(folder, patched)
     for command in (["pexdiv.synth", CELL, "--route"], ["pexdiv.layout", CELL]):
         run = subprocess.run([sys.executable, "-m", *command], cwd=folder, capture_output=True, text=True,
                              env=environment)
@@ -766,3 +770,149 @@ def test_routable_placement_keeps_within_its_stretch(monkeypatch, stretch, sites
             synth.place_routable(CELL, RULES)
     else:
         assert synth.place_routable(CELL, RULES)[0].sites == sites
+
+
+# ----------------------------------------------------------------------------
+# Cells of the central cells' size
+# ----------------------------------------------------------------------------
+# Trial schematics of the central cells' size, placed by both placers, plain
+# and routable. Every CP-SAT solve must prove within half its limit. A case
+# that does not is kept as a listed miss with the solver's message.
+
+CENTRAL = ["case_tspc_div2r_1", "case_tgms_div2r_1", "case_tspc_pre23_1", "case_tspc_pre45_1"]
+LIMIT   = "CP-SAT placement (width) reached its work limit of 30 deterministic seconds without proving a result"
+MISSES  = {
+    # the routable model finds no placement, or none it proves, within the
+    # limit; at the odd-net bound of 17 and 18 sites the routable models of
+    # these two are still undecided after 600 deterministic seconds
+    ("case_tgms_div2r_1", True): f"{LIMIT} (FEASIBLE)",
+    ("case_tspc_pre23_1", True): f"{LIMIT} (FEASIBLE)",
+    ("case_tspc_pre45_1", True): f"{LIMIT} (UNKNOWN)",
+}
+
+
+def central_cases():
+    found = []
+    for cell in CENTRAL:
+        for kept in (False, True):
+            marks = []
+            if (cell, kept) in MISSES:
+                marks = [pytest.mark.xfail(strict=True, raises=SynthError,
+                                           reason=f"listed miss: {cell}: {MISSES[cell, kept]}")]
+            found.append(pytest.param(cell, kept, marks=marks, id=f"{cell}-{'routable' if kept else 'plain'}"))
+    return found
+
+
+@functools.cache
+def central(cell, routable_placement):
+    found = schematic(cell, CASES)
+    fingers = fold(found, GRID)
+    rows, internal = rows_for(fingers), internal_nets(found)
+    baseline = euler.place(cell, rows, fingers, SPACING, internal)
+    stretch = cpsat.ROUTE_STRETCH if routable_placement else cpsat.STRETCH
+    gates = cpsat.contacted_gates(found) if routable_placement else None
+    try:
+        solved = cpsat.place(cell, rows, fingers, SPACING, internal, baseline.sites + stretch, routable=gates)
+    except SynthError as error:
+        return found, baseline, error
+    return found, baseline, solved
+
+
+def proven(cell, routable_placement):
+    # A listed miss must fail as its list says, or the test fails outright
+    found, baseline, solved = central(cell, routable_placement)
+    if isinstance(solved, SynthError):
+        listed = MISSES.get((cell, routable_placement))
+        assert listed is None or str(solved) == f"{cell}: {listed}", str(solved)
+        raise solved
+    return found, baseline, solved
+
+
+@pytest.mark.parametrize("cell, routable_placement", central_cases())
+def test_central_cell_proves_within_half_its_limit(cell, routable_placement):
+    _, _, solved = proven(cell, routable_placement)
+    limits = {"hint check": cpsat.HINT_LIMIT}
+    for stage, seconds, status in solved.solves:
+        assert status in ("OPTIMAL", "INFEASIBLE") if stage == "hint check" else status == "OPTIMAL"
+        assert seconds <= limits.get(stage, cpsat.WORK_LIMIT) / 2, f"{cell} {stage}: {seconds:.3f} s"
+
+
+@pytest.mark.parametrize("cell, routable_placement", central_cases())
+def test_central_cell_passes_the_check_with_both_placers(cell, routable_placement, tmp_path):
+    found, baseline, solved = proven(cell, routable_placement)
+    if not routable_placement:
+        assert solved.sites <= baseline.sites
+    for placement in (baseline, solved):
+        path = tmp_path / f"{placement.method}.toml"
+        path.write_text(to_toml(placement, GRID, f"{cell}: {placement.method} placement"))
+        checker = placement_check.Checker(placement_check.read_placement(path), found, RULES,
+                                          routed=routable_placement and placement is solved).check()
+        assert (checker.faults, checker.width) == ([], placement.sites)
+
+
+def test_placer_spacing_patch_proves_within_half_its_limit(tmp_path):
+    # the fault's build places the first cell as the patched synthesiser does
+    environment = copied(tmp_path, patched=True)
+    script = ("import json\n"
+              "from pexdiv.rules import load_rules\n"
+              "from pexdiv.synth import __main__ as synth\n"
+              f"rules = load_rules()\n"
+              f"_, plain = synth.place('{CELL}', rules)\n"
+              f"kept, _ = synth.place_routable('{CELL}', rules)\n"
+              "print(json.dumps([plain.solves, kept.solves]))\n")
+    run = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
+                         env=environment)
+    assert run.returncode == 0, run.stderr
+    plain, kept = json.loads(run.stdout)
+    for stage, seconds, _ in plain + kept:
+        limit = cpsat.HINT_LIMIT if stage == "hint check" else cpsat.WORK_LIMIT
+        assert seconds <= limit / 2, f"{stage}: {seconds:.3f} s"
+
+
+# ----------------------------------------------------------------------------
+# The pair of unequal widths
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell, contacted", [("case_pair_1", False), ("case_pair_2", True)])
+@pytest.mark.parametrize("method", ["euler", "cpsat"])
+def test_pair_of_two_widths_is_placed_checked_and_drawn(cell, contacted, method, tmp_path):
+    import klayout.db as db
+    from pexdiv.layout import write_layout
+    found = schematic(cell, CASES)
+    fingers = fold(found, GRID)
+    rows, internal = rows_for(fingers), internal_nets(found)
+    baseline = euler.place(cell, rows, fingers, SPACING, internal)
+    placement = baseline if method == "euler" else cpsat.place(cell, rows, fingers, SPACING, internal,
+                                                                baseline.sites + cpsat.STRETCH)
+
+    # MP1 and MP2 share their node across one step; the Euler baseline
+    # packs them at the least gap, CP-SAT may align them further apart
+    wide, narrow = (next(item for item in placement.placed if item.finger.name == name) for name in ("MP1", "MP2"))
+    step, = placement.steps()
+    gap = abs(narrow.x - wide.x) - 26
+    least = SPACING.shared(wide.finger, narrow.finger, contacted)
+    assert (step.row, gap == least if method == "euler" else gap >= least) == ("p", True)
+    assert abs(step.x - narrow.x) == 13 + SPACING.step_narrow
+
+    # the check passes, with a pin on a Metal2 track for each port
+    path = tmp_path / f"{cell}.toml"
+    ports = [port for port in found.ports if port not in ("VDD", "VSS")]
+    pins = "".join(f'\n[[pin]]\nnet = "{port}"\nbox = [{0.48 * number - 0.145:.3f}, 1.6, '
+                   f'{0.48 * number + 0.145:.3f}, 1.9]\n' for number, port in enumerate(ports, 1))
+    path.write_text(to_toml(placement, GRID, f"{cell}: {method} placement") + pins)
+    checker = placement_check.Checker(placement_check.read_placement(path), found, RULES, routed=False).check()
+    assert (checker.faults, checker.width) == ([], placement.sites)
+
+    # the drawn PMOS diffusion is each finger's own span, stepping between
+    layout = db.Layout()
+    layout.read(str(write_layout(cell, path, CASES / f"{cell}.spice", tmp_path / f"{cell}.gds", RULES)))
+    activ = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*RULES.layer("Activ")))).merged()
+    pmos = [polygon for polygon in activ.each() if polygon.bbox().bottom > 2000 and polygon.bbox().top < 3500]
+    steps = 5 * step.x
+    outline = db.Region(pmos[0])
+    for item in (wide, narrow):
+        bottom, top = placement.span("p", SPACING.width(item.finger))
+        probe = db.Box(5 * item.x - 10, 5 * bottom, 5 * item.x + 10, 5 * top)
+        assert (db.Region(probe) - outline).is_empty()
+        assert (db.Region(db.Box(5 * item.x - 10, 5 * bottom - 10, 5 * item.x + 10, 5 * bottom)) & outline).is_empty()
+    assert len(pmos) == 1 and pmos[0].num_points() == 6 and any(point.x == steps for point in pmos[0].each_point_hull())

@@ -12,7 +12,7 @@ from pexdiv.synth.fingers import SynthError
 from pexdiv.synth.placement import Placed, Placement, check_complete
 
 SEED          = 1
-WORK_LIMIT    = 20.0     # deterministic seconds of CP-SAT work, each solve
+WORK_LIMIT    = 30.0     # deterministic seconds of CP-SAT work, each solve
 HINT_LIMIT    = 1.0      # deterministic seconds to check the Euler hint
 CROSSING      = 4        # nets that may cross one gate column
 STRETCH       = 4        # sites past the Euler width the model may use
@@ -207,7 +207,7 @@ class Model:
                 self.contact_to_gate(before, after, condition)
             if self.spacing.stepped(before, after):
                 self.width_step(before, after, condition, contacted)
-            touches.append((condition, self.spacing.shared(before, after, contacted)))
+            touches.append((condition, self.spacing.shared(before, after, contacted), touching))
         self.gaps[before, after] = (apart, touches)
 
     def align(self):
@@ -245,7 +245,7 @@ class Model:
                     continue
                 apart.append(broken)
                 gaps.append(spacing.broken() * broken)
-                gaps += [gap * condition for condition, gap in touches]
+                gaps += [gap * condition for condition, gap, _ in touches]
             self.named("row width", self.width >= fixed + sum(gaps))
             self.named("odd nets", sum(apart) >= trails(fingers) - 1)
             bound = max(bound, least_width(fingers, spacing, self.internal))
@@ -367,13 +367,18 @@ class Model:
     # ------------------------------------------------------------------
     # Solving
     # ------------------------------------------------------------------
-    # Three solves, each proven within its own limit: the least sites; then,
-    # with those sites and each row's order and orientation kept, the fewest
-    # breaks and the least raw width; then the best alignment at that width.
+    # Three solves, each proven within its own limit: the least sites, which
+    # stops once the bound proves them; in those sites the fewest breaks,
+    # then the least raw width; at that width the best alignment.
 
     def solver(self, limit, **parameters):
+        # The one thread takes CP-SAT's strategies in turns, its large
+        # neighbourhood search among them, still deterministically: a
+        # single strategy finds the first placement that keeps the crossing
+        # bound late or early as the model changes by a constraint
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
+        solver.parameters.interleave_search = True
         solver.parameters.random_seed = SEED
         solver.parameters.max_deterministic_time = limit
         for name, value in parameters.items():
@@ -383,13 +388,13 @@ class Model:
     def hint(self, placement):
         # The Euler placement, turned to the model's symmetry, is a hint
         # only when the model accepts it with every variable it fixes
-        canonical = self.canonical(placement)
-        if canonical is None:
+        placed = self.canonical(placement)
+        if placed is None:
             self.hinted = "no hint: the Euler placement lies outside the model's span"
             return
         model = self.model
         model.ClearHints()
-        for item in canonical.placed:
+        for item in placed:
             model.AddHint(self.x[item.finger], item.x)
             model.AddHint(self.right[item.finger], item.source_right)
         model.Minimize(self.sites)
@@ -406,7 +411,8 @@ class Model:
         self.hinted = f"Euler hint of {solver.Value(self.sites)} sites"
 
     def canonical(self, placement):
-        # Twins in name order from left to right, the mirror pair in order
+        # The placed fingers, mirrored where the mirror pair asks and twins
+        # renamed into name order from left to right
         items = list(placement.placed)
         if placement.width > self.span:
             return None
@@ -418,8 +424,7 @@ class Model:
             held = sorted((item for item in items if item.finger in group), key=lambda item: item.x)
             for finger, item in zip(group, held):
                 items[items.index(item)] = Placed(finger, item.x, item.source_right)
-        return Placement(placement.cell, placement.rows, items, placement.strips, placement.sites,
-                         placement.width, placement.breaks, placement.method)
+        return items
 
     def solve(self, limit=WORK_LIMIT):
         model = self.model
@@ -436,16 +441,19 @@ class Model:
         if solver.BestObjectiveBound() <= (sites - 1) * weight + rest:
             raise SynthError(f"{self.cell}: CP-SAT placement (width) stopped at {sites} sites without proving them")
         model.Add(self.sites == sites)
-        self.keep_order(solver)
 
-        # fewest breaks, least raw width in that order
+        # fewest breaks, then least raw width, in those sites
         self.rehint(solver)
         model.Minimize(packed)
         solver = self.solver(limit)
         self.run(solver, "packing", limit)
         model.Add(packed == round(solver.ObjectiveValue()))
+        if self.routable is None:
+            self.keep_order(solver)
 
-        # alignment
+        # alignment; a plain placement keeps the packed order, as it is
+        # only reported, while a routable one may take any order of that
+        # width for gates that face each other and short nets
         self.rehint(solver)
         model.Maximize(self.second())
         solver = self.solver(limit)
@@ -464,8 +472,10 @@ class Model:
     def second(self):
         if self.routable is None:
             return sum(self.pairs)
-        # Nets drawn short, pads among their own terminals; an aligned pair
-        # outweighs every length
+        # An aligned pair outweighs every shared signal node, and one such
+        # node every length: a rail at a strip's end reaches its rail
+        # directly, while a signal node that two gates share needs one
+        # contact rather than two joined in Metal1
         length = []
         for net, (low, high) in sorted(self.spans.items()):
             if net in self.pads:
@@ -475,7 +485,11 @@ class Model:
                 self.model.AddMaxEquality(high_pad, [high, self.pads[net]])
                 low, high = low_pad, high_pad
             length.append(high - low)
-        return sum(self.pairs) * 3 * self.span * (len(length) + 1) - sum(length)
+        signal = [condition for _, touches in self.gaps.values() for condition, _, net in touches
+                  if net not in ("VDD", "VSS")]
+        node = 3 * self.span * (len(length) + 1)
+        pair = node * (len(signal) + 1)
+        return sum(self.pairs) * pair + sum(signal) * node - sum(length)
 
     def run(self, solver, stage, limit):
         status = solver.Solve(self.model)
