@@ -611,11 +611,65 @@ The cell synthesiser starts from the schematic. pexdiv/synth/fingers.py folds ea
 
 Every strip keeps 0.11 µm from the cell side. That is half of Act.b (0.105 µm) rounded up to the PMOS need, where pSD.c asks 0.18 µm of pSD around Activ and the template's pSD reaches only 0.07 µm past the side.
 
-pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets joined by fingers, from a net of odd degree, and breaks the diffusion where the walk runs out. pexdiv/synth/cpsat.py models the same choices in CP-SAT. The successors in each row form a circuit, and each spacing rule is a named constraint (Cnt.f between a contact and its gates, Gat.b between gates on uncontacted diffusion, Act.b across a break, and the cell edge). A bound keeps at most four other nets across any gate column. The objective is the width in sites, then the breaks, then the raw width on the 5 nm grid. A second solve keeps that objective and aligns as many gates of one net across the channel as it can. Both solves run on one worker with seed 1 and a limit of 20 deterministic seconds each. A solve that ends at the limit, or an infeasible or invalid model, fails the cell with a message that names the cell, the step and the limit.
+pexdiv/synth/euler.py is the baseline. It walks each row as a graph of nets joined by fingers, from a net of odd degree, and breaks the diffusion where the walk runs out. pexdiv/synth/cpsat.py models the same choices in CP-SAT. The successors in each row form a circuit, and each spacing rule is a named constraint (Cnt.f between a contact and its gates, Gat.b between gates on uncontacted diffusion, Act.b across a break, the cell edge, and the three clearances of a width step below). A bound keeps at most four other nets across any gate column, and the order of each gate and each terminal of another net is a literal of its own.
+
+Three solves follow, each on one worker with seed 1, CP-SAT's strategies taken in turns on that worker, and a limit of 30 deterministic seconds; the limit was 20 until the central cells' trial cases needed more room. The first minimises the width in sites and stops as soon as its bound proves them. The bound starts from each row's odd-degree nets: a strip is one trail through the row's graph, so a part of it with 2k nets of odd degree needs k strips at least, and the cheapest gaps that so few strips allow give a least width, 8 sites for pexdiv_tspc_div2_1. A cut tells the solver that a row is as wide as the sum of its gaps. Twin fingers, those of one folded device or of devices with the same nets and size, keep their name order, and two fingers without a twin fix the cell's orientation against its mirror image. The Euler placement is a hint only once the model, with every variable that it fixes, accepts it. The second solve, in the proven sites, minimises the breaks and then the raw width, and the third aligns as many gates of one net across the channel as it can at that width. A solve that ends at the limit, or an infeasible or invalid model, fails the cell with a message that names the cell, the step and the limit. The placement keeps the deterministic time of each solve, and ``make synth`` writes them to report.json.
+
+A row may hold fingers of several widths. Each finger keeps its device's width, NMOS diffusion growing up from 0.71 µm and PMOS down from 3.07 µm, and the row spans its widest finger. Where two neighbours that share diffusion differ in width, the strip steps down beside the narrower one, as the kit's sg13g2_nand2b_1 does, Gat.d beside its narrow gate. The step keeps Gat.d (0.07 µm) from the narrow gate's end cap (step narrow gate) and Act.c (0.23 µm) from the wide gate (step wide gate). Where the node is contacted, the contact lies on the wide side of the step, Cnt.c clear of it and Cnt.f from the wide gate, 0.34 µm from the step to that gate in all (step contact), and within the narrower finger's span. The 0.84 µm and 0.3 µm PMOS of case_pair_1 and case_pair_2 thus lie 0.30 µm apart at their gate edges over the uncontacted N1 and 0.41 µm over the contacted Z, against 0.18 µm and 0.38 µm at one width. The kit's DRC deck found layouts of both pairs at these limits clean of Act.c, Gat.d and Cnt.c, and flagged each rule once the step or the contact moved one grid step under its limit. An unrouted 0.3 µm gate holds 0.086 µm² of GatPoly, under Gat.e; its poly to the channel adds the rest.
+
+The trial cases of the central cells' size place as below on commit 8cf6326, plain, with the Euler width beside CP-SAT's and the deterministic time of the width and packing solves. The alignment solve and the check of the Euler hint take under 0.002 s each. Only the smallest three accept the Euler placement as a hint; the larger Euler placements let more than four nets cross a gate column. tests/test_synth.py fails when a solve of one of the four larger cases, or of pexdiv_tspc_div2_1 under the placer_spacing patch, needs more than half its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Fingers
+     - Euler: sites, breaks, raw µm
+     - CP-SAT: sites, breaks, raw µm
+     - Width solve, s
+     - Packing solve, s
+   * - case_pair_1
+     - 4
+     - 4, 0, 1.540
+     - 4, 0, 1.540
+     - 0.000
+     - 0.000
+   * - case_pair_2
+     - 5
+     - 6, 1, 2.560
+     - 5, 0, 2.050
+     - 0.002
+     - 0.000
+   * - case_tspc_div2r_1
+     - 13
+     - 11, 3, 4.980
+     - 10, 2, 4.470
+     - 0.091
+     - 0.033
+   * - case_tgms_div2r_1
+     - 24
+     - 17, 3, 7.840
+     - 17, 3, 7.780
+     - 3.070
+     - 11.206
+   * - case_tspc_pre23_1
+     - 26
+     - 18, 7, 8.640
+     - 18, 7, 8.640
+     - 2.837
+     - 1.090
+   * - case_tspc_pre45_1
+     - 33
+     - 23, 9, 10.660
+     - 23, 9, 10.660
+     - 7.862
+     - 4.242
+
+Each of these widths in sites is the odd-net bound, so the width solve ends when it finds a placement that keeps the crossing bound at that width. Routable, case_tspc_div2r_1 places in 11 sites with 2 breaks (3.313 s and 0.355 s), one site above the bound. The routable master-slave divider and both prescalers reach the limit unproven, the divider and the 2/3 prescaler with a placement found and the 4/5 prescaler without one, and tests/test_synth.py lists them as misses. At the bound, 17 and 18 sites, the routable models of the divider and the 2/3 prescaler were still undecided after 600 deterministic seconds, so no limit within the synthesis budget proves them with this model.
 
 For routing, CP-SAT places the cell a second time with three more named rules. Gates of two nets that face each other across the channel keep a poly contact's reach apart (facing). Each gate net that reaches Metal1 keeps room for one poly contact in the channel, at one of its gates or 0.105 µm to either side, clear of every gate of another net (pad reach). Pads of two nets keep Gat.b between them (pad space). The second solve then keeps the aligned pairs and draws each net short. This routable placement may take up to the stretch that the designer's hints give, two sites by default, past the Euler width.
 
-pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. On a routed description it also checks the three routing rules. Every NMOS gate keeps the reach from every PMOS gate of another net (facing). Each poly contact that the router drew in the channel keeps the reach from the gates of other nets (pad reach), and the contacts of two nets keep Gat.b between them (pad space). A gate net without a drawn contact in the channel must have a pad choice, at one of its gates or a shift aside, that keeps both rules, found by a search of at most 100 000 tries. The routed pexdiv_tspc_div2_1 meets each rule exactly at its limit, 0.440 µm facing, 0.395 µm pad reach and 0.480 µm pad space, and the hand-drawn layout of tests/cases/layout/ breaks facing in three places, as its routing failure in section 10 shows.
+pexdiv/placement_check.py reads a placement back without any solver and checks the gate pitch, overlaps, the nets on shared diffusion, the room for end contacts, the diffusion breaks and the width in sites, which it recomputes on its own. It holds each finger to its device's name, length and width, the diffusion drawn under each gate to that width, and each width step to its three clearances. ``make check`` runs it on the routed layout description of each cell and, with the width required to match, on both plain placements. On a routed description it also checks the three routing rules. Every NMOS gate keeps the reach from every PMOS gate of another net (facing). Each poly contact that the router drew in the channel keeps the reach from the gates of other nets (pad reach), and the contacts of two nets keep Gat.b between them (pad space). A gate net without a drawn contact in the channel must have a pad choice, at one of its gates or a shift aside, that keeps both rules, found by a search of at most 100 000 tries. The routed pexdiv_tspc_div2_1 meets each rule exactly at its limit, 0.440 µm facing, 0.395 µm pad reach and 0.480 µm pad space, and the hand-drawn layout of tests/cases/layout/ breaks facing in three places, as its routing failure in section 10 shows.
 
 The table below gives the placements that ``make synth`` and ``make route`` print, both of which ``make`` runs, beside the hand-drawn layout that the cell came from before, which tests/cases/layout/ keeps as a case. The figures are those of ``make synth route`` on commit 6d0d042, and the synthesiser places the cell the same way on every machine, because both solvers run on one worker with a fixed seed and a deterministic limit. The raw width counts the 0.11 µm edge on both sides.
 
@@ -782,7 +836,7 @@ The table below gives the results of ``make route`` for pexdiv_tspc_div2_1 and o
    * - case_tgms_div2r_1, case_tspc_pre23_1, case_tspc_pre45_1
      - none
      - 0
-     - the routable CP-SAT placement reaches its limit of 20 deterministic s unproven
+     - the routable CP-SAT placement reaches its limit of 30 deterministic s unproven
      - no routing try made
 
 pexdiv_tspc_div2_1 is drawn from its routed description, and ``signoff run`` judges that layout (sections 2 and 11). case_inv_spare_1 is the inverter with a port B that no device uses, and its pin gets a Metal1 wire of its own. The hand-drawn placement, which breaks the facing rule in three places (section 9), was a listed miss before the second negotiation; its routing now uses two turned pads and one wide piece under MP4 and is drawn by the layout writer in tests/test_route.py. The routed hand placement, case_pair_1, case_pair_2 and case_tspc_div2r_1 without a pin order were drawn by pexdiv/layout.py, and drc, lvs and, for the three cases, abutment of ``signoff run`` passed on a configuration outside the repository that lists only those layouts. case_tspc_div2r_1's layout holds three turned pads. In case_pair_2 the contact on Z, the node that the 0.84 µm MP1 shares with the 0.3 µm MP2, lies within MP2's span.
