@@ -156,7 +156,7 @@ class Checker:
             self.row(row, placed)
         self.fingers(placed)
         if self.routed:
-            self.contacts()
+            self.contacts(placed)
             Room(self, placed).check()
         self.width = self.recomputed_width()
         return self
@@ -380,31 +380,35 @@ class Checker:
     # Diffusion contacts beside a step
     # ------------------------------------------------------------------
 
-    def contacts(self):
+    def contacts(self, placed):
         # A contact between two gates of two widths lies on the wide side of
         # the step, Cnt.c clear of it, and within the narrower finger's span
-        half = self.rules["Cnt.a"] / 2
-        enclosure = self.rules["Cnt.c"]
+        half, enclosure = self.rules["Cnt.a"] / 2, self.rules["Cnt.c"]
+        gates = {row: self.gates(row, placed) for row in ("n", "p")}
         for net, layer, x, levels in self.placement.get("contacts", []):
             if layer != "Activ":
                 continue
             for row, left, right, pieces in self.strips:
-                if not left < x < right or len(pieces) < 2:
+                low, high = self.placement["rows"].get(row, (0.0, 0.0))
+                if not any(low < y < high for y in levels):
                     continue
-                for (_, step, before), (_, _, after) in zip(pieces, pieces[1:]):
-                    bottom, top = self.span(row, min(before, after))
-                    near = [y for y in levels if bottom - enclosure < y + half and y - half < top + enclosure]
-                    if not near or abs(x - step) > half + enclosure + self.rules["Cnt.f"] + 1:
-                        continue
-                    clear = x - half - step if before < after else step - (x + half)
-                    self.keep("step contact", round(clear, 6), enclosure, f"the {net} contact")
-                    if self.less(clear, enclosure):
-                        self.fault(f"row {row}: step contact: the {net} contact at x = {x} lies {clear:.3f} um "
-                                   f"past the step at x = {step} towards its wide side, under Cnt.c {enclosure:.3f} um")
-                    for y in near:
-                        if self.less(y - half, bottom + enclosure) or self.less(top - enclosure, y + half):
-                            self.fault(f"row {row}: the {net} contact at ({x}, {y}) leaves the narrower finger's "
-                                       f"span less Cnt.c")
+                around = [(a, b) for a, b in zip(gates[row], gates[row][1:])
+                          if a.right < x < b.left and left <= a.left and b.right <= right]
+                steps = [(end, before, after) for (_, end, before), (_, _, after) in zip(pieces, pieces[1:])
+                         if around and around[0][0].right < end < around[0][1].left]
+                if not steps:
+                    continue
+                step, before, after = steps[0]
+                clear = x - half - step if before < after else step - (x + half)
+                self.keep("step contact", round(clear, 6), enclosure, f"the {net} contact")
+                if self.less(clear, enclosure):
+                    self.fault(f"row {row}: step contact: the {net} contact at x = {x} lies {clear:.3f} um "
+                               f"past the step at x = {step} towards its wide side, under Cnt.c {enclosure:.3f} um")
+                bottom, top = self.span(row, min(before, after))
+                for y in levels:
+                    if self.less(y - half, bottom + enclosure) or self.less(top - enclosure, y + half):
+                        self.fault(f"row {row}: the {net} contact at ({x}, {y}) leaves the narrower finger's "
+                                   f"span less Cnt.c")
 
     def recomputed_width(self):
         if not self.strips:

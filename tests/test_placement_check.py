@@ -710,3 +710,11 @@ def test_table_of_a_placement_reads_as_its_file(tmp_path):
         {key: read[key] for key in ("strips", "rows", "sites")}
     assert sorted(table(placement)["devices"]) == sorted(read["devices"])
     assert Checker(table(placement), schematic, RULES).check().faults == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_end_contact_on_the_narrow_side_is_no_step_contact(tmp_path, order):
+    # MP2's end contact on Y lies past the narrow gate, not beside the step
+    checker = pair_check(tmp_path, "case_pair_2", order=order, contacts=[("Y", 1.31, [2.92])])
+    assert checker.faults == []
+    assert checker.margins["step contact"] == (0.34, 0.34, "MP1 and MP2" if order == 1 else "MP2 and MP1")
