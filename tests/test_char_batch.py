@@ -38,10 +38,25 @@ def test_stop_follows_the_cycles():
     Trial(100e-12, -1e-12, 2e-9, 5e-15, 3),
     Trial(100e-12, 0.9e-9, 2e-9, -1e-15, 3),
     Trial(100e-12, 0.9e-9, 2e-9, 5e-15, 0),
+    Trial(100e-12, 0.9e-9, 2e-9, 5e-15, 3, 0.0),
 ])
 def test_trial_out_of_range_fails(trial):
     with pytest.raises(CharError, match="trial out of range"):
         trial.check()
+
+
+@pytest.mark.parametrize("ramp, largest, step", [
+    (100e-12, 10e-12, 10e-12),
+    (50e-12,  10e-12, 5e-12),
+    (100e-12, 1e-12,  1e-12),
+    (5e-12,   1e-12,  0.5e-12),
+])
+def test_step_is_the_lesser_of_its_bound_and_a_tenth_of_the_ramp(ramp, largest, step):
+    assert Trial(ramp, 0.9e-9, 2e-9, 5e-15, 3, largest).step == near(step)
+
+
+def test_step_bound_defaults_to_the_largest_step():
+    assert Trial(1e-9, 0.9e-9, 4e-9, 5e-15, 3).step == near(batch.LARGEST_STEP)
 
 
 def test_pulse_just_fitting_its_period_passes_and_just_past_fails():

@@ -42,18 +42,24 @@ class Cell:
 
 @dataclass(frozen=True)
 class Trial:
-    ramp:   float           # 0 to 100 % of each clock edge
-    high:   float           # flat top of each clock pulse
-    period: float
-    load:   float           # on every output
-    cycles: int             # rising clock edges
+    ramp:         float                 # 0 to 100 % of each clock edge
+    high:         float                 # flat top of each clock pulse
+    period:       float
+    load:         float                 # on every output
+    cycles:       int                   # rising clock edges
+    largest_step: float = LARGEST_STEP  # solver step, at most
 
     @property
     def stop(self):
         return DELAY + self.cycles * self.period
 
+    @property
+    def step(self):
+        return min(self.largest_step, self.ramp / STEPS_A_RAMP)
+
     def check(self):
-        if self.ramp <= 0 or self.high < 0 or self.load < 0 or self.cycles < 1:
+        if (self.ramp <= 0 or self.high < 0 or self.load < 0 or self.cycles < 1
+                or self.largest_step <= 0):
             raise CharError(f"trial out of range: {self}")
         if self.high + 2 * self.ramp > self.period * (1 + 1e-9):
             raise CharError(f"clock pulse of {self.high + 2 * self.ramp:.4g} s does not fit "
@@ -146,7 +152,7 @@ def deck(cell, corner, trials, title, header=None):
              "set wr_singlescale",
              "set wr_vecnames"]
     for number, trial in enumerate(trials):
-        step = min(LARGEST_STEP, trial.ramp / STEPS_A_RAMP)
+        step = trial.step
         lines += [f"alterparam ramp={trial.ramp:.6g}",
                   f"alterparam high={trial.high:.6g}",
                   f"alterparam period={trial.period:.6g}",

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# test_char_corner.py: solver step of the characteriser's table trials
+# ----------------------------------------------------------------------------
+
+from dataclasses import replace
+
+import pytest
+
+from pexdiv.char import batch, corner
+from pexdiv.char.crosscheck import written_limits
+from pexdiv.ngspice import CORNERS
+from pexdiv.rules import ROOT
+
+CELL     = "pexdiv_tspc_div2_1"
+HOT      = "fast_1p32V_125C"
+LIGHT    = 1e-15
+FINER    = 10
+AGREE    = 0.01
+
+
+# ----------------------------------------------------------------------------
+# Q's edge at two solver steps
+# ----------------------------------------------------------------------------
+# The unit tests run before `signoff extract`, so the schematic stands in for
+# the extracted netlist. Its Q edge at this point is 21 ps, near the 19 ps of
+# the extracted cell, and both lasted two or three steps of 10 ps.
+
+def table_point(trial, folder):
+    cell = batch.load_cell(CELL, ROOT / "schematic" / f"{CELL}.spice")
+    wave = batch.run(cell, HOT, [trial], folder, "table trial")[0]
+    return corner.table_point(cell, trial, wave, CORNERS[HOT]["vdd"])
+
+
+def test_fall_transition_at_max_transition_holds_at_a_ten_times_finer_step(tmp_path):
+    slew = written_limits(CELL, HOT)["max_transition"]
+    trial = corner.table_trial(slew, LIGHT)
+    finer = replace(trial, largest_step=trial.step / FINER)
+    assert finer.step == pytest.approx(trial.step / FINER, rel=1e-9, abs=0)
+    coarse = table_point(trial, tmp_path / "coarse")["slew_fall"]
+    fine = table_point(finer, tmp_path / "fine")["slew_fall"]
+    assert abs(coarse - fine) <= AGREE * fine, (
+        f"fall_transition {coarse * 1e12:.2f} ps at a step of {trial.step * 1e12:.3g} ps, "
+        f"{fine * 1e12:.2f} ps at {finer.step * 1e12:.3g} ps")
