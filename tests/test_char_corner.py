@@ -8,6 +8,7 @@ import pytest
 
 from pexdiv.char import batch, corner
 from pexdiv.char.crosscheck import written_limits
+from pexdiv.char.measure import Edge, MeasureError
 from pexdiv.ngspice import CORNERS
 from pexdiv.rules import ROOT
 
@@ -41,3 +42,32 @@ def test_fall_transition_at_max_transition_holds_at_a_ten_times_finer_step(tmp_p
     assert abs(coarse - fine) <= AGREE * fine, (
         f"fall_transition {coarse * 1e12:.2f} ps at a step of {trial.step * 1e12:.3g} ps, "
         f"{fine * 1e12:.2f} ps at {finer.step * 1e12:.3g} ps")
+
+
+# ----------------------------------------------------------------------------
+# Step of a table trial
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slew", [10e-12, 283e-12])
+def test_table_trial_steps_at_most_the_table_step(slew):
+    trial = corner.table_trial(slew, LIGHT)
+    assert trial.largest_step == corner.TABLE_STEP
+    assert trial.step <= corner.TABLE_STEP
+
+
+def test_table_trial_under_a_tiny_ramp_steps_a_tenth_of_it():
+    trial = corner.table_trial(0.3e-12, LIGHT)
+    assert trial.step == pytest.approx(0.05e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_of_exactly_the_least_steps_is_resolved(rising):
+    edge = Edge(rising, 80e-12, corner.EDGE_STEPS * 1e-12, 2e-9)
+    assert corner.resolved(edge, 1e-12) is edge
+
+
+@pytest.mark.parametrize("rising, sense", [(True, "rise"), (False, "fall")])
+def test_edge_just_under_the_least_steps_fails(rising, sense):
+    edge = Edge(rising, 80e-12, corner.EDGE_STEPS * 1e-12 * (1 - 1e-6), 2e-9)
+    with pytest.raises(MeasureError, match=f"Q's {sense} of 10 ps spans fewer than 10 solver steps of 1 ps"):
+        corner.resolved(edge, 1e-12)

@@ -26,7 +26,7 @@ module pexdiv_tspc_div2_1 (CLK, Q);
 	// Path delays and clock limits: written by pexdiv/verilog.py
 	// from the typical Liberty; regenerate, do not edit
 	specify
-		(CLK => Q) = (0.108, 0.163);
+		(CLK => Q) = (0.135, 0.186);
 		$width(posedge CLK, 0.083);
 		$width(negedge CLK, 0.083);
 		$period(posedge CLK, 0.948);

@@ -4,6 +4,7 @@
 
 import json
 import re
+from dataclasses import replace
 
 from pexdiv.char import batch, measure
 from pexdiv.char.batch import DELAY, RAMP_PER_SLEW, CharError
@@ -27,6 +28,8 @@ PERIOD_EXTRA    = (5e-12, 3e-9, 10)
 PULSE_CYCLES    = 4
 PERIOD_CYCLES   = 8
 TABLE_CYCLES    = 3
+TABLE_STEP      = 1e-12     # largest solver step of a table trial
+EDGE_STEPS      = 10        # least solver steps across a timed Q edge
 
 # Grid points are dropped where linear interpolation from their neighbours
 # stays within these, so a table keeps points only where it bends.
@@ -116,9 +119,23 @@ def read_limits(name):
 # Tables
 # ----------------------------------------------------------------------------
 
+# A table trial times Q's own edge, which lasts 15 ps to 20 ps at the light
+# loads, so its step is bounded by that edge as well as by the clock ramp.
+# Crossings are interpolated between solver points, and a curved edge
+# sampled two or three times reads long.
+
 def table_trial(slew, load):
     ramp = slew * RAMP_PER_SLEW
-    return batch.symmetric(slew, 2 * (ramp + SETTLE), load, TABLE_CYCLES)
+    trial = batch.symmetric(slew, 2 * (ramp + SETTLE), load, TABLE_CYCLES)
+    return replace(trial, largest_step=TABLE_STEP)
+
+
+def resolved(edge, step):
+    if edge.slew < EDGE_STEPS * step:
+        sense = "rise" if edge.rising else "fall"
+        raise measure.MeasureError(f"Q's {sense} of {edge.slew * 1e12:.3g} ps spans fewer than "
+                                   f"{EDGE_STEPS} solver steps of {step * 1e12:.3g} ps")
+    return edge
 
 
 def rise_start(trial, number):
@@ -140,8 +157,8 @@ def table_point(cell, trial, wave, vdd):
     rises = measure.clock_edges(times, wave["v(clk)"], vdd)
     if len(rises) != TABLE_CYCLES:
         raise CharError(f"{len(rises)} clock rises in a table trial, not {TABLE_CYCLES}")
-    fall = measure.output_edge(times, out, vdd, rises[1], rises[2])
-    rise = measure.output_edge(times, out, vdd, rises[2], times[-1])
+    fall = resolved(measure.output_edge(times, out, vdd, rises[1], rises[2]), trial.step)
+    rise = resolved(measure.output_edge(times, out, vdd, rises[2], times[-1]), trial.step)
     if fall.rising or not rise.rising:
         raise CharError("Q does not fall after clock rise 1 and rise after clock rise 2")
     windows = {number: (quiet_before(rise_start(trial, number)), quiet_before(fall_start(trial, number)))
