@@ -431,7 +431,7 @@ The nine cells' benches come to about 169 core-minutes, against 201 in the budge
 6. Characterisation and Liberty
 -------------------------------
 
-pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. Make runs each cell and corner as a job of its own. The first step of a job uses two sessions, for its coarse and fine trials. The second uses five: one for the delays that the pulse widths are set against, one each for the coarse and fine trials, and two for the leakage states.
+pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. A trial's largest solver step is a tenth of the clock's full ramp and at most 10 ps. A table trial's is at most 1 ps, because it also times Q's own edge, which lasts 13 ps to 36 ps at 1 fF in the tables of commit 68617f4, and a crossing read between two or three solver points of a curved edge comes out late. A table point whose Q edge spans fewer than ten such steps fails. tests/test_char_corner.py runs the table trial at fast_1p32V_125C with the clock slew at max_transition and 1 fF on the schematic, at that step and at one ten times finer, and requires the two fall_transition figures to agree within 1 %. Make runs each cell and corner as a job of its own. The first step of a job uses two sessions, for its coarse and fine trials. The second uses five: one for the delays that the pulse widths are set against, one each for the coarse and fine trials, and two for the leakage states.
 
 The characterisation runs in two steps. The first finds, at each corner, the largest clock slew at which the cell still divides with 20 fF on Q, from 16 slews between 50 ps and 4 ns and 5 more inside the bracket. The smallest of the four, less 20 %, is max_transition on CLK in every file, and the slew index of every table ends there. The second step runs the tables, the pulse widths and the minimum period at each corner with that max_transition.
 
@@ -460,7 +460,7 @@ max_transition is therefore 283.0 ps at every corner. The tables start from a gr
 
 The Liberty cell is an ff group whose next state is IQN, clocked on the rising edge of CLK, and Q is IQ. Q has cell_rise, cell_fall, rise_transition and fall_transition tables against CLK slew and load, and internal_power tables for the energy of a rising edge of CLK that makes Q rise or fall. The energy of a rising Q excludes the load's C·VDD², which the supply delivers to the load, and the falling edge of CLK carries its energy on the CLK pin. max_capacitance on Q is the stated 20 fF, at which the load index ends. The cell is dont_use.
 
-The table below gives the clock limits and a few entries at each corner. The pulse widths are searched at the first slew index, 10 ps, each with one short pulse between long phases, as the width at which the cell still divides and the delay after the short phase grows by no more than 5 % over that after long phases. The delays are at 10 ps and 20 fF.
+The table below gives the clock limits and a few entries at each corner, from the Liberty files that ``make characterisation liberty`` built for commit 68617f4. The pulse widths are searched at the first slew index, 10 ps, each with one short pulse between long phases, as the width at which the cell still divides and the delay after the short phase grows by no more than 5 % over that after long phases. The delays are at 10 ps and 20 fF.
 
 .. list-table::
    :header-rows: 1
@@ -474,19 +474,19 @@ The table below gives the clock limits and a few entries at each corner. The pul
    * - typ_1p20V_25C
      - 83.4 ps
      - 83.4 ps
-     - 123.7 ps
+     - 123.8 ps
      - 179.5 ps
      - 5.4 fF
    * - slow_1p08V_125C
      - 119.9 ps
      - 139.4 ps
-     - 193.4 ps
+     - 193.5 ps
      - 280.3 ps
      - 5.3 fF
    * - fast_1p32V_m40C
      - 56.5 ps
      - 56.5 ps
-     - 84.0 ps
+     - 84.1 ps
      - 123.4 ps
      - 5.6 fF
    * - fast_1p32V_125C

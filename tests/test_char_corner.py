@@ -23,8 +23,8 @@ AGREE    = 0.01
 # Q's edge at two solver steps
 # ----------------------------------------------------------------------------
 # The unit tests run before `signoff extract`, so the schematic stands in for
-# the extracted netlist. Its Q edge at this point is 21 ps, near the 19 ps of
-# the extracted cell, and both lasted two or three steps of 10 ps.
+# the extracted netlist. Its Q fall at this point lasts 21 ps, near the 19 ps
+# of the extracted cell.
 
 def table_point(trial, folder):
     cell = batch.load_cell(CELL, ROOT / "schematic" / f"{CELL}.spice")
