@@ -119,8 +119,8 @@ def read_limits(name):
 # Tables
 # ----------------------------------------------------------------------------
 
-# A table trial times Q's own edge, which lasts 15 ps to 20 ps at the light
-# loads, so its step is bounded by that edge as well as by the clock ramp.
+# A table trial times Q's own edge, which lasts as little as 13 ps at 1 fF,
+# so its step is bounded by that edge as well as by the clock ramp.
 # Crossings are interpolated between solver points, and a curved edge
 # sampled two or three times reads long.
 
