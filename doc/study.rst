@@ -431,7 +431,7 @@ The nine cells' benches come to about 169 core-minutes, against 201 in the budge
 6. Characterisation and Liberty
 -------------------------------
 
-pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. A trial's largest solver step is a tenth of the clock's full ramp and at most 10 ps. A table trial's is at most 1 ps, because it also times Q's own edge, which lasts 13 ps to 36 ps at 1 fF in the tables of commit 68617f4, and a crossing read between two or three solver points of a curved edge comes out late. A table point whose Q edge spans fewer than ten such steps fails. tests/test_char_corner.py runs the table trial at fast_1p32V_125C with the clock slew at max_transition and 1 fF on the schematic, at that step and at one ten times finer, and requires the two fall_transition figures to agree within 1 %. Make runs each cell and corner as a job of its own. The first step of a job uses two sessions, for its coarse and fine trials. The second uses five: one for the delays that the pulse widths are set against, one each for the coarse and fine trials, and two for the leakage states.
+pexdiv/char characterises each cell on the netlist that ``signoff extract`` writes, with the kit's models at each corner, and pexdiv/liberty.py writes lib/pexdiv_CORNER.lib from its records. Every trial drives CLK from a PULSE source with straight ramps, whose 20 % to 80 % slew is 0.6 of the full ramp, as ``signoff run`` drives its own. Each ngspice session loads the models once and steps through its trials by alterparam and reset, writing each trial's waveforms to a file of its own. A trial's largest solver step is a tenth of the clock's full ramp and at most 10 ps. A table trial's is at most 1 ps, because it also times Q's own edge, which lasts 13 ps to 36 ps at 1 fF in the tables of commit 68617f4, and a slew read from two or three solver points on a curved edge comes out long. A table point whose Q edge spans fewer than ten such steps fails. tests/test_char_corner.py runs the table trial at fast_1p32V_125C with the clock slew at max_transition and 1 fF on the schematic, at that step and at one ten times finer, and requires the two fall_transition figures to agree within 1 %. Make runs each cell and corner as a job of its own. The first step of a job uses two sessions, for its coarse and fine trials. The second uses five: one for the delays that the pulse widths are set against, one each for the coarse and fine trials, and two for the leakage states.
 
 The characterisation runs in two steps. The first finds, at each corner, the largest clock slew at which the cell still divides with 20 fF on Q, from 16 slews between 50 ps and 4 ns and 5 more inside the bracket. The smallest of the four, less 20 %, is max_transition on CLK in every file, and the slew index of every table ends there. The second step runs the tables, the pulse widths and the minimum period at each corner with that max_transition.
 
